@@ -1,0 +1,25 @@
+* COSQEF filter
+
+.subckt cosqef vdd vss inp inn outp outn iref q0 q1 q2 q3 q4 f0 f1 f2 f3
+xcore vdd vss inp inn tankp tankn iref q0 q1 q2 q3 q4 f0 f1 f2 f3 cosqef_core
+xbuf vdd tank_bp tank_bn iref vss outp outn cosqef_buffer
+xind ind_p ind_n vdd cosqef_inductor
+
+* estimated wire loads outside the core
+* 120 um TopMetal2 feed from the core edge to the spiral, 6 um wide
+rwindp tankp ind_p 0.3
+rwindn tankn ind_n 0.3
+cwindp ind_p vss 20f
+cwindn ind_n vss 20f
+* buffer taps the tank rails at the core edge over Metal3
+rwbufp tankp tank_bp 1.5
+rwbufn tankn tank_bn 1.5
+cwbufp tank_bp vss 6f
+cwbufn tank_bn vss 6f
+* outputs run 100 um to the mixer quad
+cwoutp outp vss 12f
+cwoutn outn vss 12f
+.ends
+
+.include cosqef_core.spice
+.include cosqef_inductor.spice

@@ -1,0 +1,20 @@
+* COSQEF core
+
+.subckt cosqef_core vdd vss inp inn tankp tankn iref q0 q1 q2 q3 q4 f0 f1 f2 f3
+xgm vdd inp inn iref vss tankp tankn cosqef_transconductor
+xneg tankp tankn vss tail cosqef_negative_gm
+xdac vdd iref q0 q1 q2 q3 q4 vss tail cosqef_q_dac
+xbank tankp tankn f0 f1 f2 f3 vss cosqef_cap_bank
+
+* estimated wire loads until the core is drawn
+* tank rails run the full height of the core past every block
+cwtankp tankp vss 25f
+cwtankn tankn vss 25f
+cwtankpn tankp tankn 5f
+* tail strap from the DAC array to the pair
+cwtail tail vss 15f
+cwinp inp vss 8f
+cwinn inn vss 8f
+cwiref iref vss 10f
+.ends
+

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 110 100 110 {}
+L 4 -100 -10 -100 110 {}
+L 4 100 -10 100 110 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
+L 4 -120 10 -100 10 {}
+T {vdd} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=tankp dir=in}
+L 4 -120 30 -100 30 {}
+T {tankp} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=tankn dir=in}
+L 4 -120 50 -100 50 {}
+T {tankn} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=nbias dir=in}
+L 4 -120 70 -100 70 {}
+T {nbias} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=vss dir=inout}
+L 4 -120 90 -100 90 {}
+T {vss} -95 84 0 0 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=outp dir=out}
+L 4 120 10 100 10 {}
+T {outp} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=outn dir=out}
+L 4 120 30 100 30 {}
+T {outn} 95 24 0 1 0.2 0.2 {}
+T {@symname} -90 115 0 0 0.25 0.25 {}
+T {@name} -90 -30 0 0 0.2 0.2 {}
