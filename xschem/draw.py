@@ -49,12 +49,11 @@ class Sheet:
     def text(self, x, y, words, size=0.2):
         self.lines.append('T {%s} %d %d 0 0 %g %g {}' % (words, x, y, size, size))
 
-    def write(self, path):
-        with open(path, 'w') as handle:
-            handle.write('\n'.join(self.lines) + '\n')
+    def text_of(self):
+        return '\n'.join(self.lines) + '\n'
 
 
-def write_symbol(path, left, right):
+def symbol_text(left, right):
     height = 20 * max(len(left), len(right)) + 20
     lines = HEADER[:2] + ['K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}'] + HEADER[3:]
     lines += ['L 4 -100 -10 100 -10 {}', 'L 4 -100 %d 100 %d {}' % (height - 10, height - 10),
@@ -66,8 +65,7 @@ def write_symbol(path, left, right):
             lines.append('L 4 %d %d %d %d {}' % (side * 120, y, side * 100, y))
             lines.append('T {%s} %d %d 0 %d 0.2 0.2 {}' % (name, side * 95, y - 6, 1 if side > 0 else 0))
     lines += ['T {@symname} -90 %d 0 0 0.25 0.25 {}' % (height - 5), 'T {@name} -90 -30 0 0 0.2 0.2 {}']
-    with open(path, 'w') as handle:
-        handle.write('\n'.join(lines) + '\n')
+    return '\n'.join(lines) + '\n'
 
 
 def ports(sheet, left, right):
@@ -197,13 +195,25 @@ BLOCKS = {'cosqef_transconductor': transconductor, 'cosqef_negative_gm': negativ
 
 
 def main():
+    check = '--check' in sys.argv[1:]
     folder = os.path.dirname(os.path.abspath(__file__))
+    stale = 0
     for cell, draw in BLOCKS.items():
         sheet, left, right = draw(folder)
-        sheet.write(os.path.join(folder, cell + '.sch'))
-        write_symbol(os.path.join(folder, cell + '.sym'), left, right)
-        print('wrote', cell)
-    return 0
+        for suffix, text in (('.sch', sheet.text_of()), ('.sym', symbol_text(left, right))):
+            path = os.path.join(folder, cell + suffix)
+            if check:
+                current = open(path).read() if os.path.exists(path) else None
+                if current != text:
+                    print('stale:', path)
+                    stale += 1
+                else:
+                    print('current:', path)
+            else:
+                with open(path, 'w') as handle:
+                    handle.write(text)
+                print('wrote', path)
+    return 1 if stale else 0
 
 
 if __name__ == '__main__':

@@ -1,0 +1,39 @@
+# COSQEF build
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank cosqef_buffer
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+TYPICAL_BENCHES := ac noise tone power
+
+.PHONY: all netlist check-generated typical unit test clean
+
+all: typical
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "netlisting $< failed"; cat build/xschem/$*.log; exit 1; }
+
+# check that committed generated files are current
+check-generated:
+	$(PYTHON) model/inductor.py --check
+	$(PYTHON) xschem/draw.py --check
+
+# trim at typical and print the results
+typical: netlist check-generated
+	@for bench in $(TYPICAL_BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/cosqef.toml $$bench --corner tt || exit 1; \
+	done
+
+unit: netlist check-generated
+	$(PYTHON) -m pytest -v tests
+
+test: unit
+	signoff run signoff/cosqef.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+* COSQEF testbench harness
+
+* The including deck closes the stimulus loop with its own source from node
+* stim to ground (a 0 V source where only AC is run).
+
+.param ind_q6=0
+.param qcode=0 fcode=8
+.param tran_max_step=4p
+.csparam tran_max_step={tran_max_step}
+
+* supply and PTAT reference current
+vsup vdd 0 {vdd}
+Biref vdd iref i = 50u*(temper + 273.15)/300.15
+
+* circuit temperature, read back by the noise figure
+Btemp temp_sense 0 v = temper
+Rtemp temp_sense 0 1k
+
+* code bits at 0 or vdd, 1 kOhm source resistance
+Eq0 q0_drive 0 vdd 0 {qcode - 2*floor(qcode/2)}
+Eq1 q1_drive 0 vdd 0 {floor(qcode/2) - 2*floor(qcode/4)}
+Eq2 q2_drive 0 vdd 0 {floor(qcode/4) - 2*floor(qcode/8)}
+Eq3 q3_drive 0 vdd 0 {floor(qcode/8) - 2*floor(qcode/16)}
+Eq4 q4_drive 0 vdd 0 {floor(qcode/16) - 2*floor(qcode/32)}
+Rq0 q0_drive q0 1k
+Rq1 q1_drive q1 1k
+Rq2 q2_drive q2 1k
+Rq3 q3_drive q3 1k
+Rq4 q4_drive q4 1k
+Ef0 f0_drive 0 vdd 0 {fcode - 2*floor(fcode/2)}
+Ef1 f1_drive 0 vdd 0 {floor(fcode/2) - 2*floor(fcode/4)}
+Ef2 f2_drive 0 vdd 0 {floor(fcode/4) - 2*floor(fcode/8)}
+Ef3 f3_drive 0 vdd 0 {floor(fcode/8) - 2*floor(fcode/16)}
+Rf0 f0_drive f0 1k
+Rf1 f1_drive f1 1k
+Rf2 f2_drive f2 1k
+Rf3 f3_drive f3 1k
+
+* 50 Ohm source with its AC drive
+Vsrc src_emf stim dc 0 ac 1
+Rsrc src_emf src 50
+
+* ideal centre-tapped 1:1 balun
+* The F sources draw from the primary the current that each secondary half
+* delivers, so the filter's input impedance loads the 50 Ohm source.
+Ebal_p bal_p 0 src 0 0.5
+Ebal_n bal_n 0 src 0 -0.5
+Vbal_p bal_p drive_p 0
+Vbal_n bal_n drive_n 0
+Fbal_p src 0 Vbal_p 0.5
+Fbal_n src 0 Vbal_n -0.5
+
+* AC coupling to the input gates
+Cin_p drive_p inp 20p
+Cin_n drive_n inn 20p
+
+* filter
+Xdut vdd 0 inp inn outp outn iref q0 q1 q2 q3 q4 f0 f1 f2 f3 cosqef
+
+* mixer switching quad as the load
+XMquad1 0 outp 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+XMquad2 0 outp 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+XMquad3 0 outn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+XMquad4 0 outn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4

@@ -1,0 +1,282 @@
+* COSQEF trim search
+
+.control
+
+* Keep the search state in the const plot, which outlives every analysis.
+* Compare with gt, lt, ge, le, eq and ne only, because ngspice reads < and >
+* as redirections.
+setplot const
+let trim_target = 2440e6
+let trim_q_target = 30
+let trim_f = 8
+let trim_q = 0
+let trim_phase = 1
+let trim_reach = 0
+if $?reach_walk
+  let trim_reach = 1
+end
+
+let code_f = 8
+let code_q = 0
+let code_tank = 0
+let search_low = -1
+let search_high = 16
+let search_f0 = vector(16)*0
+let search_q = vector(16)*0
+let search_edge = vector(16)*0
+let walk_code = 0
+let walk_sign0 = 0
+let walk_best = 0
+let walk_best_error = 1e9
+let reach_code = 0
+let reach_sign0 = 0
+let reach_q = vector(64)*0
+let reach_stable = vector(64)*0
+
+let meas_f0 = 0
+let meas_q = 0
+let meas_gain_db = 0
+let meas_sign = 0
+let meas_ok = 0
+let meas_edge = 0
+let zoom_start = 2e9
+let zoom_stop = 3e9
+let zoom_points = 101
+let zoom_count = 0
+let zoom_done = 0
+let corner_f0 = 0
+let corner_q = 0
+let corner_gain_db = 0
+let corner_sign = 0
+let trim_f0 = 0
+let trim_q_loaded = 0
+
+* Phases: 1 f search, 2 q walk, 3 f search again, 4 Q at every code for the
+* reach bench, 5 the trimmed filter at the corner, 6 done.
+while trim_phase lt 6
+
+  * choose the codes of this step
+  if trim_phase eq 1 or trim_phase eq 3
+    let code_f = floor((search_low + search_high)/2)
+    let code_q = trim_q
+  end
+  if trim_phase eq 2
+    let code_f = trim_f
+    let code_q = walk_code
+  end
+  if trim_phase eq 4
+    let code_f = trim_f
+    let code_q = reach_code
+  end
+  if trim_phase eq 5
+    let code_f = trim_f
+    let code_q = trim_q
+    let code_tank = 0
+  end
+
+  * set the codes, then the trim condition
+  alterparam fcode = $&code_f
+  alterparam qcode = $&code_q
+  alterparam ind_q6 = $&code_tank
+  reset
+  if trim_phase lt 5
+    option temp=27
+    alter vsup dc=1.2
+  end
+
+  * Sweep the AC response, then zoom in on the peak until the -3 dB band
+  * holds at least 20 points, so that Q is within 1% after interpolation.
+  let meas_ok = 0
+  let meas_edge = 0
+  let zoom_start = 2e9
+  let zoom_stop = 3e9
+  let zoom_points = 101
+  let zoom_count = 0
+  let zoom_done = 0
+  while zoom_done eq 0
+    let zoom_count = zoom_count + 1
+    save v(inp) v(inn) v(outp) v(outn)
+    ac lin $&zoom_points $&zoom_start $&zoom_stop
+    let sweep_h = (v(outp) - v(outn))/(v(inp) - v(inn))
+    let sweep_m = mag(sweep_h)
+    let sweep_f = real(frequency)
+    let sweep_i = vector(length(sweep_m))
+    let sweep_step = sweep_f[1] - sweep_f[0]
+    let sweep_last = length(sweep_m) - 1
+    let peak_i = vecmax(sweep_i*(sweep_m ge vecmax(sweep_m)))
+
+    * a peak on the sweep's edge has no Q
+    if peak_i eq 0 or peak_i eq sweep_last
+      let meas_f0 = sweep_f[peak_i]
+      let meas_edge = 1
+      let zoom_done = 1
+    else
+
+      * interpolate the peak by a parabola
+      let y_left = sweep_m[peak_i - 1]
+      let y_mid = sweep_m[peak_i]
+      let y_right = sweep_m[peak_i + 1]
+      let peak_shift = 0.5*(y_left - y_right)/(y_left - 2*y_mid + y_right)
+      let peak_f = sweep_f[peak_i] + peak_shift*sweep_step
+      let peak_m = y_mid - 0.25*(y_left - y_right)*peak_shift
+      let level = peak_m/sqrt(2)
+
+      * interpolate both -3 dB points
+      let below = sweep_m lt level
+      let low_count = length(sweep_m)*mean(below*(sweep_i lt peak_i))
+      let high_count = length(sweep_m)*mean(below*(sweep_i gt peak_i))
+      if low_count gt 0.5 and high_count gt 0.5
+        let low_j = vecmax(sweep_i*below*(sweep_i lt peak_i))
+        let high_j = vecmin(sweep_i + 1e6*(1 - below*(sweep_i gt peak_i)))
+        let f_low = sweep_f[low_j] + (level - sweep_m[low_j])/(sweep_m[low_j + 1] - sweep_m[low_j])*sweep_step
+        let f_high = sweep_f[high_j - 1] + (sweep_m[high_j - 1] - level)/(sweep_m[high_j - 1] - sweep_m[high_j])*sweep_step
+        let band = f_high - f_low
+        if band ge 20*sweep_step
+          let meas_f0 = peak_f
+          let meas_q = peak_f/band
+          let meas_gain_db = 20*log10(peak_m)
+          let meas_sign = 2*(real(sweep_h[peak_i]) gt 0) - 1
+          let meas_ok = 1
+          let zoom_done = 1
+        else
+          let zoom_start = peak_f - 1.5*band
+          let zoom_stop = peak_f + 1.5*band
+          let zoom_points = 81
+        end
+      else
+        if zoom_count eq 1
+          let zoom_done = 1
+        else
+          let zoom_span = 4*(zoom_stop - zoom_start)
+          let zoom_start = peak_f - zoom_span/2
+          let zoom_stop = peak_f + zoom_span/2
+        end
+      end
+    end
+    if zoom_count ge 6
+      let zoom_done = 1
+    end
+    destroy all
+  end
+
+  * report the step
+  let step_f0_mhz = floor(meas_f0/1e4 + 0.5)/100
+  let step_q = floor(meas_q*100 + 0.5)/100
+  echo "trim step: phase $&trim_phase f $&code_f q $&code_q tank $&code_tank f0_mhz $&step_f0_mhz q_loaded $&step_q sign $&meas_sign ok $&meas_ok edge $&meas_edge sweeps $&zoom_count"
+
+  * An f search may see its peak on the sweep's edge, since it needs only
+  * the side of the target. Every other step needs a whole peak.
+  if meas_ok eq 0
+    if meas_edge eq 0 or trim_phase eq 2 or trim_phase gt 3
+      echo "Error: trim found no AC peak with both -3 dB points at f code $&code_f, q code $&code_q (phase $&trim_phase)"
+      quit 1
+    end
+  end
+
+  * f search: bisect, then keep the nearer of the two bracketing codes
+  if trim_phase eq 1 or trim_phase eq 3
+    let search_f0[code_f] = meas_f0
+    let search_q[code_f] = meas_q
+    let search_edge[code_f] = meas_edge
+    if meas_f0 ge trim_target
+      let search_low = code_f
+    else
+      let search_high = code_f
+    end
+    if search_high - search_low le 1
+      if search_low lt 0
+        let step_f0_mhz = search_f0[0]/1e6
+        echo "Error: trim f search ran off the code range: f0 at f code 0 is $&step_f0_mhz MHz, below the target"
+        quit 1
+      end
+      if search_high gt 15
+        let step_f0_mhz = search_f0[15]/1e6
+        echo "Error: trim f search ran off the code range: f0 at f code 15 is $&step_f0_mhz MHz, above the target"
+        quit 1
+      end
+      if search_f0[search_low] - trim_target le trim_target - search_f0[search_high]
+        let trim_f = search_low
+      else
+        let trim_f = search_high
+      end
+      if search_edge[trim_f] gt 0
+        echo "Error: trim f search chose f code $&trim_f, whose peak lies on the sweep's edge"
+        quit 1
+      end
+      let search_low = -1
+      let search_high = 16
+      if trim_phase eq 1
+        let trim_phase = 2
+      else
+        let trim_f0 = search_f0[trim_f]
+        let trim_q_loaded = search_q[trim_f]
+        let trim_phase = 5 - trim_reach
+      end
+    end
+
+  else
+
+    * q walk: accept a code only while its sign matches q code 0's
+    if trim_phase eq 2
+      if walk_code eq 0
+        let walk_sign0 = meas_sign
+      end
+      if meas_sign ne walk_sign0
+        let trim_q = walk_best
+        let trim_phase = 3
+      else
+        if abs(meas_q - trim_q_target) lt walk_best_error
+          let walk_best = walk_code
+          let walk_best_error = abs(meas_q - trim_q_target)
+        end
+
+        * Q rises with the code among accepted codes, so once Q has passed
+        * the target every later code lies farther from it.
+        if meas_q ge trim_q_target
+          let trim_q = walk_best
+          let trim_phase = 3
+        else
+          if walk_code ge 31
+            echo "Error: trim q walk ran off the code range: loaded Q at q code 31 is $&step_q, below the target"
+            quit 1
+          end
+          let walk_code = walk_code + 1
+        end
+      end
+
+    else
+
+      * reach: loaded Q at every code of both tanks, stable by the sign test
+      if trim_phase eq 4
+        if reach_code eq 0
+          let reach_sign0 = meas_sign
+        end
+        let reach_index = 32*code_tank + reach_code
+        let reach_q[reach_index] = meas_q
+        let reach_stable[reach_index] = meas_sign eq reach_sign0
+        if meas_sign ne reach_sign0 or reach_code ge 31
+          let reach_code = 0
+          let code_tank = code_tank + 1
+          if code_tank gt 1
+            let trim_phase = 5
+          end
+        else
+          let reach_code = reach_code + 1
+        end
+
+      else
+
+        * the trimmed filter at the corner's supply and temperature
+        let corner_f0 = meas_f0
+        let corner_q = meas_q
+        let corner_gain_db = meas_gain_db
+        let corner_sign = meas_sign*walk_sign0
+        let trim_phase = 6
+      end
+    end
+  end
+end
+
+print trim_f trim_q
+
+.endc

@@ -1,0 +1,68 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. The table keeps
+each fault found, with its failing case, its severity, the change made, and the test or run
+that now covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - AC alone cannot tell a stable Q code from an oscillating one; at the fast corner a code
+       with Gnet = -2.14 mS reads Q 30.5 and would be chosen
+     - blocks the stability rows
+     - the trim walks up from q = 0 and accepts a code only while the sign of Re(Vout/Vin) at
+       the peak matches that of q = 0; the reach bench uses the same test
+     - the sign-test unit tests in tests/test_measure.py and tests/test_trim.py; the
+       stability rows in signoff run at fast_cold
+   * - R2
+     - a DAC top of twice the trimmed tail cannot reach Q 30 with the tank's Q at 6
+     - blocks q_reach
+     - 12 base units and 31 binary units of 3.5 times the DAC diode; simulated gm follows the
+       current to the power 0.6, so the top code carries 2.9 times the tail of Q 30 at typical
+     - the reach bench (q_max_tank6) at every corner
+   * - R3
+     - one iref slope for every tail cannot hold gain and Q together, and gm's own fall with
+       temperature at fixed current was left out
+     - blocks q_loaded and gain
+     - iref stays PTAT; a slope stage in cosqef_q_dac gives the negative-gm tail alone a
+       steeper slope, set from simulated gm(T)
+     - the derivation in temperature_slope.rst; q_loaded and gain at all four temperature corners
+   * - R4
+     - with Vov = 0.12 V the pair compresses too early, worse at -20 C
+     - blocks ip1db
+     - pair W = 40 um at 2 mA a side gives Vov of about 0.24 V at 27 C
+     - ip1db at slow_cold and fast_cold
+   * - R5
+     - an input common mode of 0.9 V leaves the input tail no headroom at slow_hot
+     - risks gain
+     - input gates biased 0.1 V below vdd through rppd resistors
+     - the operating-point lines (headroom_*) in the ac bench's log at slow_cold and slow_hot
+   * - R6
+     - a plain binary frequency search can stop a whole step from 2.44 GHz
+     - risks f0
+     - the search ends on the nearer of the two bracketing codes
+     - the bracketing unit tests in tests/test_measure.py; f0 at slow_cold and slow_hot
+   * - R7
+     - Gear integration damps the tank by more than one Q code
+     - risks stability, function and ip1db
+     - transient benches use trapezoidal integration and a 4 ps maximum step
+     - tests/test_rlc_decay.py, a kicked RLC of Q 30 decaying at w/(2Q) within 2 %
+   * - R8
+     - the stability bench has no answer when no code grows, and growth near onset is slow
+     - risks the stability rows
+     - margin_codes is the first growing code (32 if none) less the trimmed code; growth is
+       judged from decay rates extrapolated to the crossing and confirmed there
+     - the no-growth margin unit test in tests/test_measure.py; stability at slow_hot
+   * - R9
+     - a linear scan for the first growing code costs 10 to 20 minutes of CI
+     - costs time
+     - the stability bench bisects over the codes above the trimmed one
+     - the stability bench's time in the CI log
