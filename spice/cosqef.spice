@@ -6,9 +6,10 @@ xbuf vdd tank_bp tank_bn iref vss outp outn cosqef_buffer
 xind ind_p ind_n vdd cosqef_inductor
 
 * estimated wire loads outside the core
-* 120 um TopMetal2 feed from the core edge to the spiral, 6 um wide
-rwindp tankp ind_p 0.3
-rwindn tankn ind_n 0.3
+* The spiral abuts the core, so its feeds are 40 um of TopMetal2, 10 um wide.
+* Every 0.1 Ohm here costs about 5% of the tank's Q.
+rwindp tankp ind_p 0.05
+rwindn tankn ind_n 0.05
 cwindp ind_p vss 20f
 cwindn ind_n vss 20f
 * buffer taps the tank rails at the core edge over Metal3

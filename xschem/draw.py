@@ -138,7 +138,7 @@ def buffer(folder):
 
 
 BITS = 5
-BASE_UNITS = 12
+BASE_UNITS = 10
 
 
 def q_dac(folder):
@@ -173,8 +173,8 @@ def q_dac(folder):
 
     # base current
     sheet.device('nmos', 'M10', 0, 2000, {'d': 'tail', 'g': 'ndac', 's': 'vss', 'b': 'vss'},
-                 {'w': '%du' % (7 * BASE_UNITS), 'l': '0.3u', 'ng': 2 * BASE_UNITS},
-                 '%d units always on: code 0 stays below Q 18' % BASE_UNITS)
+                 {'w': '%gu' % (8.5 * BASE_UNITS), 'l': '0.3u', 'ng': 2 * BASE_UNITS},
+                 '%d units always on: Q 13 at code 0' % BASE_UNITS)
 
     # binary units and switches
     x = 800
@@ -184,14 +184,55 @@ def q_dac(folder):
                      {'w': '%du' % (4 << bit), 'l': '0.13u', 'ng': 1 << bit}, 'switch: 4u per unit, under 30 mV drop')
         for unit in range(1 << bit):
             sheet.device('nmos', 'MU%d_%d' % (bit, unit), x, 200 + 200 * unit,
-                         {'d': drain, 'g': 'ndac', 's': 'vss', 'b': 'vss'}, {'w': '7u', 'l': '0.3u', 'ng': 2},
-                         'unit: 3.5 x the DAC diode, about 10% of Q a code' if unit == 0 else '')
+                         {'d': drain, 'g': 'ndac', 's': 'vss', 'b': 'vss'}, {'w': '8.5u', 'l': '0.3u', 'ng': 2},
+                         'unit: 4.25 x the DAC diode, about 10% of Q a code near Q 30' if unit == 0 else '')
+        x += 600
+    return sheet, left, right
+
+
+FREQUENCY_BITS = 4
+
+
+def cap_bank(folder):
+    left = [('tankp', 'inout'), ('tankn', 'inout')] + [('f%d' % bit, 'in') for bit in range(FREQUENCY_BITS)]
+    left += [('vss', 'inout')]
+    right = []
+    sheet = Sheet('cosqef_cap_bank')
+    ports(sheet, left, right)
+
+    # fixed capacitance, split in both orientations so each rail sees one bottom plate
+    fixed = {'w': '33.58u', 'l': '33.58u'}
+    sheet.device('cap', 'C1', 0, 0, {'c0': 'tankp', 'c1': 'tankn'}, fixed,
+                 '1.70 pF: with C2 and the off bits, f0 6% above 2.44 GHz at f = 0')
+    sheet.device('cap', 'C2', 0, 200, {'c0': 'tankn', 'c1': 'tankp'}, fixed, 'matches C1')
+
+    # binary bits of unit slices
+    x = 600
+    for bit in range(FREQUENCY_BITS):
+        node_p, node_n = 'sp%d' % bit, 'sn%d' % bit
+        units = 1 << bit
+        sheet.device('nmos', 'MS%d' % bit, x, 0, {'d': node_p, 'g': 'f%d' % bit, 's': node_n, 'b': 'vss'},
+                     {'w': '%du' % (50 * units), 'l': '0.13u', 'ng': 6 * units},
+                     '50u per unit: 13 Ohm a unit, switch Q 70' if bit == 0 else 'scales with the bit')
+
+        # Pull both switch nodes down in either state, so that a bit that is on at
+        # power-up still starts conducting. 41 kOhm is 700 x the MSB's reactance.
+        sheet.device('res', 'RP%d' % bit, x, 200, {'p': node_p, 'm': 'vss'}, {'w': '0.5u', 'l': '80u'},
+                     '41 kOhm, 0.01 mS of tank loss' if bit == 0 else '')
+        sheet.device('res', 'RN%d' % bit, x, 400, {'p': node_n, 'm': 'vss'}, {'w': '0.5u', 'l': '80u'})
+        for unit in range(units):
+            y = 600 + 400 * unit
+            unit_size = {'w': '10.42u', 'l': '10.42u'}
+            sheet.device('cap', 'CP%d_%d' % (bit, unit), x, y, {'c0': 'tankp', 'c1': node_p}, unit_size,
+                         '163 fF: 68 fF of tank a code, 20 MHz' if bit == 0 and unit == 0 else '')
+            sheet.device('cap', 'CN%d_%d' % (bit, unit), x, y + 200, {'c0': 'tankn', 'c1': node_n}, unit_size)
         x += 600
     return sheet, left, right
 
 
 BLOCKS = {'cosqef_transconductor': transconductor, 'cosqef_negative_gm': negative_gm,
-          'cosqef_buffer': buffer, 'cosqef_q_dac': q_dac}
+          'cosqef_buffer': buffer, 'cosqef_q_dac': q_dac,
+          'cosqef_cap_bank': cap_bank}
 
 
 def main():
