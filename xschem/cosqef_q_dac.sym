@@ -38,5 +38,8 @@ T {vss} -95 144 0 0 0.2 0.2 {}
 B 5 117.5 7.5 122.5 12.5 {name=tail dir=inout}
 L 4 120 10 100 10 {}
 T {tail} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=nbias dir=out}
+L 4 120 30 100 30 {}
+T {nbias} 95 24 0 1 0.2 0.2 {}
 T {@symname} -90 175 0 0 0.25 0.25 {}
 T {@name} -90 -30 0 0 0.2 0.2 {}

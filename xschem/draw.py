@@ -143,38 +143,44 @@ BASE_UNITS = 10
 
 def q_dac(folder):
     left = [('vdd', 'inout'), ('iref', 'in')] + [('q%d' % bit, 'in') for bit in range(BITS)] + [('vss', 'inout')]
-    right = [('tail', 'inout')]
+    right = [('tail', 'inout'), ('nbias', 'out')]
     sheet = Sheet('cosqef_q_dac')
     ports(sheet, left, right)
 
-    # reference diode
-    sheet.device('nmos', 'M1', 0, 0, {'d': 'iref', 'g': 'iref', 's': 'vss', 'b': 'vss'},
+    # reference diode with the cascode bias above it
+    sheet.device('res', 'RS', 0, -200, {'p': 'iref', 'm': 'nbias'}, {'w': '0.5u', 'l': '6u'},
+                 '3 kOhm: iref pin sits 0.15 V above nbias to bias the cascodes')
+    sheet.device('nmos', 'M1', 0, 0, {'d': 'nbias', 'g': 'nbias', 's': 'vss', 'b': 'vss'},
                  {'w': '2u', 'l': '0.3u', 'ng': 1}, 'unit of every nbias mirror: 50 uA PTAT')
 
     # slope stage
-    sheet.device('nmos', 'M2', 0, 200, {'d': 'pgate', 'g': 'iref', 's': 'vss', 'b': 'vss'},
+    sheet.device('nmos', 'M2', 0, 200, {'d': 'cascode2', 'g': 'nbias', 's': 'vss', 'b': 'vss'},
                  {'w': '4u', 'l': '0.3u', 'ng': 1}, '2 x iref into the PMOS mirror')
+    sheet.device('nmos', 'MC2', 400, 200, {'d': 'pgate', 'g': 'iref', 's': 'cascode2', 'b': 'vss'},
+                 {'w': '8u', 'l': '0.3u', 'ng': 2}, 'cascode: holds M2 off the supply')
     sheet.device('pmos', 'M3', 0, 400, {'d': 'pgate', 'g': 'pgate', 's': 'vdd', 'b': 'vdd'},
-                 {'w': '8u', 'l': '0.5u', 'ng': 2}, 'PMOS diode; long L for matching')
+                 {'w': '32u', 'l': '0.5u', 'ng': 4}, 'wide PMOS diode leaves the cascode 0.2 V')
     sheet.device('pmos', 'M4', 0, 600, {'d': 'ctat', 'g': 'pgate', 's': 'vdd', 'b': 'vdd'},
-                 {'w': '8u', 'l': '0.5u', 'ng': 2}, '100 uA PTAT into the subtracting node')
-    sheet.device('res', 'R1', 0, 800, {'p': 'ctat', 'm': 'vss'}, {'w': '0.5u', 'l': '10u'},
-                 'takes about 65 uA, falling with temperature, from the PTAT current')
+                 {'w': '32u', 'l': '0.5u', 'ng': 4}, 'PTAT current into the subtracting node')
+    sheet.device('res', 'R1', 0, 800, {'p': 'ctat', 'm': 'vss'}, {'w': '0.5u', 'l': '12u'},
+                 'takes a current falling with temperature from the PTAT current')
     sheet.device('nmos', 'M5', 0, 1000, {'d': 'ctat', 'g': 'ctat', 's': 'vss', 'b': 'vss'},
                  {'w': '8u', 'l': '0.3u', 'ng': 2}, 'wide, so its Vgs falls with temperature')
-    sheet.device('nmos', 'M6', 0, 1200, {'d': 'pcopy', 'g': 'ctat', 's': 'vss', 'b': 'vss'},
+    sheet.device('nmos', 'M6', 0, 1200, {'d': 'cascode6', 'g': 'ctat', 's': 'vss', 'b': 'vss'},
                  {'w': '8u', 'l': '0.3u', 'ng': 2}, 'copies the remainder 1:1')
+    sheet.device('nmos', 'MC6', 400, 1200, {'d': 'pcopy', 'g': 'iref', 's': 'cascode6', 'b': 'vss'},
+                 {'w': '8u', 'l': '0.3u', 'ng': 2}, 'matches MC2')
     sheet.device('pmos', 'M7', 0, 1400, {'d': 'pcopy', 'g': 'pcopy', 's': 'vdd', 'b': 'vdd'},
-                 {'w': '8u', 'l': '0.5u', 'ng': 2}, 'matches M3')
+                 {'w': '32u', 'l': '0.5u', 'ng': 4}, 'matches M3')
     sheet.device('pmos', 'M8', 0, 1600, {'d': 'ndac', 'g': 'pcopy', 's': 'vdd', 'b': 'vdd'},
-                 {'w': '10u', 'l': '0.5u', 'ng': 2}, '1.25 x the remainder into the DAC diode')
+                 {'w': '60u', 'l': '0.5u', 'ng': 6}, '1.9 x the remainder into the DAC diode')
     sheet.device('nmos', 'M9', 0, 1800, {'d': 'ndac', 'g': 'ndac', 's': 'vss', 'b': 'vss'},
-                 {'w': '2u', 'l': '0.3u', 'ng': 1}, 'DAC diode: a quarter unit')
+                 {'w': '2u', 'l': '0.3u', 'ng': 1}, 'DAC diode')
 
     # base current
     sheet.device('nmos', 'M10', 0, 2000, {'d': 'tail', 'g': 'ndac', 's': 'vss', 'b': 'vss'},
-                 {'w': '%gu' % (8.5 * BASE_UNITS), 'l': '0.3u', 'ng': 2 * BASE_UNITS},
-                 '%d units always on: Q 13 at code 0' % BASE_UNITS)
+                 {'w': '%du' % (8 * BASE_UNITS), 'l': '0.3u', 'ng': 2 * BASE_UNITS},
+                 '%d units always on: Q 14 at code 0' % BASE_UNITS)
 
     # binary units and switches
     x = 800
@@ -184,8 +190,8 @@ def q_dac(folder):
                      {'w': '%du' % (4 << bit), 'l': '0.13u', 'ng': 1 << bit}, 'switch: 4u per unit, under 30 mV drop')
         for unit in range(1 << bit):
             sheet.device('nmos', 'MU%d_%d' % (bit, unit), x, 200 + 200 * unit,
-                         {'d': drain, 'g': 'ndac', 's': 'vss', 'b': 'vss'}, {'w': '8.5u', 'l': '0.3u', 'ng': 2},
-                         'unit: 4.25 x the DAC diode, about 10% of Q a code near Q 30' if unit == 0 else '')
+                         {'d': drain, 'g': 'ndac', 's': 'vss', 'b': 'vss'}, {'w': '8u', 'l': '0.3u', 'ng': 2},
+                         'unit: 4 x the DAC diode, about 11% of Q a code near Q 30' if unit == 0 else '')
         x += 600
     return sheet, left, right
 
