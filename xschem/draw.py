@@ -138,7 +138,7 @@ def buffer(folder):
 
 
 BITS = 5
-BASE_UNITS = 10
+BASE_UNITS = 9
 
 
 def q_dac(folder):
@@ -162,12 +162,12 @@ def q_dac(folder):
                  {'w': '32u', 'l': '0.5u', 'ng': 4}, 'wide PMOS diode leaves the cascode 0.2 V')
     sheet.device('pmos', 'M4', 0, 600, {'d': 'ctat', 'g': 'pgate', 's': 'vdd', 'b': 'vdd'},
                  {'w': '32u', 'l': '0.5u', 'ng': 4}, 'PTAT current into the subtracting node')
-    sheet.device('res', 'R1', 0, 800, {'p': 'ctat', 'm': 'vss'}, {'w': '0.5u', 'l': '12u'},
+    sheet.device('res', 'R1', 0, 800, {'p': 'ctat', 'm': 'vss'}, {'w': '0.5u', 'l': '10.5u'},
                  'takes a current falling with temperature from the PTAT current')
     sheet.device('nmos', 'M5', 0, 1000, {'d': 'ctat', 'g': 'ctat', 's': 'vss', 'b': 'vss'},
-                 {'w': '8u', 'l': '0.3u', 'ng': 2}, 'wide, so its Vgs falls with temperature')
+                 {'w': '24u', 'l': '0.3u', 'ng': 6}, 'wide, so its Vgs falls with temperature')
     sheet.device('nmos', 'M6', 0, 1200, {'d': 'cascode6', 'g': 'ctat', 's': 'vss', 'b': 'vss'},
-                 {'w': '8u', 'l': '0.3u', 'ng': 2}, 'copies the remainder 1:1')
+                 {'w': '24u', 'l': '0.3u', 'ng': 6}, 'copies the remainder 1:1')
     sheet.device('nmos', 'MC6', 400, 1200, {'d': 'pcopy', 'g': 'iref', 's': 'cascode6', 'b': 'vss'},
                  {'w': '8u', 'l': '0.3u', 'ng': 2}, 'matches MC2')
     sheet.device('pmos', 'M7', 0, 1400, {'d': 'pcopy', 'g': 'pcopy', 's': 'vdd', 'b': 'vdd'},
@@ -180,7 +180,7 @@ def q_dac(folder):
     # base current
     sheet.device('nmos', 'M10', 0, 2000, {'d': 'tail', 'g': 'ndac', 's': 'vss', 'b': 'vss'},
                  {'w': '%du' % (8 * BASE_UNITS), 'l': '0.3u', 'ng': 2 * BASE_UNITS},
-                 '%d units always on: Q 14 at code 0' % BASE_UNITS)
+                 '%d units always on: Q 15 at code 0' % BASE_UNITS)
 
     # binary units and switches
     x = 800
