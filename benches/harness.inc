@@ -9,7 +9,9 @@
 .csparam tran_max_step={tran_max_step}
 
 * supply and PTAT reference current
-vsup vdd 0 {vdd}
+* The supply holds still unless a bench sets supply_ramp to a rise time.
+.param supply_ramp=0
+vsup vdd 0 dc {vdd} pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1e-12)} {vdd})
 Biref vdd iref i = 50u*(temper + 273.15)/300.15
 
 * circuit temperature, read back by the noise figure

@@ -228,9 +228,9 @@ def cap_bank(folder):
         sheet.device('res', 'RN%d' % bit, x, 400, {'p': node_n, 'm': 'vss'}, {'w': '0.5u', 'l': '80u'})
         for unit in range(units):
             y = 600 + 400 * unit
-            unit_size = {'w': '10.42u', 'l': '10.42u'}
+            unit_size = {'w': '10.15u', 'l': '10.15u'}
             sheet.device('cap', 'CP%d_%d' % (bit, unit), x, y, {'c0': 'tankp', 'c1': node_p}, unit_size,
-                         '163 fF: 68 fF of tank a code, 20 MHz' if bit == 0 and unit == 0 else '')
+                         '155 fF: 65 fF of tank a code, 19 MHz' if bit == 0 and unit == 0 else '')
             sheet.device('cap', 'CN%d_%d' % (bit, unit), x, y + 200, {'c0': 'tankn', 'c1': node_n}, unit_size)
         x += 600
     return sheet, left, right
