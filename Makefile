@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank cosqef_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-TYPICAL_BENCHES := ac noise tone power
+BENCHES := ac noise p1db stability reach tone power startup
 
 .PHONY: all netlist check-generated typical unit test clean
 
@@ -24,10 +24,13 @@ check-generated:
 
 # trim at typical and print the results
 typical: netlist check-generated
-	@for bench in $(TYPICAL_BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/cosqef.toml $$bench --corner tt || exit 1; \
+	@for bench in $(BENCHES); do \
+	  echo "running $$bench at tt"; \
+	  signoff sim signoff/cosqef.toml $$bench --corner tt > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
 	done
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/cosqef.sim.$$bench/spec/table.md; done
 
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests

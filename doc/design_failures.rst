@@ -24,3 +24,46 @@ The subtracting diode is now a separate 8 um device at low current density, whos
 falls with temperature, and a second mirror copies the remainder into the DAC diode.
 The first runs of both versions were scratch AC sweeps of the whole filter at typical
 with an ideal 1 nH stand-in for the spiral.
+
+Inductor feed resistance
+------------------------
+
+The first top level joined the spiral to the core through 120 um of 6 um wide
+TopMetal2 (0.3 Ohm a side). That resistance is in series with the spiral's own 1 Ohm a
+side, so it raised the tank's loss from 8.2 mS to 10.6 mS, and the trim needed q = 30 of
+31 for Q 30. The spiral now abuts the core with 40 um by 10 um feeds (0.05 Ohm a side),
+and the tank's loss is 8.6 mS. The loss of each branch came from a scratch AC run at
+2.44 GHz with a current injected across the tank and a 0 V probe in each branch
+(schematic, typical).
+
+Q DAC too weak for the tank at Q 6
+----------------------------------
+
+With 12 base units and units of 3.5 times the DAC diode, the reach bench topped out near
+Q 29 with the tank's Q at 6, and at the slow process it reached only Q 26. The pair's
+gm follows its current only to the power 0.5 to 0.6 at these currents, so the top code
+must carry about 1.7 times the trimmed tail at typical and more at the slow process.
+The unit is now 4 times the DAC diode and the DAC diode current was raised, so that the
+trim lands near q = 8 at typical and q = 10 at the slow process, and the top code gives
+Q 37 at the slow process (``signoff sim signoff/cosqef.toml reach --corner slow_cold``,
+schematic).
+
+Supply sensitivity of the slope stage
+-------------------------------------
+
+The first slope stage moved the negative-gm tail by 11 % for a 5 % supply step, so the
+slow corners at 1.14 V lost a fifth of their loaded Q and the fast corners at 1.26 V
+gained a third. slow_hot read Q 17.2 and 9.6 dB of gain. The cause was the output
+conductance of the L = 0.3 um mirrors whose drains follow vdd, multiplied by the
+subtraction in the slope stage. Cascodes on the two NMOS mirrors that feed and copy the
+subtracting node, biased from the iref pin, brought the tail's supply step to about 5 %
+(see the temperature slope note), and slow_hot now reads Q 20.7 and 11.2 dB.
+
+Frequency step at the slow corners
+----------------------------------
+
+With unit capacitors of 163 fF the ac bench measured a 22.5 MHz step to the next code at
+slow_cold, over the 22 MHz allowed for the trim's rounding. The worst-case MIM corner
+makes every bank capacitor 10 % larger while the fixed parasitics stay. The unit is now
+155 fF, which gives 16 MHz to 21 MHz over the five corners and still leaves one code
+free at each end of the range.

@@ -25,8 +25,9 @@ that now covers it. No limit of the specification was eased.
    * - R2
      - a DAC top of twice the trimmed tail cannot reach Q 30 with the tank's Q at 6
      - blocks q_reach
-     - 12 base units and 31 binary units of 3.5 times the DAC diode; simulated gm follows the
-       current to the power 0.6, so the top code carries 2.9 times the tail of Q 30 at typical
+     - 9 base units and 31 binary units of 4 times the DAC diode; simulated gm follows the
+       current to the power 0.5 to 0.6, so the top code carries about 2.3 times the trimmed
+       tail at typical and 2 times at the slow process
      - the reach bench (q_max_tank6) at every corner
    * - R3
      - one iref slope for every tail cannot hold gain and Q together, and gm's own fall with
