@@ -59,11 +59,50 @@ that now covers it. No limit of the specification was eased.
    * - R8
      - the stability bench has no answer when no code grows, and growth near onset is slow
      - risks the stability rows
-     - margin_codes is the first growing code (32 if none) less the trimmed code; growth is
-       judged from decay rates extrapolated to the crossing and confirmed there
-     - the no-growth margin unit test in tests/test_measure.py; stability at slow_hot
+     - margin_codes is the first growing code (32 if none) less the trimmed code; a code is
+       judged over three envelope time constants, or from rates extrapolated from codes
+       already judged and confirmed on its own transient
+     - the no-growth and slow-decay cases in tests/test_stability.py; stability at slow_hot
    * - R9
      - a linear scan for the first growing code costs 10 to 20 minutes of CI
      - costs time
      - the stability bench bisects over the codes above the trimmed one
      - the stability bench's time in the CI log
+
+Second review
+-------------
+
+A second reading of the plan found three more faults. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - the bank's switch nodes were pulled low only while a bit is off, so with f = 8 at
+       power-up the MSB's nodes follow the tank towards vdd, the switch never turns on, and
+       f0 sits some 150 MHz high while every bench, starting from an operating point, passes
+     - blocks f0 after power-up
+     - every switch node has a permanent 41 kOhm rppd pull-down in both states
+     - the startup bench's own row bank_startup (f0 after a 100 ns supply ramp at f = 8
+       against the AC f0) at every corner
+   * - S2
+     - the binding rows are judged only on the schematic; 0.2 pF more layout capacitance
+       than estimated puts the highest f0 at the slow corner below 2410 MHz
+     - blocks f0 with the drawn core
+     - every binding row is to run on the extracted core inside cosqef at every corner
+     - not built yet; listed as extracted_rows in signoff/pending
+   * - S3
+     - the serial trim word had no field or bit order, so RTL packing {f, q} reads a
+       q = 11, f = 8 word as q = 24 and the filter oscillates, while a bench sharing the
+       packing passes
+     - blocks the trim word
+     - the word is q[4:0] then f[3:0], MSB first, sdi sampled on the rising edge of sck, and
+       the shadow register loads on the rising edge of sle while sck is idle
+     - not built yet; the control logic's bench must check it with asymmetric literal bit
+       strings (listed under logic in signoff/pending)
