@@ -10,7 +10,7 @@ setplot const
 
 * report the trimmed filter at the corner
 let f0_mhz = corner_f0/1e6
-let q_loaded = corner_q
+let q_loaded = corner_q*corner_sign
 let gain_db = corner_gain_db
 echo "f_code = $&trim_f"
 echo "q_code = $&trim_q"
@@ -40,9 +40,9 @@ alterparam fcode = $&step_trim_f
 reset
 ac lin 1201 2.2e9 2.8e9
 let step_response = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
-meas ac trim_f0 max_at step_response from=2.2e9 to=2.8e9
-let f_step_down_mhz = abs($low_f0 - trim_f0)/1e6
-let f_step_up_mhz = abs($high_f0 - trim_f0)/1e6
+meas ac step_f0 max_at step_response from=2.2e9 to=2.8e9
+let f_step_down_mhz = abs($low_f0 - step_f0)/1e6
+let f_step_up_mhz = abs($high_f0 - step_f0)/1e6
 echo "f_step_down_mhz = $&f_step_down_mhz"
 echo "f_step_up_mhz = $&f_step_up_mhz"
 

@@ -23,11 +23,11 @@ let search_low = -1
 let search_high = 16
 let search_f0 = vector(16)*0
 let search_q = vector(16)*0
-let search_edge = vector(16)*0
 let walk_code = 0
 let walk_sign0 = 0
 let walk_best = 0
 let walk_best_error = 1e9
+let walk_last_q = 0
 let reach_code = 0
 let reach_sign0 = 0
 let reach_q = vector(64)*0
@@ -86,6 +86,11 @@ while trim_phase lt 6
 
   * Sweep the AC response, then zoom in on the peak until the -3 dB band
   * holds at least 20 points, so that Q is within 1% after interpolation.
+  * Every result is cleared first, so a failed step leaves no stale value.
+  let meas_f0 = 0
+  let meas_q = 0
+  let meas_gain_db = 0
+  let meas_sign = 0
   let meas_ok = 0
   let meas_edge = 0
   let zoom_start = 2e9
@@ -105,11 +110,17 @@ while trim_phase lt 6
     let sweep_last = length(sweep_m) - 1
     let peak_i = vecmax(sweep_i*(sweep_m ge vecmax(sweep_m)))
 
-    * a peak on the sweep's edge has no Q
+    * A peak on the edge of the first sweep lies outside 2 to 3 GHz. A zoom
+    * that shows the peak on its edge has missed it, so recentre and widen.
     if peak_i eq 0 or peak_i eq sweep_last
-      let meas_f0 = sweep_f[peak_i]
-      let meas_edge = 1
-      let zoom_done = 1
+      if zoom_count eq 1
+        let meas_edge = 1
+        let zoom_done = 1
+      else
+        let zoom_span = 4*(zoom_stop - zoom_start)
+        let zoom_start = sweep_f[peak_i] - zoom_span/2
+        let zoom_stop = sweep_f[peak_i] + zoom_span/2
+      end
     else
 
       * interpolate the peak by a parabola
@@ -139,8 +150,15 @@ while trim_phase lt 6
           let meas_ok = 1
           let zoom_done = 1
         else
-          let zoom_start = peak_f - 1.5*band
-          let zoom_stop = peak_f + 1.5*band
+
+          * A peak much sharper than the step can give a band below two
+          * steps, or a negative one. Zoom to two steps each side of it then.
+          let zoom_half = 1.5*band
+          if zoom_half lt 2*sweep_step
+            let zoom_half = 2*sweep_step
+          end
+          let zoom_start = peak_f - zoom_half
+          let zoom_stop = peak_f + zoom_half
           let zoom_points = 81
         end
       else
@@ -164,20 +182,20 @@ while trim_phase lt 6
   let step_q = floor(meas_q*100 + 0.5)/100
   echo "trim step: phase $&trim_phase f $&code_f q $&code_q tank $&code_tank f0_mhz $&step_f0_mhz q_loaded $&step_q sign $&meas_sign ok $&meas_ok edge $&meas_edge sweeps $&zoom_count"
 
-  * An f search may see its peak on the sweep's edge, since it needs only
-  * the side of the target. Every other step needs a whole peak.
+  * stop on a failed measure
   if meas_ok eq 0
-    if meas_edge eq 0 or trim_phase eq 2 or trim_phase gt 3
-      echo "Error: trim found no AC peak with both -3 dB points at f code $&code_f, q code $&code_q (phase $&trim_phase)"
-      quit 1
+    if meas_edge gt 0
+      echo "Error: trim found no AC peak between 2 and 3 GHz, the response being largest at the sweep's edge, at f code $&code_f, q code $&code_q (phase $&trim_phase)"
+    else
+      echo "Error: trim found no AC peak with both -3 dB points after $&zoom_count sweeps at f code $&code_f, q code $&code_q (phase $&trim_phase)"
     end
+    quit 1
   end
 
   * f search: bisect, then keep the nearer of the two bracketing codes
   if trim_phase eq 1 or trim_phase eq 3
     let search_f0[code_f] = meas_f0
     let search_q[code_f] = meas_q
-    let search_edge[code_f] = meas_edge
     if meas_f0 ge trim_target
       let search_low = code_f
     else
@@ -199,10 +217,9 @@ while trim_phase lt 6
       else
         let trim_f = search_high
       end
-      if search_edge[trim_f] gt 0
-        echo "Error: trim f search chose f code $&trim_f, whose peak lies on the sweep's edge"
-        quit 1
-      end
+      let low_mhz = search_f0[search_low]/1e6
+      let high_mhz = search_f0[search_high]/1e6
+      echo "trim f search: f code $&search_low at $&low_mhz MHz and f code $&search_high at $&high_mhz MHz bracket the target, keeping f code $&trim_f"
       let search_low = -1
       let search_high = 16
       if trim_phase eq 1
@@ -225,14 +242,25 @@ while trim_phase lt 6
         let trim_q = walk_best
         let trim_phase = 3
       else
+
+        * Q must rise with the code while the sign holds. A falling Q means
+        * that q code 0 already oscillates or that the DAC is not monotonic.
+        if walk_code gt 0 and meas_q le walk_last_q
+          let last_q = floor(walk_last_q*100 + 0.5)/100
+          let previous_code = walk_code - 1
+          echo "Error: trim q walk saw loaded Q fall from $&last_q at q code $&previous_code to $&step_q at q code $&walk_code with the sign unchanged"
+          quit 1
+        end
+        let walk_last_q = meas_q
         if abs(meas_q - trim_q_target) lt walk_best_error
           let walk_best = walk_code
           let walk_best_error = abs(meas_q - trim_q_target)
         end
 
-        * Q rises with the code among accepted codes, so once Q has passed
-        * the target every later code lies farther from it.
-        if meas_q ge trim_q_target
+        * Once Q has passed the target every later accepted code lies
+        * farther from it, since Q rises with the code. Walk to q code 1 at
+        * least, to see that rise before trusting q code 0's sign.
+        if meas_q ge trim_q_target and walk_code gt 0
           let trim_q = walk_best
           let trim_phase = 3
         else
