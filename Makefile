@@ -26,7 +26,7 @@ check-generated:
 typical: netlist check-generated
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
-	  signoff sim signoff/cosqef.toml $$bench --corner tt > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
+	  signoff sim signoff/cosqef.toml $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
 	done
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"

@@ -48,11 +48,12 @@ alterparam tone_step_db = $&tone_step_db
 reset
 
 * run the transient with at most 4 ps a step, trapezoidal
+* The stop time is passed as six digits, so the end is checked to 10 ppm.
 option method=trap
 save v(outp) v(outn)
 tran 1p $&tone_stop 0 $&tran_max_step
 let tran_end = time[length(time) - 1]
-if tran_end lt tone_stop*(1 - 1e-6)
+if tran_end lt tone_stop*(1 - 1e-5)
   echo "Error: p1db transient stopped at $&tran_end s of $&tone_stop s"
   quit 1
 end

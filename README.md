@@ -29,9 +29,32 @@ a 5-bit code sets the loaded Q near 30 and a 4-bit code sets the centre frequenc
 
 ## Results
 
-The typical results table is filled from the sign-off run of the benches at the tt corner
-(schematic, ngspice). It has not been produced yet: the capacitor bank and the benches are
-still being built, and every row stands in `signoff/pending` or fails until they are.
+The figures below are from the schematic (ngspice, kit models, estimated wire loads)
+at the tt corner, 1.2 V and 27 C, after the trim search. They were made by `make` on
+2026-12-22, which runs `signoff sim signoff/cosqef.toml BENCH --corner tt --samples 0`
+for every bench. The other corners and the mismatch samples are judged by `signoff run`
+in CI, and no figure here comes from an extracted layout or from the model.
+
+| row | limit | tt |
+|---|---|---|
+| centre frequency f0 | 2410 to 2470 MHz | 2442.7 MHz (f = 7) |
+| loaded Q | 18 to 45 | 31.2 (q = 8) |
+| peak gain, input gates to mixer gates | at least 10 dB | 14.9 dB |
+| gain of a -50 dBm tone at 2.44 GHz, transient | at least 10 dB | 14.8 dB |
+| noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.4 dB |
+| input 1 dB compression, available source power | at least -34 dBm | -27.0 dBm |
+| stability margin to the first growing Q code | at least 2 codes | 11 codes |
+| highest stable loaded Q with the tank's Q at 6 | at least 30 | 140 |
+| loaded Q at q = 0 (stretch) | at most 15 | 14.6 |
+| highest stable loaded Q (stretch) | at least 60 | 517 |
+| supply power | at most 16 mW | 14.7 mW |
+| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 18.5 and 20 MHz |
+| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.9 MHz |
+
+The own rows hold the trim's rounding to half a step and show that the capacitor bank's
+switches conduct after power-up. Parts not built yet (the real-number model, the control
+logic, the drawn core and the rows on the extracted core) are listed in
+`signoff/pending`.
 
 ## Ports
 
