@@ -20,7 +20,7 @@ that now covers it. No limit of the specification was eased.
      - blocks the stability rows
      - the trim walks up from q = 0 and accepts a code only while the sign of Re(Vout/Vin) at
        the peak matches that of q = 0; the reach bench uses the same test
-     - the sign-test unit tests in tests/test_measure.py and tests/test_trim.py; the
+     - the sign-test cases in tests/test_trim.py, run on a behavioural stand-in; the
        stability rows in signoff run at fast_cold
    * - R2
      - a DAC top of twice the trimmed tail cannot reach Q 30 with the tank's Q at 6
@@ -50,7 +50,8 @@ that now covers it. No limit of the specification was eased.
      - a plain binary frequency search can stop a whole step from 2.44 GHz
      - risks f0
      - the search ends on the nearer of the two bracketing codes
-     - the bracketing unit tests in tests/test_measure.py; f0 at slow_cold and slow_hot
+     - the bracketing cases in tests/test_trim.py, nearer code above and below; f0 at
+       slow_cold and slow_hot
    * - R7
      - Gear integration damps the tank by more than one Q code
      - risks stability, function and ip1db
@@ -67,7 +68,8 @@ that now covers it. No limit of the specification was eased.
      - a linear scan for the first growing code costs 10 to 20 minutes of CI
      - costs time
      - the stability bench bisects over the codes above the trimmed one
-     - the stability bench's time in the CI log
+     - the spec group's time in the CI log (277 s for every bench at every corner, with the
+       ten mismatch samples, in the clean-clone run of 2026-12-22)
 
 Second review
 -------------
