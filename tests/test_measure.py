@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from test_trim import TANK_LOSS_S, Toy, ngspice_environment
+from spice_cases import ngspice_environment
+from test_trim import TANK_LOSS_S, Toy
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure.py"

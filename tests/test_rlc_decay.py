@@ -24,14 +24,6 @@ RESISTANCE = QUALITY * OMEGA * INDUCTANCE
 EXPECTED_RATE = OMEGA / (2 * QUALITY)
 TOLERANCE = 0.02
 RAIL = 1.2
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def spice_seconds(text):
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnum])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"unreadable time {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1)
 
 
 def only(pattern, text, where):

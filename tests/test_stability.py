@@ -1,14 +1,14 @@
 """Stability bench on a behavioural stand-in"""
 
 import math
-import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from spice_cases import case_parameters, case_text, ngspice_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "stability.sp"
@@ -24,29 +24,16 @@ TANK_INDUCTANCE = 1e-9
 TARGET_HZ = 2440e6
 TARGET_Q = 30
 TOP_CODE = 31
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 STEP_LINE = re.compile(
     r"^stability step (\d+): q code (\d+), envelope rate (\S+) per us over (\S+) ns \((\S+) e-folds\), "
     r"rate from judged codes (\S+) per us \(basis ([01])\), (grows|decays) \(([a-z0-9 -]+)\)$")
 FIGURES = ["trim_f", "trim_q", "first_growing_code", "margin_codes"]
 
 
-def spice_number(text):
-    match = re.fullmatch(r"(-?[0-9.]+(?:e-?\d+)?)([fpnum])?", text.strip().lower())
-    assert match, f"unreadable number {text!r}"
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1)
-
-
 def stand_in_defaults():
-    values = {}
-    for line in STAND_IN.read_text().splitlines():
-        match = re.fullmatch(r"\.param (stab_\w+)=(\S+)", line.strip())
-        if match:
-            values[match.group(1)] = spice_number(match.group(2))
     names = {"stab_cfix", "stab_cbit", "stab_gneg0", "stab_gneg_step", "stab_gneg_jump", "stab_jump_code",
              "stab_gneg_tc", "stab_hold"}
-    assert set(values) == names, f"stand-in parameters in {STAND_IN}: {sorted(values)}"
-    return values
+    return case_parameters(STAND_IN, "stab_", names)
 
 
 class StandIn:
@@ -95,39 +82,25 @@ class StandIn:
         return TOP_CODE + 1
 
 
-def bench_deck(stand_in, temp):
+def bench_deck(stand_in, temp, models):
     text = BENCH.read_text()
     for original, replacement in INCLUDES.items():
         text, count = re.subn(rf"^{re.escape(original)}$", replacement, text, flags=re.M)
         assert count == 1, f"the bench holds {original!r} {count} times"
     title, body = text.split("\n", 1)
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set, so the harness's quad has no MOS models"
-    models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (models / "models" / "cornerMOSlv.lib").is_file(), f"no MOS corner library under {models}"
     options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
     header = (f"{title}\n"
               f".lib {models}/models/cornerMOSlv.lib mos_tt\n"
               f".option seed=1 {options}\n"
               f".temp {temp}\n"
               ".param vdd=1.2\n")
-    model = STAND_IN.read_text()
-    for name, value in stand_in.values.items():
-        model, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value!r}", model, flags=re.M)
-        assert count == 1, f"{name} appears {count} times in {STAND_IN}"
-    return header + body, model, models
+    return header + body, case_text(STAND_IN, stand_in.values)
 
 
 def run_bench(folder, stand_in, temp=27):
     """Run the stability bench on the stand-in; return the exit code, steps, figures and log."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    deck, model, models = bench_deck(stand_in, temp)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        "set ngbehavior=hsa\n"
-        f"osdi {models}/osdi/psp103.osdi\n"
-        f"osdi {models}/osdi/r3_cmc.osdi\n")
+    models = ngspice_environment(folder)
+    deck, model = bench_deck(stand_in, temp, models)
     (folder / "stand_in.spice").write_text(model)
     (folder / "stability.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, capture_output=True, text=True,

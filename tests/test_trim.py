@@ -1,20 +1,19 @@
 """Trim script on the behavioural toy filter"""
 
 import math
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_cases import case_parameters, case_text, ngspice_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 TOY = ROOT / "tests" / "cases" / "toy_cosqef.spice"
 TARGET_HZ = 2440e6
 TARGET_Q = 30
 TANK_LOSS_S = 1 / 120
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 RESULTS = ["trim_f", "trim_q", "walk_sign0", "trim_f0", "trim_q_loaded",
            "corner_f0", "corner_q", "corner_gain_db", "corner_sign"]
 STEP_LINE = re.compile(
@@ -22,22 +21,10 @@ STEP_LINE = re.compile(
     r"sign (-?\d+) ok (\d) edge (\d) sweeps (\d+)$")
 
 
-def spice_number(text):
-    match = re.fullmatch(r"(-?[0-9.]+(?:e-?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    assert match, f"unreadable number {text!r}"
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1)
-
-
 def toy_defaults():
-    values = {}
-    for line in TOY.read_text().splitlines():
-        match = re.fullmatch(r"\.param (toy_\w+)=(\S+)", line.strip())
-        if match:
-            values[match.group(1)] = spice_number(match.group(2))
     names = {"toy_l", "toy_cfix", "toy_cbit", "toy_cq_full", "toy_gm", "toy_gneg0",
              "toy_gneg_step", "toy_gneg_tc", "toy_gneg_vc"}
-    assert set(values) == names, f"toy parameters in {TOY}: {sorted(values)}"
-    return values
+    return case_parameters(TOY, "toy_", names)
 
 
 class Toy:
@@ -86,28 +73,10 @@ class Toy:
         return TANK_LOSS_S - admittance / q_wanted - self.gneg_step * qcode
 
 
-def ngspice_environment(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set, so the harness's quad has no MOS models"
-    models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (models / "models" / "cornerMOSlv.lib").is_file(), f"no MOS corner library under {models}"
-    assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        "set ngbehavior=hsa\n"
-        f"osdi {models}/osdi/psp103.osdi\n"
-        f"osdi {models}/osdi/r3_cmc.osdi\n")
-    return models
-
-
 def run_trim(folder, toy, temp=27, vdd=1.2):
     """Run trim.ctl on the toy; return the exit code, step records, results and log."""
     models = ngspice_environment(folder)
-    text = TOY.read_text()
-    for name, value in toy.values.items():
-        text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value!r}", text, flags=re.M)
-        assert count == 1, f"{name} appears {count} times in {TOY}"
-    (folder / "toy.spice").write_text(text)
+    (folder / "toy.spice").write_text(case_text(TOY, toy.values))
     prints = "\n".join(f'echo "result {name} = $&{name}"' for name in RESULTS)
     (folder / "trim_toy.sp").write_text(
         "COSQEF trim on the toy\n"
