@@ -18,31 +18,29 @@ echo "f0_mhz = $&f0_mhz"
 echo "q_loaded = $&q_loaded"
 echo "gain_db = $&gain_db"
 
-* f0 of both neighbouring frequency codes, at the corner
+* f0 of both neighbouring frequency codes and the trimmed one, at the corner
 * At either end of the code range the one neighbour stands for both.
-let step_trim_f = trim_f
-let step_low_f = trim_f - 1 + 2*(trim_f eq 0)
-let step_high_f = trim_f + 1 - 2*(trim_f eq 15)
-alterparam fcode = $&step_low_f
-reset
-save v(inp) v(inn) v(outp) v(outn)
-ac lin 1201 2.2e9 2.8e9
-let step_response = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
-meas ac low_f0 max_at step_response from=2.2e9 to=2.8e9
-set low_f0 = "$&low_f0"
-alterparam fcode = $&step_high_f
-reset
-ac lin 1201 2.2e9 2.8e9
-let step_response = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
-meas ac high_f0 max_at step_response from=2.2e9 to=2.8e9
-set high_f0 = "$&high_f0"
-alterparam fcode = $&step_trim_f
-reset
-ac lin 1201 2.2e9 2.8e9
-let step_response = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
-meas ac step_f0 max_at step_response from=2.2e9 to=2.8e9
-let f_step_down_mhz = abs($low_f0 - step_f0)/1e6
-let f_step_up_mhz = abs($high_f0 - step_f0)/1e6
+let step_codes = vector(3)
+let step_codes[0] = trim_f - 1 + 2*(trim_f eq 0)
+let step_codes[1] = trim_f + 1 - 2*(trim_f eq 15)
+let step_codes[2] = trim_f
+let step_f0 = vector(3)*0
+let step_index = 0
+while step_index lt 3
+  let step_code = step_codes[step_index]
+  alterparam fcode = $&step_code
+  reset
+  save v(inp) v(inn) v(outp) v(outn)
+  ac lin 1201 2.2e9 2.8e9
+  let step_response = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
+  meas ac step_peak max_at step_response from=2.2e9 to=2.8e9
+  set step_peak = "$&step_peak"
+  setplot const
+  let step_f0[step_index] = $step_peak
+  let step_index = step_index + 1
+end
+let f_step_down_mhz = abs(step_f0[0] - step_f0[2])/1e6
+let f_step_up_mhz = abs(step_f0[1] - step_f0[2])/1e6
 echo "f_step_down_mhz = $&f_step_down_mhz"
 echo "f_step_up_mhz = $&f_step_up_mhz"
 

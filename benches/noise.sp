@@ -17,7 +17,6 @@ set kelvin = "$&circuit_kelvin"
 save all
 noise v(outp,outn) vsrc lin 1 $&noise_f $&noise_f
 let input_density = inoise_spectrum^2
-let output_density = onoise_spectrum^2
 
 * The source resistor sits at the circuit's temperature, so its own noise is
 * replaced by that of 290 K before the noise figure is formed.

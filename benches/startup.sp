@@ -26,7 +26,7 @@ set ac_f0 = "$&ac_f0"
 * power up from zero at f = 8 with a 100 ns ramp, then ring the tank
 alterparam supply_ramp = 100n
 reset
-save v(outp) v(outn) v(xdut.xcore.xbank.sp3) v(xdut.xcore.xbank.sn3)
+save v(outp) v(outn) v(xdut.xcore.xbank.sp3)
 tran 4p 315n 0 $&tran_max_step
 let ring = v(outp) - v(outn)
 let node_p = v(xdut.xcore.xbank.sp3)

@@ -33,17 +33,6 @@ let reach_sign0 = 0
 let reach_q = vector(64)*0
 let reach_stable = vector(64)*0
 
-let meas_f0 = 0
-let meas_q = 0
-let meas_gain_db = 0
-let meas_sign = 0
-let meas_ok = 0
-let meas_edge = 0
-let zoom_start = 2e9
-let zoom_stop = 3e9
-let zoom_points = 101
-let zoom_count = 0
-let zoom_done = 0
 let corner_f0 = 0
 let corner_q = 0
 let corner_gain_db = 0
