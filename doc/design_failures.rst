@@ -11,7 +11,8 @@ At typical it carried 7.65 mA, because the tail sits at 0.45 V while the diode s
 0.55 V and drain-induced barrier lowering lifts the ratio. With the buffer's sinks lifted
 the same way (1.31 mA each) the filter drew 14.3 mA, 17.2 mW at 1.2 V, over the
 specification's 16 mW. The tail and the sinks were resized by the simulated ratios
-(88 and 15 times the diode), which gives about 5.6 mA and 1 mA.
+(88 and 15 times the diode), which gives about 5.6 mA and 1 mA. These currents come
+from scratch operating-point runs of the schematic at typical, not kept in the project.
 
 Negative-gm tail with too little temperature slope
 --------------------------------------------------
@@ -53,11 +54,13 @@ Supply sensitivity of the slope stage
 
 The first slope stage moved the negative-gm tail by 11 % for a 5 % supply step, so the
 slow corners at 1.14 V lost a fifth of their loaded Q and the fast corners at 1.26 V
-gained a third. slow_hot read Q 17.2 and 9.6 dB of gain. The cause was the output
+gained a third. slow_hot read Q 17.2 and 9.6 dB of gain (``signoff sim
+signoff/cosqef.toml ac --corner slow_hot`` on the first slope stage, schematic). The cause was the output
 conductance of the L = 0.3 um mirrors whose drains follow vdd, multiplied by the
 subtraction in the slope stage. Cascodes on the two NMOS mirrors that feed and copy the
 subtracting node, biased from the iref pin, brought the tail's supply step to about 5 %
-(see the temperature slope note), and slow_hot now reads Q 20.7 and 11.2 dB.
+(see the temperature slope note), and slow_hot now reads Q 20.7 and 11.2 dB in the
+same bench.
 
 Frequency step at the slow corners
 ----------------------------------
@@ -65,5 +68,15 @@ Frequency step at the slow corners
 With unit capacitors of 163 fF the ac bench measured a 22.5 MHz step to the next code at
 slow_cold, over the 22 MHz allowed for the trim's rounding. The worst-case MIM corner
 makes every bank capacitor 10 % larger while the fixed parasitics stay. The unit is now
-155 fF, which gives 16 MHz to 21 MHz over the five corners and still leaves one code
-free at each end of the range.
+155 fF, which gives 16 MHz to 21 MHz over the five corners in the clean-clone CI run of
+2026-12-22 (schematic) and still leaves one code free at each end of the range.
+
+Bench stop times rounded to six digits
+--------------------------------------
+
+The p1db bench failed at slow_hot with "transient stopped at 3.96874E-07 s of
+3.96874E-07 s". ngspice takes a stop time passed from a vector as six printed digits,
+so the run ended a few femtoseconds short of the exact value and the bench's 1 ppm
+check read that as a truncated run. The check now allows 10 ppm, under one 4 ps step,
+and the window coverage check still catches a run that ends early. The stability bench
+met the same rounding and compares its look times to 10 ps.

@@ -10,8 +10,9 @@ Pair gm at fixed current
 ------------------------
 
 One device of the pair (sg13_lv_nmos, W = 40 um, L = 0.13 um, ng = 8, gate and drain at
-1.2 V) was simulated at a fixed drain current of 2 mA with the typical models
-(operating point, ngspice, schematic):
+1.2 V) was simulated at a fixed drain current of 2 mA with the typical models. The
+figures come from a scratch operating-point run of the device alone in ngspice, which
+is not kept in the project:
 
 ====== ========== ========
 temp   gm (mS)    Vgs (V)
@@ -44,8 +45,10 @@ about 0.15 V above the reference diode. The cascodes hold the mirror drains with
 millivolts over the supply range, and the tail now moves about 5 %, most of it from the
 DAC units' own output conductance.
 
-The DAC tail at code 8 was simulated with the tail node held 0.75 V below vdd (operating
-point, ngspice, schematic, the block alone):
+The DAC tail at code 8 was simulated with the tail node held 0.75 V below vdd. The
+figures come from scratch operating-point runs in ngspice of the netlisted block alone
+(build/xschem/cosqef_q_dac.spice) with an ideal source on the tail, which are not kept
+in the project:
 
 ======= ============ ============== ============== ==============
 process tail 27 C    -20 C / 27 C   85 C / 27 C    1.14 V / 1.26 V
