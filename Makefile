@@ -20,7 +20,6 @@ build/xschem/%.spice: xschem/%.sch
 # check that committed generated files are current
 check-generated:
 	$(PYTHON) model/inductor.py --check
-	$(PYTHON) xschem/draw.py --check
 
 # trim at typical and print the results
 typical: netlist check-generated

@@ -86,7 +86,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols; `draw.py` draws the transistor blocks |
+| xschem/ | leaf schematics and symbols, edited in xschem |
 | spice/ | hand-written core and top level, generated inductor model |
 | benches/ | ngspice testbenches and the trim script |
 | model/ | inductor equations |
