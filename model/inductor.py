@@ -330,7 +330,7 @@ def netlist(geometry=GEOMETRY, process=SG13G2_TM2):
         f"* at {FREQUENCY / 1e9:g} GHz and {TNOM:g} C: L {nominal['l'] * 1e9:.4f} nH, Q {nominal['q']:.3f},"
         f" parallel loss {nominal['rp']:.2f} Ohm; with ind_q6=1: Q {low_q['q']:.3f}",
         "* needs the global parameter ind_q6 (0 or 1)",
-        ".subckt cosqef_inductor p n ct",
+        ".subckt cosqef_inductor p n ct sub",
         f"Rdc_p p dc_p r={{{_value(parts.dc_part)}*(1+ind_q6*({scale}-1))}} tc1={_value(parts.tc1)}",
         f"Rskin_p dc_p skin_p r={{{_value(parts.skin_part)}*(1+ind_q6*({scale}-1))}} tc1={skin_tc}",
         f"Lhalf_p skin_p ct {_value(parts.half_inductance)}",
@@ -340,11 +340,11 @@ def netlist(geometry=GEOMETRY, process=SG13G2_TM2):
         f"Khalves Lhalf_p Lhalf_n {_value(parts.coupling)}",
         f"Cs p n {_value(parts.cs)}",
         f"Cox_p p sub_p {_value(parts.cox)}",
-        f"Csi_p sub_p 0 {_value(parts.csi)}",
-        f"Rsi_p sub_p 0 {_value(parts.rsi)}",
+        f"Csi_p sub_p sub {_value(parts.csi)}",
+        f"Rsi_p sub_p sub {_value(parts.rsi)}",
         f"Cox_n n sub_n {_value(parts.cox)}",
-        f"Csi_n sub_n 0 {_value(parts.csi)}",
-        f"Rsi_n sub_n 0 {_value(parts.rsi)}",
+        f"Csi_n sub_n sub {_value(parts.csi)}",
+        f"Rsi_n sub_n sub {_value(parts.rsi)}",
         ".ends cosqef_inductor",
     ]
     return "\n".join(lines) + "\n"

@@ -3,7 +3,7 @@
 .subckt cosqef vdd vss inp inn outp outn iref q0 q1 q2 q3 q4 f0 f1 f2 f3
 xcore vdd vss inp inn tankp tankn iref nbias q0 q1 q2 q3 q4 f0 f1 f2 f3 cosqef_core
 xbuf vdd tank_bp tank_bn nbias vss outp outn cosqef_buffer
-xind ind_p ind_n vdd cosqef_inductor
+xind ind_p ind_n vdd vss cosqef_inductor
 
 * estimated wire loads outside the core
 * The spiral abuts the core, so its feeds are 40 um of TopMetal2, 10 um wide.

@@ -198,7 +198,8 @@ def ac_deck():
         "* cosqef_inductor differential impedance",
         ".param ind_q6=0",
         f".include {SUBCIRCUIT}",
-        "xind p n 0 cosqef_inductor",
+        "xind p n 0 sub cosqef_inductor",
+        "vsub sub 0 0",
         "iport n p dc 0 ac 1",
         ".control",
     ]
@@ -244,6 +245,17 @@ def test_parser_rejects_garbled_output():
         parse_impedances(good + "Error: unknown subckt\n")
     with pytest.raises(ValueError):
         parse_impedances("")
+
+
+def test_substrate_has_its_own_port():
+    text = SUBCIRCUIT.read_text()
+    header = re.search(r"^\.subckt cosqef_inductor (.+)$", text, re.M)
+    assert header is not None, "no cosqef_inductor subcircuit"
+    assert header.group(1).split() == ["p", "n", "ct", "sub"]
+    body = [line.split() for line in text.splitlines() if line and line[0] in "RLCK"]
+    print(f"{len(body)} elements, substrate port {header.group(1).split()[-1]}")
+    assert [fields[0] for fields in body if "0" in fields[1:3]] == []
+    assert sum("sub" in fields[1:3] for fields in body) == 4
 
 
 def test_ngspice_matches_model(tmp_path):
