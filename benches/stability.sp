@@ -17,6 +17,7 @@ setplot const
 * where the negative-gm pair compresses, and below 20 uV, near the
 * simulator's resolution.
 let fit_start = 3e-9
+let kick_end = 0.4e-9
 let window = 2/corner_f0
 let span_first = 40e-9
 let span_cap = 250e-9
@@ -124,6 +125,19 @@ while search_done eq 0
     end
     let ringing = v(outp) - v(outn)
 
+    * measure the ring just after the kick once per code
+    if window_count eq 0
+      let kick_begin = kick_end
+      let kick_stop = kick_end + window
+      let kick_pp = -1
+      meas tran kick_pp pp ringing from=$&kick_begin to=$&kick_stop
+      if kick_pp le 0
+        echo "Error: stability kick at q code $&search_code left no ring from $&kick_begin s to $&kick_stop s"
+        quit 1
+      end
+      let kick_time = kick_end + window/2
+    end
+
     * measure every window that the run has passed
     let window_end = fit_start + (window_count + 1)*window
     while window_end le time_reached
@@ -149,13 +163,26 @@ while search_done eq 0
     let outside = measured*((window_pp gt envelope_limit) + (window_pp lt envelope_floor))
     let first_outside = vecmin(window_index + 1000*(1 - outside))
     let fit_count = window_count
+    let at_floor = 0
     if first_outside lt window_count
       let fit_count = first_outside
+      let at_floor = window_pp[first_outside] lt envelope_floor
     end
-    if fit_count lt 4
+
+    * A ring that drops from the kick to the floor within a few windows has
+    * decayed, so it needs only two windows, or none, to give its rate.
+    let fit_least = 4 - 2*at_floor
+    if fit_count lt fit_least and at_floor eq 0
       let first_pp = window_pp[0]
       echo "Error: stability envelope at q code $&search_code leaves 20 uV to 100 mV within $&fit_count windows (first window $&first_pp V)"
       quit 1
+    end
+    if fit_count lt fit_least
+      let window_pp[1] = window_pp[0]
+      let window_time[1] = window_time[0]
+      let window_pp[0] = kick_pp
+      let window_time[0] = kick_time
+      let fit_count = 2
     end
     let fit = window_index lt fit_count
     let fit_log = fit*ln(window_pp + (1 - fit))
@@ -181,13 +208,20 @@ while search_done eq 0
         set judgement = "confirmed by the judged codes"
       else
         if first_outside lt window_count
-          if window_pp[first_outside] lt envelope_floor
-            echo "Error: stability envelope at q code $&search_code fell below 20 uV with only $&efolds e-folds fitted"
-            quit 1
+          if at_floor gt 0
+            let floor_efolds = ln(kick_pp/envelope_floor)
+            if floor_efolds le 2 or rate ge 0
+              echo "Error: stability envelope at q code $&search_code fell below 20 uV with only $&efolds e-folds fitted and $&floor_efolds e-folds from the kick"
+              quit 1
+            end
+            let judged_by = 5
+            set judgement = "fell to the floor"
+            let code_judged[search_code] = 1
+          else
+            let judged_by = 3
+            set judgement = "reached 100 mV"
+            let grows = 1
           end
-          let judged_by = 3
-          set judgement = "reached 100 mV"
-          let grows = 1
         else
           * At the cap an unconfirmed decay counts as growth, the cautious side.
           if check_time ge fit_start + span_cap - window

@@ -221,6 +221,23 @@ def test_unconfirmed_slow_decay_counts_as_growth(tmp_path):
     assert figures["first_growing_code"] == 21 and figures["margin_codes"] == 11
 
 
+@pytest.mark.parametrize("drop, judgement", [(6e-3, "fell to the floor"), (12e-3, "three e-folds")])
+def test_heavily_damped_codes_decay(tmp_path, drop, judgement):
+    # A drop of 6 mS from code 16 on damps the upper codes to about 0.7 per ns, so their
+    # ring falls from the kick to 20 uV within a few windows and under three e-folds.
+    # With 12 mS it is under 20 uV by the first window, and the ring's fall from the kick
+    # gives the rate.
+    stand_in = with_step(0.21e-3, gneg_jump=-drop, jump_code=16)
+    code, steps, figures, log = run_bench(tmp_path, stand_in)
+    assert code == 0, f"the bench failed:\n{log[-3000:]}"
+    check_margin(figures, stand_in, 27, 32)
+    damped = [step for step in steps if step["code"] >= 16]
+    assert damped and all(not step["grows"] for step in damped)
+    assert all(step["judgement"] == judgement for step in damped)
+    for step in damped:
+        assert step["rate"] == pytest.approx(stand_in.rate(8, step["code"]), rel=0.1)
+
+
 def test_failed_envelope_measure_stops_the_run(tmp_path):
     stand_in = with_step(0.21e-3, hold=2e-9)
     code, steps, figures, log = run_bench(tmp_path, stand_in)
