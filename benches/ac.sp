@@ -12,7 +12,9 @@ setplot const
 let f0_mhz = corner_f0/1e6
 let q_loaded = corner_q*corner_sign
 let gain_db = corner_gain_db
+let f_code_exact = floor(trim_f_exact*100 + 0.5)/100
 echo "f_code = $&trim_f"
+echo "f_code_exact = $&f_code_exact"
 echo "q_code = $&trim_q"
 echo "f0_mhz = $&f0_mhz"
 echo "q_loaded = $&q_loaded"

@@ -38,6 +38,7 @@ let corner_q = 0
 let corner_gain_db = 0
 let corner_sign = 0
 let trim_f0 = 0
+let trim_f_exact = 0
 let trim_q_loaded = 0
 
 * Phases: 1 f search, 2 q walk, 3 f search again, 4 Q at every code for the
@@ -206,6 +207,7 @@ while trim_phase lt 6
       else
         let trim_f = search_high
       end
+      let trim_f_exact = search_low + (search_f0[search_low] - trim_target)/(search_f0[search_low] - search_f0[search_high])
       let low_mhz = search_f0[search_low]/1e6
       let high_mhz = search_f0[search_high]/1e6
       echo "trim f search: f code $&search_low at $&low_mhz MHz and f code $&search_high at $&high_mhz MHz bracket the target, keeping f code $&trim_f"
