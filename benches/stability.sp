@@ -292,6 +292,14 @@ end
 if first_growing eq 32
   echo "no q code up to 31 grows at this corner"
 end
+
+* the trimmed filter at the corner, for the spread over mismatch samples
+let f0_mhz = corner_f0/1e6
+let q_loaded = corner_q*corner_sign
+let gain_db = corner_gain_db
+echo "f0_mhz = $&f0_mhz"
+echo "q_loaded = $&q_loaded"
+echo "gain_db = $&gain_db"
 echo "first_growing_code = $&first_growing"
 echo "margin_codes = $&margin_codes"
 .endc
