@@ -80,3 +80,16 @@ so the run ended a few femtoseconds short of the exact value and the bench's 1 p
 check read that as a truncated run. The check now allows 10 ppm, under one 4 ps step,
 and the window coverage check still catches a run that ends early. The stability bench
 met the same rounding and compares its look times to 10 ps.
+
+Stability bench stopped on a heavily damped code
+------------------------------------------------
+
+At ss with best-case passives, 1.14 V and -20 C, the stability bench stopped with
+"envelope at q code 21 fell below 20 uV with only 2.89 e-folds fitted". A code far above
+the trimmed one can be damped so hard that its ring reaches the simulator's floor before
+three envelope time constants have been fitted, and the bench treated that as a failed
+measure. A ring that falls more than two e-folds from the kick to the floor has decayed,
+so the bench now judges it as decaying with its fitted rate ("fell to the floor"). When the
+ring is under the floor by the first window, the rate comes from the ring just after the
+kick and the first window. The stand-in cases with 6 mS and 12 mS of extra loss above
+code 16 in tests/test_stability.py hold both paths.
