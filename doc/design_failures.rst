@@ -80,3 +80,42 @@ so the run ended a few femtoseconds short of the exact value and the bench's 1 p
 check read that as a truncated run. The check now allows 10 ppm, under one 4 ps step,
 and the window coverage check still catches a run that ends early. The stability bench
 met the same rounding and compares its look times to 10 ps.
+
+Loop sinks with narrow fingers
+------------------------------
+
+The translinear slope stage first took its two input currents from 0.5 um wide copies of
+the 2 um nbias diode. A narrow finger's threshold moves with the MOS corner, so each
+copy gave 0.66 of its nominal share at ss and 0.81 at ff, and the product of the two
+moved the tail by -18 % and +20 % before the trim. The sinks now have 1 um fingers,
+which spread about 5 % each. The figures come from scratch operating-point runs of the
+mirrors alone at -20 C, 27 C and 85 C (schematic).
+
+Loop output out of weak inversion
+---------------------------------
+
+With MPB and MPD four times as wide as MPA, the loop gave 37 uA to 51 uA into the DAC
+diode at 27 C, and twice that at 85 C. MPD then left weak inversion, and its drain
+reached the DAC diode's gate with under 0.1 V to spare at ss and 1.14 V, so the 85 C ratio
+fell to 1.1 to 1.3 against the 1.6 to 1.8 needed. MPD is now as wide as MPA, MPB three
+times, and the DAC diode is a fraction of a unit, so the loop gives 33 uA at 27 C. The
+ratios came from scratch runs of the block alone over the corners (schematic).
+
+DAC switches too narrow for the larger units
+--------------------------------------------
+
+With 4 um of switch per unit, the switches dropped 90 mV at 7 mA at ss and 85 C, and the
+units' drains sat at 0.25 V, where a unit's current moves about 6 % per 0.1 V of drain.
+Every switch is now 12 um per unit, and the drop is under 50 mV at the same condition
+(scratch operating-point run of the block alone, schematic).
+
+Q DAC without reach at the slow corners
+---------------------------------------
+
+The first sizing of the new DAC had 19 base units and a unit current that put the
+typical trim at q = 13. The slow process trimmed at q = 19, the top code gave only 1.3
+times the trimmed tail, and the reach bench read q_max_tank6 = 17.8 (``signoff sim
+signoff/cosqef.toml reach --corner slow_cold --samples 0``, schematic). With 16 base
+units it read 24.1 at q = 13. The DAC diode is now 1/6.7 of a unit, so the slow process
+trims at q = 9 with 1.9 times its tail at the top code, and the bench reads 31.4. The
+fast process then trims at q = 2, where one code moves loaded Q by 12 % to 13 %.
