@@ -87,7 +87,7 @@ Loop sinks with narrow fingers
 The translinear slope stage first took its two input currents from 0.5 um wide copies of
 the 2 um nbias diode. A narrow finger's threshold moves with the MOS corner, so each
 copy gave 0.66 of its nominal share at ss and 0.81 at ff, and the product of the two
-moved the tail by -18 % and +20 % before the trim. The sinks now have 1 um fingers,
+moved the tail by -18 % and +22 % before the trim. The sinks now have 1 um fingers,
 which spread about 5 % each. The figures come from scratch operating-point runs of the
 mirrors alone at -20 C, 27 C and 85 C (schematic).
 
@@ -97,7 +97,7 @@ Loop output out of weak inversion
 With MPB and MPD four times as wide as MPA, the loop gave 37 uA to 51 uA into the DAC
 diode at 27 C, and twice that at 85 C. MPD then left weak inversion, and its drain
 reached the DAC diode's gate with under 0.1 V to spare at ss and 1.14 V, so the 85 C ratio
-fell to 1.1 to 1.3 against the 1.6 to 1.8 needed. MPD is now as wide as MPA, MPB three
+fell to 0.9 to 1.4 against the 1.6 to 1.8 needed. MPD is now as wide as MPA, MPB three
 times, and the DAC diode is a fraction of a unit, so the loop gives 33 uA at 27 C. The
 ratios came from scratch runs of the block alone over the corners (schematic).
 
