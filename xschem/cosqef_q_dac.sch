@@ -100,17 +100,17 @@ C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=0.5u l=18u model=rppd body=vss sp
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
 T {9.4 kOhm: 41 uA at 27 C, of which MC takes 40%} 690 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l65 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} -20 1800 0 0 {name=l66 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {DAC diode: 1/6.7 of a unit, so that typical trims near q = 5 and ss near q = 9, which keeps reach at ss} 90 1790 0 0 0.2 0.2 {}
-T {DAC: 16 base units and q[4:0] over 31 more, every unit W = 32 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
-T {A unit draws about 210 uA at typical and 27 C, so one code is 4 to 5% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
+T {DAC diode: 1/8 of a unit, so that ss keeps reach with the tank-path resistance of the drawn core} 90 1790 0 0 0.2 0.2 {}
+T {DAC: 13 base units and q[4:0] over 31 more, every unit W = 32 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
+T {A unit draws about 250 uA at typical and 27 C, so one code is 4 to 6% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
 T {Wide units keep Vdsat under 0.15 V. Near 0.35 V a unit still moves about 5% per 0.1 V of drain, and the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
 T {Every switch, the base's too, is 12 um per unit and drops under 50 mV at ss and 85 C, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=156u ng=39 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l71 sig_type=std_logic lab=base}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l73 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 200 0 0 {name=l74 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 230 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {base unit: 16 of them leave 1.9 x the ss trimmed tail at the top code} 890 190 0 0 0.2 0.2 {}
+T {base unit: 13 of them keep Q under 40 at q = 0 with ff and worst-case passives} 890 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MB1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l77 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 400 0 0 {name=l78 sig_type=std_logic lab=ndac}
@@ -182,21 +182,6 @@ C {lab_pin.sym} 820 2570 0 1 {name=l121 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 2600 0 0 {name=l122 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 2630 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2600 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MB13 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2770 0 1 {name=l125 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 2800 0 0 {name=l126 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 2830 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 2800 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MB14 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2970 0 1 {name=l129 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 3000 0 0 {name=l130 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 3030 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 3000 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MB15 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3170 0 1 {name=l133 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 3200 0 0 {name=l134 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 3230 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 3200 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MS0 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l149 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l150 sig_type=std_logic lab=q0}
