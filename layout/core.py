@@ -1,0 +1,409 @@
+# COSQEF core layout
+
+import os
+import sys
+
+import pya
+
+# Slope stage and Q DAC, from xschem/cosqef_q_dac.sch (um)
+# name, w, l, ng, drain, gate, source
+SLOPE_NMOS = [
+    ("M1", 2, 0.3, 1, "nbias", "nbias", "vss"),
+    ("M2", 4, 0.3, 1, "cascode2", "nbias", "vss"),
+    ("MC2", 8, 0.3, 2, "pgate", "iref", "cascode2"),
+    ("M5", 24, 0.3, 6, "ctat", "ctat", "vss"),
+    ("M6", 24, 0.3, 6, "cascode6", "ctat", "vss"),
+    ("MC6", 8, 0.3, 2, "pcopy", "iref", "cascode6"),
+    ("M9", 2, 0.3, 1, "ndac", "ndac", "vss"),
+]
+SLOPE_PMOS = [
+    ("M3", 32, 0.5, 4, "pgate", "pgate", "vdd"),
+    ("M4", 32, 0.5, 4, "ctat", "pgate", "vdd"),
+    ("M7", 32, 0.5, 4, "pcopy", "pcopy", "vdd"),
+    ("M8", 60, 0.5, 6, "ndac", "pcopy", "vdd"),
+]
+# name, w, l, first net, second net
+SLOPE_RPPD = [
+    ("RS", 0.5, 6, "iref", "nbias"),
+    ("R1", 0.5, 10.5, "ctat", "vss"),
+]
+# one unit device (MU and the base M10): w, l, ng; drain to its net, gate ndac, source vss
+DAC_UNIT = (8, 0.3, 2)
+DAC_BASE_UNITS = 9
+DAC_BITS = [1, 2, 4, 8, 16]
+# name, w, l, ng, drain, gate, source
+DAC_SWITCHES = [
+    ("MS0", 4, 0.13, 1, "tail", "q0", "bit0"),
+    ("MS1", 8, 0.13, 2, "tail", "q1", "bit1"),
+    ("MS2", 16, 0.13, 4, "tail", "q2", "bit2"),
+    ("MS3", 32, 0.13, 8, "tail", "q3", "bit3"),
+    ("MS4", 64, 0.13, 16, "tail", "q4", "bit4"),
+]
+
+# Transconductor and negative-gm pair, from their schematics (um)
+INPUT_UNIT = (16, 0.13, 2)      # M1 and M2 are 8 units each
+INPUT_UNITS = 8
+INPUT_TAIL = (88, 0.3, 11)      # M3 in two halves beside the pair
+GATE_BIAS = (1, 0.3, 1)         # M4
+INPUT_RPPD = [("R1", 1, 15, "vdd", "gatebias"), ("R2", 0.5, 19, "gatebias", "inp"), ("R3", 0.5, 19, "gatebias", "inn")]
+NEGATIVE_UNIT = (10, 0.13, 2)   # M1 and M2 are 4 units each
+NEGATIVE_UNITS = 4
+
+# Floorplan (um); the core spans x = -CORE_HALF to CORE_HALF with its axis at x = 0
+CORE_HALF = 97.0
+BANK_SIZE = (190.0, 110.0)
+RAIL_WIDTH = 4.9
+RAIL_GAP = 2.0
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
+    "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
+    "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
+}
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+METAL_ABOVE = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4", "Metal4": "Metal5"}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("cosqef_core")
+pcells = {}
+
+
+def layer(name, purpose=0):
+    return layout.layer(LAYERS[name], purpose)
+
+
+def pcell(name, **params):
+    # KLayout returns an empty cell for a wrong parameter type, so stop on it here
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None or cell.bbox().empty():
+            print(f"PCell {name} {params} came back empty")
+            sys.exit(1)
+        pcells[key] = cell
+    return pcells[key]
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def mos(kind, w, l, ng):
+    return pcell(kind, w=um(w), l=um(l), ng=str(ng))
+
+
+def stack(bottom, top_layer, columns=1, rows=1, top1=(1, 1), top2=(1, 1)):
+    return pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows,
+                 vt1_columns=top1[0], vt1_rows=top1[1], vt2_columns=top2[0], vt2_rows=top2[1])
+
+
+def place(cell, trans):
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+def rect(name, x0, y0, x1, y1, trans=pya.DTrans()):
+    top.shapes(layer(name)).insert(trans * pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cuts(name, x0, y0, x1, y1, size=0.19, space=0.22, trans=pya.DTrans()):
+    # fill a box with square cuts, centred
+    count_x = max(1, int((abs(x1 - x0) - size) / (size + space)) + 1)
+    count_y = max(1, int((abs(y1 - y0) - size) / (size + space)) + 1)
+    start_x = (x0 + x1) / 2 - (count_x - 1) * (size + space) / 2
+    start_y = (y0 + y1) / 2 - (count_y - 1) * (size + space) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            x = start_x + i * (size + space)
+            y = start_y + j * (size + space)
+            rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, trans)
+
+
+def via(lower, x0, y0, x1, y1, trans=pya.DTrans()):
+    # one metal step up over a box that both metals already cover
+    cuts(VIA_ABOVE[lower], x0, y0, x1, y1, trans=trans)
+
+
+def label(metal, text, x, y):
+    top.shapes(layer(metal, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+class Row:
+    """Transistors side by side on one baseline, wired to horizontal Metal3 tracks.
+
+    Every source and drain gets a Metal2 strip over its Metal1, and the strip runs to its
+    net's track. Gate fingers of one net are strapped in poly above or below the active and
+    joined by a Metal1 line doubled in Metal2.
+    """
+
+    def __init__(self, sides=None):
+        self.sides = sides or {}
+        self.devices = []
+        self.strips = []
+        self.fingers = []
+        self.resistors = []
+        self.risers = []
+        self.tracks = {}
+        self.taps = []
+        self.tied = set()
+        self.cursor = 0.0
+        self.chain = 0
+        self.last = None
+        self.trans = pya.DTrans()
+
+    def device(self, kind, w, l, ng, drain, gate, source, share=False, gap=1.5):
+        finger = w / ng
+        pitch = l + 0.38
+        last = self.last
+        shared = share and last and last[:3] == (kind, l, finger) and last[4] == source
+        if shared:
+            x = last[3]
+        else:
+            x = self.cursor + (gap if self.devices or self.resistors else 0.0)
+            self.chain += 1
+        self.devices.append((kind, w, l, ng, x))
+        nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
+        for k, net in enumerate(nets):
+            if not (shared and k == 0):
+                self.strips.append([x + 0.15 + k * pitch, net, finger])
+        for k in range(ng):
+            left = x + 0.34 + k * pitch
+            self.fingers.append((left, left + l, gate, finger, self.chain))
+            if gate == drain == source:
+                self.tied.add(round(left, 3))
+        self.last = (kind, l, finger, x + ng * pitch, nets[-1])
+        self.cursor = x + ng * pitch + 0.3
+        return x
+
+    def resistor(self, w, l, first, second, y, gap=1.5):
+        # rppd laid along x, its contacts at both ends
+        x = self.cursor + (gap if self.devices or self.resistors else 0.0) + 0.61
+        self.resistors.append((w, l, x, y))
+        self.risers.append((x - 0.28, y, first))
+        self.risers.append((x + l + 0.28, y, second))
+        self.cursor = x + l + 0.61
+        self.last = None
+        return x
+
+    def tap(self, y, height=0.5, margin=1.2):
+        # substrate tie under the whole row, its ends tied up to the vss track
+        x0, x1 = self.span()
+        self.taps.append((x0 - margin, x1 + margin, y, height))
+        if "vss" in self.tracks:
+            for x in (x0 - margin + 0.45, x1 + margin - 0.45):
+                self.risers.append((x, y + height / 2, "vss"))
+
+    def track(self, net, y, width=0.5):
+        self.tracks[net] = (y, width)
+
+    def span(self):
+        xs = [s[0] for s in self.strips] + [r[0] for r in self.risers]
+        return min(xs) - 0.6, max(xs) + 0.6
+
+    def draw(self, x, y, mirror=False):
+        self.trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+        t = self.trans
+        for kind, w, l, ng, dx in self.devices:
+            place(mos(kind, w, l, ng), t * pya.DTrans(pya.DVector(dx, 0)))
+        for w, l, rx, ry in self.resistors:
+            cell = pcell("rppd", w=um(w), l=um(l), b="0")
+            place(cell, t * pya.DTrans(pya.DTrans.R270, pya.DVector(rx, ry + w / 2)))
+        for x0, x1, ty, height in self.taps:
+            place(pcell("ptap1", w=um(round(x1 - x0, 3)), l=um(height)), t * pya.DTrans(pya.DVector(x0, ty)))
+
+        # source and drain strips up to their tracks
+        reach = {}
+        strip_spans = []
+        for sx, net, finger in self.strips:
+            rect("Metal1", sx - 0.105, 0, sx + 0.105, finger, t)
+            cuts("Via1", sx, 0.05, sx, finger - 0.05, trans=t)
+            y0, y1 = 0.0, finger
+            if net in self.tracks:
+                ty, tw = self.tracks[net]
+                y0, y1 = min(y0, ty - tw / 2), max(y1, ty + tw / 2)
+                via("Metal2", sx, max(ty - tw / 2, y0) + 0.06, sx, min(ty + tw / 2, y1) - 0.06, t)
+                reach.setdefault(net, []).append(sx)
+            rect("Metal2", sx - 0.105, y0, sx + 0.105, y1, t)
+            if y0 < 0 or y1 > finger:
+                strip_spans.append((sx, y0, y1, net))
+
+        # resistor contacts and other risers up to their tracks
+        self.pads = {}
+        for rx, ry, net in self.risers:
+            rect("Metal1", rx - 0.15, ry - 0.23, rx + 0.15, ry + 0.23, t)
+            via("Metal1", rx, ry, rx, ry, t)
+            if net not in self.tracks:
+                rect("Metal2", rx - 0.15, ry - 0.25, rx + 0.15, ry + 0.25, t)
+                self.pads[net] = (rx, ry)
+                continue
+            ty, tw = self.tracks[net]
+            rect("Metal2", rx - 0.15, min(ry - 0.15, ty - tw / 2), rx + 0.15, max(ry + 0.15, ty + tw / 2), t)
+            via("Metal2", rx, ty, rx, ty, t)
+            reach.setdefault(net, []).append(rx)
+
+        # gate straps, grouped by net and by shared active
+        groups = []
+        for left, right, net, finger, chain in self.fingers:
+            if groups and groups[-1][2] == net and groups[-1][4] == chain and left - groups[-1][1] < 0.6:
+                groups[-1][1] = right
+            else:
+                groups.append([left, right, net, finger, chain])
+        # one gate line for each run of groups of a net on one side
+        lines = []
+        for left, right, net, finger, chain in groups:
+            side = self.sides.get(net, "top")
+            yc = finger + 0.33 if side == "top" else -0.33
+            rect("GatPoly", left, yc - 0.15, right, yc + 0.15, t)
+            columns = max(1, int((right - left - 0.3) / 0.34) + 1)
+            place(stack("GatPoly", "Metal1", columns), t * pya.DTrans(pya.DVector((left + right) / 2, yc)))
+            same_side = [line for line in lines if line[1] == side]
+            if same_side and same_side[-1][0] == net and same_side[-1][2] == yc:
+                same_side[-1][3].append((left, right))
+            else:
+                lines.append([net, side, yc, [(left, right)]])
+        self.gates = {}
+        for net, side, yc, spans in lines:
+            if all(round(left, 3) in self.tied for left, _ in spans):
+                # a dummy finger: its gate is tied to the strips on both sides of it
+                for left, right in spans:
+                    rect("Metal1", left - 0.295, yc - 0.11, right + 0.295, 0.0 if side == "bottom" else yc, t)
+                continue
+            if net == "vss" and side == "bottom" and self.taps:
+                # dummy gates drop straight onto the tap below
+                tap_top = max(tp[2] + tp[3] for tp in self.taps)
+                for left, right in spans:
+                    mid = (left + right) / 2
+                    rect("Metal1", mid - 0.13, tap_top - 0.2, mid + 0.13, yc + 0.08, t)
+                continue
+            x0 = min(s[0] for s in spans)
+            x1 = max(s[1] for s in spans)
+            crossing = [sx for sx, y0, y1, other in strip_spans
+                        if other != net and x0 - 0.4 < sx < x1 + 0.4 and y0 < yc + 0.3 and y1 > yc - 0.3]
+            if crossing:
+                # strips of other nets pass this line, so it leaves in Metal1 past the last one
+                riser = max(sx for sx, _, _, _ in strip_spans if x0 - 1.0 < sx < x1 + 1.0) + 0.55
+                rect("Metal1", x0, yc - 0.11, riser + 0.15, yc + 0.11, t)
+                ty, tw = self.tracks[net]
+                rect("Metal1", riser - 0.15, yc - 0.11, riser + 0.15, yc + 0.11, t)
+                via("Metal1", riser, yc, riser, yc, t)
+                rect("Metal2", riser - 0.15, min(yc - 0.15, ty - tw / 2), riser + 0.15, max(yc + 0.15, ty + tw / 2), t)
+                via("Metal2", riser, ty, riser, ty, t)
+                reach.setdefault(net, []).append(riser)
+                continue
+            rect("Metal1", x0, yc - 0.11, x1, yc + 0.11, t)
+            rect("Metal2", x0, yc - 0.11, x1, yc + 0.11, t)
+            for left, right in spans:
+                mid = (left + right) / 2
+                via("Metal1", mid, yc, mid, yc, t)
+                if net in self.tracks:
+                    via("Metal2", mid, yc, mid, yc, t)
+                    reach.setdefault(net, []).append(mid)
+            self.gates.setdefault(net, []).append((x0, x1, yc))
+
+        # taps carry their Metal1 along the whole strip
+        for x0, x1, ty, height in self.taps:
+            rect("Metal1", x0 + 0.2, ty + 0.1, x1 - 0.2, ty + height - 0.1, t)
+
+        # tracks over the connections
+        self.track_ends = {}
+        for net, (ty, tw) in self.tracks.items():
+            xs = reach.get(net, [])
+            if xs:
+                rect("Metal3", min(xs) - 0.3, ty - tw / 2, max(xs) + 0.3, ty + tw / 2, t)
+                self.track_ends[net] = (min(xs), max(xs))
+
+    def at(self, x, y):
+        point = self.trans * pya.DPoint(x, y)
+        return point.x, point.y
+
+    def track_y(self, net):
+        return self.at(0, self.tracks[net][0])[1]
+
+
+def rail_x(net):
+    offset = RAIL_GAP / 2 + RAIL_WIDTH / 2
+    return -offset if net == "tankp" else offset
+
+
+def pair_row(unit, units, first, second, tracks, sides, left=(), right=()):
+    """A common-centroid pair: units ABBA ABBA ... between two dummy fingers."""
+    w, l, ng = unit
+    row = Row(sides)
+    for item in left:
+        item(row)
+    finger = w / ng
+    shared_net = first[2]
+    row.device("nmos", finger, l, 1, shared_net, shared_net, shared_net)
+    start = row.strips[-2][0]
+    pattern = ["A", "B", "B", "A"] * (units // 2)
+    for name in pattern:
+        drain, gate, source = first if name == "A" else second
+        row.device("nmos", w, l, ng, drain, gate, source, share=True)
+    row.device("nmos", finger, l, 1, shared_net, shared_net, shared_net, share=True)
+    end = row.strips[-1][0]
+    for item in right:
+        item(row)
+    for net, (y, width) in tracks.items():
+        row.track(net, y, width)
+    return row, (start + end) / 2
+
+
+def run():
+    out = os.environ.get("out") or (len(sys.argv) > 1 and sys.argv[1]) or "build/gds/cosqef_core.gds"
+
+    # transconductor: tail halves, resistors and the input pair
+    tail_w, tail_l, tail_ng = INPUT_TAIL
+    gm_tracks = {"tankp": (0.9, 1.2), "tankn": (2.4, 1.2), "common": (3.9, 1.0), "vss": (5.2, 0.8),
+                 "gatebias": (6.3, 0.5), "vdd": (7.1, 0.5), "nbias": (8.33, 0.3)}
+    left = [
+        lambda r: r.resistor(1, 15, "vdd", "gatebias", 4.0),
+        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "common", "nbias", "vss"),
+        lambda r: r.resistor(0.5, 19, "gatebias", "inp", 4.0),
+    ]
+    right = [
+        lambda r: r.resistor(0.5, 19, "inn", "gatebias", 4.0),
+        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "vss", "nbias", "common"),
+        lambda r: r.device("nmos", *GATE_BIAS, "gatebias", "nbias", "vss"),
+    ]
+    gm, centre = pair_row(INPUT_UNIT, INPUT_UNITS, ("tankn", "inp", "common"), ("tankp", "inn", "common"),
+                          gm_tracks, {"inp": "top", "inn": "bottom", "common": "bottom"}, left, right)
+    gm.tap(-1.4)
+    gm_y = 60.0
+    gm.draw(-centre, gm_y)
+
+    # input gates to their bias resistors
+    for net in ("inp", "inn"):
+        px, py = gm.pads[net]
+        x0, x1, yc = gm.gates[net][0]
+        end = x0 if px < x0 else x1
+        rect("Metal2", px - 0.15, py, px + 0.15, yc + (0.11 if yc > py else -0.11), gm.trans)
+        rect("Metal2", min(px - 0.15, end), yc - 0.11, max(px + 0.15, end), yc + 0.11, gm.trans)
+        label("Metal2", net, *gm.at(px, py))
+    for net in ("vdd", "vss", "nbias"):
+        label("Metal3", net, *gm.at(gm.track_ends[net][0], gm.tracks[net][0]))
+
+    # negative-gm pair above it
+    neg_tracks = {"tankp": (-0.33, 0.6), "tail": (2.5, 2.0), "tankn": (5.33, 0.6)}
+    neg, centre = pair_row(NEGATIVE_UNIT, NEGATIVE_UNITS, ("tankp", "tankn", "tail"), ("tankn", "tankp", "tail"),
+                           neg_tracks, {"tankn": "top", "tankp": "bottom", "tail": "bottom"})
+    neg.tap(-1.8)
+    neg_y = gm_y + 14.0
+    neg.draw(-centre, neg_y)
+
+    # tank rails down the axis on TopMetal2
+    rail_top = neg_y + 12.0
+    for net in ("tankp", "tankn"):
+        x = rail_x(net)
+        rect("TopMetal2", x - RAIL_WIDTH / 2, gm.track_y(net) - 2.0, x + RAIL_WIDTH / 2, rail_top)
+        for row in (gm, neg):
+            place(stack("Metal3", "TopMetal2", 3, 1, (3, 2), (2, 1)), pya.DTrans(pya.DVector(x, row.track_y(net))))
+        label("TopMetal2", net, x, rail_top - 1.0)
+
+    bbox = top.dbbox()
+    print(f"core area {bbox.width():.1f} um x {bbox.height():.1f} um = {bbox.area() / 1e6:.4f} mm^2")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
+    print(f"wrote {out}")
+
+
+run()
