@@ -145,6 +145,7 @@ class Row:
         self.risers = []
         self.tracks = {}
         self.taps = []
+        self.wells = []
         self.tied = set()
         self.cursor = 0.0
         self.chain = 0
@@ -165,7 +166,7 @@ class Row:
         nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
         for k, net in enumerate(nets):
             if not (shared and k == 0):
-                self.strips.append([x + 0.15 + k * pitch, net, finger])
+                self.strips.append([x + 0.15 + k * pitch, net, finger, self.chain])
         for k in range(ng):
             left = x + 0.34 + k * pitch
             self.fingers.append((left, left + l, gate, finger, self.chain))
@@ -185,19 +186,26 @@ class Row:
         self.last = None
         return x
 
-    def tap(self, y, height=0.5, margin=1.2):
-        # substrate tie under the whole row, its ends tied up to the vss track
-        x0, x1 = self.span()
-        self.taps.append((x0 - margin, x1 + margin, y, height))
-        if "vss" in self.tracks:
-            for x in (x0 - margin + 0.45, x1 + margin - 0.45):
-                self.risers.append((x, y + height / 2, "vss"))
+    def tap(self, y, x0=None, x1=None, net="vss", kind="ptap1", height=0.5, margin=1.2):
+        # a tie strip below the devices, its ends tied to the net's track
+        span = self.span(x0, x1)
+        left, right = span[0] - margin, span[1] + margin
+        self.taps.append((left, right, y, height, kind))
+        if net in self.tracks:
+            for x in (left + 0.45, right - 0.45):
+                self.risers.append((x, y + height / 2, net))
+        return left, right
+
+    def well(self, x0, x1, y0, y1):
+        self.wells.append((x0, x1, y0, y1))
 
     def track(self, net, y, width=0.5):
         self.tracks[net] = (y, width)
 
-    def span(self):
+    def span(self, x0=None, x1=None):
         xs = [s[0] for s in self.strips] + [r[0] for r in self.risers]
+        if x0 is not None:
+            xs = [x for x in xs if x0 <= x <= x1]
         return min(xs) - 0.6, max(xs) + 0.6
 
     def draw(self, x, y, mirror=False):
@@ -208,13 +216,16 @@ class Row:
         for w, l, rx, ry in self.resistors:
             cell = pcell("rppd", w=um(w), l=um(l), b="0")
             place(cell, t * pya.DTrans(pya.DTrans.R270, pya.DVector(rx, ry + w / 2)))
-        for x0, x1, ty, height in self.taps:
-            place(pcell("ptap1", w=um(round(x1 - x0, 3)), l=um(height)), t * pya.DTrans(pya.DVector(x0, ty)))
+        for x0, x1, ty, height, kind in self.taps:
+            place(pcell(kind, w=um(round(x1 - x0, 3)), l=um(height)), t * pya.DTrans(pya.DVector(x0, ty)))
+            rect("Metal1", x0 + 0.2, ty + 0.1, x1 - 0.2, ty + height - 0.1, t)
+        for x0, y0, x1, y1 in self.wells:
+            rect("NWell", x0, y0, x1, y1, t)
 
         # source and drain strips up to their tracks
         reach = {}
         strip_spans = []
-        for sx, net, finger in self.strips:
+        for sx, net, finger, chain in self.strips:
             rect("Metal1", sx - 0.105, 0, sx + 0.105, finger, t)
             cuts("Via1", sx, 0.05, sx, finger - 0.05, trans=t)
             y0, y1 = 0.0, finger
@@ -224,10 +235,9 @@ class Row:
                 via("Metal2", sx, max(ty - tw / 2, y0) + 0.06, sx, min(ty + tw / 2, y1) - 0.06, t)
                 reach.setdefault(net, []).append(sx)
             rect("Metal2", sx - 0.105, y0, sx + 0.105, y1, t)
-            if y0 < 0 or y1 > finger:
-                strip_spans.append((sx, y0, y1, net))
+            strip_spans.append((sx, y0, y1, net, chain, finger))
 
-        # resistor contacts and other risers up to their tracks
+        # resistor contacts, tap ends and other risers up to their tracks
         self.pads = {}
         for rx, ry, net in self.risers:
             rect("Metal1", rx - 0.15, ry - 0.23, rx + 0.15, ry + 0.23, t)
@@ -248,6 +258,7 @@ class Row:
                 groups[-1][1] = right
             else:
                 groups.append([left, right, net, finger, chain])
+
         # one gate line for each run of groups of a net on one side
         lines = []
         for left, right, net, finger, chain in groups:
@@ -259,50 +270,59 @@ class Row:
             same_side = [line for line in lines if line[1] == side]
             if same_side and same_side[-1][0] == net and same_side[-1][2] == yc:
                 same_side[-1][3].append((left, right))
+                same_side[-1][4].add(chain)
             else:
-                lines.append([net, side, yc, [(left, right)]])
+                lines.append([net, side, yc, [(left, right)], {chain}])
         self.gates = {}
-        for net, side, yc, spans in lines:
+        for net, side, yc, spans, chains in lines:
             if all(round(left, 3) in self.tied for left, _ in spans):
-                # a dummy finger: its gate is tied to the strips on both sides of it
+                # a dummy: its gate is tied to the strips on both sides of it, and to the tap below
+                bottom = yc - 0.11
+                if net == "vss" and self.taps and side == "bottom":
+                    bottom = max(tp[2] + tp[3] for tp in self.taps) - 0.2
                 for left, right in spans:
-                    rect("Metal1", left - 0.295, yc - 0.11, right + 0.295, 0.0 if side == "bottom" else yc, t)
-                continue
-            if net == "vss" and side == "bottom" and self.taps:
-                # dummy gates drop straight onto the tap below
-                tap_top = max(tp[2] + tp[3] for tp in self.taps)
-                for left, right in spans:
-                    mid = (left + right) / 2
-                    rect("Metal1", mid - 0.13, tap_top - 0.2, mid + 0.13, yc + 0.08, t)
+                    rect("Metal1", left - 0.295, bottom, right + 0.295, 0.0 if side == "bottom" else yc, t)
                 continue
             x0 = min(s[0] for s in spans)
             x1 = max(s[1] for s in spans)
-            crossing = [sx for sx, y0, y1, other in strip_spans
+            self.gates.setdefault(net, []).append((x0, x1, yc))
+            rect("Metal1", x0, yc - 0.11, x1, yc + 0.11, t)
+            ty, tw = self.tracks.get(net, (None, 0))
+            crossing = [sx for sx, y0, y1, other, _, _ in strip_spans
                         if other != net and x0 - 0.4 < sx < x1 + 0.4 and y0 < yc + 0.3 and y1 > yc - 0.3]
-            if crossing:
-                # strips of other nets pass this line, so it leaves in Metal1 past the last one
-                riser = max(sx for sx, _, _, _ in strip_spans if x0 - 1.0 < sx < x1 + 1.0) + 0.55
-                rect("Metal1", x0, yc - 0.11, riser + 0.15, yc + 0.11, t)
-                ty, tw = self.tracks[net]
-                rect("Metal1", riser - 0.15, yc - 0.11, riser + 0.15, yc + 0.11, t)
+            if ty is None:
+                mode = "open"
+            elif abs(ty - yc) < tw / 2 - 0.1:
+                mode = "on"
+            elif (ty > yc if side == "top" else ty < yc) and not crossing:
+                mode = "beyond"
+            else:
+                mode = "end"
+            if mode != "end":
+                rect("Metal2", x0, yc - 0.11, x1, yc + 0.11, t)
+                for left, right in spans:
+                    mid = (left + right) / 2
+                    via("Metal1", mid, yc, mid, yc, t)
+            if mode == "on":
+                # the track lies on the line
+                for left, right in spans:
+                    mid = (left + right) / 2
+                    via("Metal2", mid, yc, mid, yc, t)
+                    reach.setdefault(net, []).append(mid)
+            elif mode == "beyond":
+                # the track lies past the line: rise from its middle
+                mid = (x0 + x1) / 2
+                rect("Metal2", mid - 0.15, min(yc, ty - tw / 2), mid + 0.15, max(yc, ty + tw / 2), t)
+                via("Metal2", mid, ty, mid, ty, t)
+                reach.setdefault(net, []).append(mid)
+            elif mode == "end":
+                # the track lies across the active: leave in Metal1 past the chain's last strip
+                riser = max(sx for sx, _, _, _, chain, _ in strip_spans if chain in chains) + 0.55
+                rect("Metal1", x1, yc - 0.11, riser + 0.15, yc + 0.11, t)
                 via("Metal1", riser, yc, riser, yc, t)
                 rect("Metal2", riser - 0.15, min(yc - 0.15, ty - tw / 2), riser + 0.15, max(yc + 0.15, ty + tw / 2), t)
                 via("Metal2", riser, ty, riser, ty, t)
                 reach.setdefault(net, []).append(riser)
-                continue
-            rect("Metal1", x0, yc - 0.11, x1, yc + 0.11, t)
-            rect("Metal2", x0, yc - 0.11, x1, yc + 0.11, t)
-            for left, right in spans:
-                mid = (left + right) / 2
-                via("Metal1", mid, yc, mid, yc, t)
-                if net in self.tracks:
-                    via("Metal2", mid, yc, mid, yc, t)
-                    reach.setdefault(net, []).append(mid)
-            self.gates.setdefault(net, []).append((x0, x1, yc))
-
-        # taps carry their Metal1 along the whole strip
-        for x0, x1, ty, height in self.taps:
-            rect("Metal1", x0 + 0.2, ty + 0.1, x1 - 0.2, ty + height - 0.1, t)
 
         # tracks over the connections
         self.track_ends = {}
@@ -310,7 +330,7 @@ class Row:
             xs = reach.get(net, [])
             if xs:
                 rect("Metal3", min(xs) - 0.3, ty - tw / 2, max(xs) + 0.3, ty + tw / 2, t)
-                self.track_ends[net] = (min(xs), max(xs))
+                self.track_ends[net] = (min(xs) - 0.3, max(xs) + 0.3)
 
     def at(self, x, y):
         point = self.trans * pya.DPoint(x, y)
@@ -318,6 +338,27 @@ class Row:
 
     def track_y(self, net):
         return self.at(0, self.tracks[net][0])[1]
+
+
+def link(net, x, rows, bottom=None, width=0.6):
+    """Join a net's tracks in several rows with a Metal4 line at x."""
+    ys = []
+    for row in rows:
+        left, right = row.track_ends[net]
+        ty, tw = row.tracks[net]
+        lx = row.at(left, 0)[0]
+        rx = row.at(right, 0)[0]
+        y = row.track_y(net)
+        lo, hi = min(lx, rx), max(lx, rx)
+        if x - width / 2 < lo or x + width / 2 > hi:
+            rect("Metal3", min(lo, x - width / 2), y - tw / 2, max(hi, x + width / 2), y + tw / 2)
+        via("Metal3", x, y - tw / 2 + 0.06, x, y + tw / 2 - 0.06)
+        ys.append((y, tw))
+    y0 = min(y - tw / 2 for y, tw in ys)
+    y1 = max(y + tw / 2 for y, tw in ys)
+    if bottom is not None:
+        y0 = min(y0, bottom)
+    rect("Metal4", x - width / 2, y0, x + width / 2, y1)
 
 
 def rail_x(net):
