@@ -9,35 +9,38 @@ import pya
 # name, w, l, ng, drain, gate, source
 SLOPE_NMOS = [
     ("M1", 2, 0.3, 1, "nbias", "nbias", "vss"),
-    ("M2", 4, 0.3, 1, "cascode2", "nbias", "vss"),
-    ("MC2", 8, 0.3, 2, "pgate", "iref", "cascode2"),
-    ("M5", 24, 0.3, 6, "ctat", "ctat", "vss"),
-    ("M6", 24, 0.3, 6, "cascode6", "ctat", "vss"),
-    ("MC6", 8, 0.3, 2, "pcopy", "iref", "cascode6"),
-    ("M9", 2, 0.3, 1, "ndac", "ndac", "vss"),
+    ("MA", 0.5, 0.3, 1, "sinka", "nbias", "vss"),
+    ("MCA", 1, 0.3, 1, "x", "iref", "sinka"),
+    ("MC", 0.5, 0.3, 1, "sinkc", "nbias", "vss"),
+    ("MCC", 1, 0.3, 1, "z", "iref", "sinkc"),
+    ("MD", 2, 0.5, 1, "ndac", "ndac", "vss"),
 ]
+# name, w, l, ng, drain, gate, source, well
 SLOPE_PMOS = [
-    ("M3", 32, 0.5, 4, "pgate", "pgate", "vdd"),
-    ("M4", 32, 0.5, 4, "ctat", "pgate", "vdd"),
-    ("M7", 32, 0.5, 4, "pcopy", "pcopy", "vdd"),
-    ("M8", 60, 0.5, 6, "ndac", "pcopy", "vdd"),
+    ("MP0", 400, 1, 20, "y", "y", "vdd", "vdd"),
+    ("MPA", 200, 1, 10, "x", "x", "y", "y"),
+    ("MPD", 400, 1, 20, "ndac", "z", "y", "y"),
+    ("MPC", 200, 1, 10, "z", "z", "s", "s"),
+    ("MPB", 800, 1, 40, "vss", "x", "s", "s"),
 ]
 # name, w, l, first net, second net
 SLOPE_RPPD = [
-    ("RS", 0.5, 6, "iref", "nbias"),
-    ("R1", 0.5, 10.5, "ctat", "vss"),
+    ("RS", 0.5, 4, "iref", "nbias"),
+    ("RF", 0.5, 23, "vdd", "s"),
 ]
-# one unit device (MU and the base M10): w, l, ng; drain to its net, gate ndac, source vss
-DAC_UNIT = (8, 0.3, 2)
-DAC_BASE_UNITS = 9
+# one unit device (MB and MU): w, l, ng; drain to its net, gate ndac, source vss
+DAC_UNIT = (12, 0.5, 3)
+DAC_BASE_UNITS = 19
 DAC_BITS = [1, 2, 4, 8, 16]
-# name, w, l, ng, drain, gate, source
+# name, w, l, ng, drain, gate, source, in the order drawn on one active; an odd switch
+# ends on its drain, so MS0 is drawn reversed at the start and MSB at the end
 DAC_SWITCHES = [
     ("MS0", 4, 0.13, 1, "tail", "q0", "bit0"),
-    ("MS1", 8, 0.13, 2, "tail", "q1", "bit1"),
-    ("MS2", 16, 0.13, 4, "tail", "q2", "bit2"),
-    ("MS3", 32, 0.13, 8, "tail", "q3", "bit3"),
-    ("MS4", 64, 0.13, 16, "tail", "q4", "bit4"),
+    ("MS1", 8, 0.13, 2, "bit1", "q1", "tail"),
+    ("MS2", 16, 0.13, 4, "bit2", "q2", "tail"),
+    ("MS3", 32, 0.13, 8, "bit3", "q3", "tail"),
+    ("MS4", 64, 0.13, 16, "bit4", "q4", "tail"),
+    ("MSB", 76, 0.13, 19, "base", "vdd", "tail"),
 ]
 
 # Transconductor and negative-gm pair, from their schematics (um)
@@ -52,8 +55,8 @@ NEGATIVE_UNITS = 4
 # Floorplan (um); the core spans x = -CORE_HALF to CORE_HALF with its axis at x = 0
 CORE_HALF = 97.0
 BANK_SIZE = (190.0, 110.0)
-RAIL_WIDTH = 4.9
-RAIL_GAP = 2.0
+RAIL_WIDTH = 8.0
+RAIL_GAP = 5.0
 
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
@@ -136,8 +139,10 @@ class Row:
     joined by a Metal1 line doubled in Metal2.
     """
 
-    def __init__(self, sides=None):
+    def __init__(self, sides=None, riser_left=False, riser_offset=0.55):
         self.sides = sides or {}
+        self.riser_left = riser_left
+        self.riser_offset = riser_offset
         self.devices = []
         self.strips = []
         self.fingers = []
@@ -268,7 +273,8 @@ class Row:
             columns = max(1, int((right - left - 0.3) / 0.34) + 1)
             place(stack("GatPoly", "Metal1", columns), t * pya.DTrans(pya.DVector((left + right) / 2, yc)))
             same_side = [line for line in lines if line[1] == side]
-            if same_side and same_side[-1][0] == net and same_side[-1][2] == yc:
+            if (same_side and same_side[-1][0] == net and same_side[-1][2] == yc
+                    and (chain in same_side[-1][4] or left - same_side[-1][3][-1][1] < 1.5)):
                 same_side[-1][3].append((left, right))
                 same_side[-1][4].add(chain)
             else:
@@ -285,6 +291,9 @@ class Row:
                 continue
             x0 = min(s[0] for s in spans)
             x1 = max(s[1] for s in spans)
+            if x1 - x0 < 0.46:
+                # a lone narrow finger: lengthen its line for the via's enclosure
+                x0, x1 = (x0 + x1) / 2 - 0.23, (x0 + x1) / 2 + 0.23
             self.gates.setdefault(net, []).append((x0, x1, yc))
             rect("Metal1", x0, yc - 0.11, x1, yc + 0.11, t)
             ty, tw = self.tracks.get(net, (None, 0))
@@ -317,8 +326,13 @@ class Row:
                 reach.setdefault(net, []).append(mid)
             elif mode == "end":
                 # the track lies across the active: leave in Metal1 past the chain's last strip
-                riser = max(sx for sx, _, _, _, chain, _ in strip_spans if chain in chains) + 0.55
-                rect("Metal1", x1, yc - 0.11, riser + 0.15, yc + 0.11, t)
+                ends = [sx for sx, _, _, _, chain, _ in strip_spans if chain in chains]
+                if self.riser_left:
+                    riser = min(ends) - self.riser_offset
+                    rect("Metal1", riser - 0.15, yc - 0.11, x0, yc + 0.11, t)
+                else:
+                    riser = max(ends) + self.riser_offset
+                    rect("Metal1", x1, yc - 0.11, riser + 0.15, yc + 0.11, t)
                 via("Metal1", riser, yc, riser, yc, t)
                 rect("Metal2", riser - 0.15, min(yc - 0.15, ty - tw / 2), riser + 0.15, max(yc + 0.15, ty + tw / 2), t)
                 via("Metal2", riser, ty, riser, ty, t)
@@ -344,6 +358,8 @@ def link(net, x, rows, bottom=None, width=0.6):
     """Join a net's tracks in several rows with a Metal4 line at x."""
     ys = []
     for row in rows:
+        if net not in row.track_ends:
+            continue
         left, right = row.track_ends[net]
         ty, tw = row.tracks[net]
         lx = row.at(left, 0)[0]
@@ -389,6 +405,45 @@ def pair_row(unit, units, first, second, tracks, sides, left=(), right=()):
     return row, (start + end) / 2
 
 
+def centroid_rows(counts):
+    """Two rows of unit nets in which each net's units pair up point-symmetrically."""
+    pairs = []
+    singles = []
+    for net, count in counts:
+        pairs += [((index + 0.5) / (count // 2), net) for index in range(count // 2)]
+        if count % 2:
+            singles.append(net)
+    if len(singles) % 2:
+        print("the unit counts add up to an odd number; add a unit")
+        sys.exit(1)
+    mixed = list(zip(singles[0::2], singles[1::2]))
+    columns = len(pairs) + len(mixed)
+    slots = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
+    first, second = [None] * columns, [None] * columns
+
+    # the odd units pair up at the centre, the rest spread evenly
+    for column, (one, other) in zip(slots, mixed):
+        first[column], second[columns - 1 - column] = one, other
+    for column, (_, net) in zip(sorted(slots[len(mixed):]), sorted(pairs)):
+        first[column], second[columns - 1 - column] = net, net
+    return first, second
+
+
+def array_row(nets, dummy=False, riser_left=False):
+    w, l, ng = DAC_UNIT
+    # the gate riser clears the other row's strips, which sit half a strip pitch over
+    row = Row({"ndac": "bottom", "vss": "bottom"}, riser_left, riser_offset=1.0)
+    row.device("nmos", w, l, ng, "vss", "vss", "vss")
+    for index, net in enumerate(nets):
+        gap = 1.6 if index == 0 else 0.5
+        if dummy:
+            row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=gap)
+        else:
+            row.device("nmos", w, l, ng, net, "ndac", "vss", gap=gap)
+    row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=1.6)
+    return row
+
+
 def run():
     out = os.environ.get("out") or (len(sys.argv) > 1 and sys.argv[1]) or "build/gds/cosqef_core.gds"
 
@@ -420,8 +475,6 @@ def run():
         rect("Metal2", px - 0.15, py, px + 0.15, yc + (0.11 if yc > py else -0.11), gm.trans)
         rect("Metal2", min(px - 0.15, end), yc - 0.11, max(px + 0.15, end), yc + 0.11, gm.trans)
         label("Metal2", net, *gm.at(px, py))
-    for net in ("vdd", "vss", "nbias"):
-        label("Metal3", net, *gm.at(gm.track_ends[net][0], gm.tracks[net][0]))
 
     # negative-gm pair above it
     neg_tracks = {"tankp": (-0.33, 0.6), "tail": (2.5, 2.0), "tankn": (5.33, 0.6)}
@@ -431,12 +484,120 @@ def run():
     neg_y = gm_y + 14.0
     neg.draw(-centre, neg_y)
 
+    # slope stage: PMOS loop in three wells, RF beside it
+    pmos = Row()
+    wells = {}
+    previous = None
+    for name, w, l, ng, drain, gate, source, well in SLOPE_PMOS:
+        x = pmos.device("pmos", w, l, ng, drain, gate, source, share=(well == previous), gap=7.0)
+        low, high = wells.get(well, (x, x))
+        wells[well] = (min(low, x), max(high, pmos.cursor))
+        previous = well
+    for name, w, l, first, second in SLOPE_RPPD:
+        if "s" in (first, second):
+            pmos.resistor(w, l, first, second, 10.0, gap=3.0)
+    finger = max(w / ng for _, w, _, ng, *_ in SLOPE_PMOS)
+    for net, y, width in (("vdd", 1.0, 1.0), ("y", 2.6, 1.0), ("s", 4.2, 1.0), ("vss", 5.6, 0.8),
+                          ("ndac", 6.8, 0.6), ("x", finger + 1.2, 0.5), ("z", finger + 2.0, 0.5)):
+        pmos.track(net, y, width)
+    # well ties above and below: the fingers are taller than the latch-up distance allows
+    for well, (x0, x1) in wells.items():
+        pmos.tap(finger + 2.7, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        left, right = pmos.tap(-2.0, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        pmos.well(left - 0.3, -2.3, right + 0.3, finger + 4.0)
+    pmos_y = 2.4
+    low, high = pmos.span()
+    pmos.draw(-(low + high) / 2, pmos_y)
+
+    # Q DAC array: base and binary units in two point-symmetric rows inside a ring of dummies
+    counts = [("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
+    first, second = centroid_rows(counts)
+    channel = ["vss", "base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
+    unit_finger = DAC_UNIT[0] / DAC_UNIT[2]
+    rows = []
+    for nets, order in ((first, channel), (second, channel[::-1])):
+        row = array_row(nets, riser_left=order is not channel)
+        for index, net in enumerate(order):
+            row.track(net, unit_finger + 0.8 + index * 0.8)
+        rows.append(row)
+    ring = [array_row(first, dummy=True), array_row(first, dummy=True)]
+    for row in ring:
+        row.tap(-1.4)
+    low, high = rows[0].span()
+    array_x = -(low + high) / 2
+    array_y = 34.5
+    pitch = 2 * (unit_finger + 0.8) + (len(channel) - 1) * 0.8
+    # The two rows sit half a strip pitch apart, so that their strips pass each other in the
+    # channel; shifting both by a quarter keeps every pair point-symmetric about the axis.
+    shift = (DAC_UNIT[1] + 0.38) / 4
+    ring[0].draw(array_x - shift, array_y - unit_finger - 1.0)
+    rows[0].draw(array_x - shift, array_y)
+    rows[1].draw(array_x + shift, array_y + pitch, mirror=True)
+    ring[1].draw(array_x + shift, array_y + pitch + unit_finger + 1.0, mirror=True)
+    array_left, array_right = low + array_x - shift, high + array_x + shift
+
+    # switches on one active, left of the array
+    switches = Row()
+    for name, w, l, ng, drain, gate, source in DAC_SWITCHES:
+        switches.device("nmos", w, l, ng, drain, gate, source, share=True)
+    switch_finger = max(w / ng for _, w, _, ng, *_ in DAC_SWITCHES)
+    switches.track("tail", -1.1, 1.2)
+    for index, net in enumerate(["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))]):
+        switches.track(net, 0.45 + index * 0.55, 0.3)
+    for index, net in enumerate([f"q{bit}" for bit in range(len(DAC_BITS))] + ["vdd"]):
+        switches.track(net, switch_finger + 1.0 + index * 0.6, 0.35)
+    switches.tap(-2.6)
+    low, high = switches.span()
+    switches.draw(array_left - 9.0 - high, 29.5)
+
+    # reference devices right of the array
+    smalls = Row()
+    for name, w, l, ng, drain, gate, source in SLOPE_NMOS:
+        smalls.device("nmos", w, l, ng, drain, gate, source)
+    for name, w, l, first_net, second_net in SLOPE_RPPD:
+        if "s" not in (first_net, second_net):
+            smalls.resistor(w, l, first_net, second_net, 0.6)
+    for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "ndac", "vss"]):
+        smalls.track(net, 3.0 + index * 0.7, 0.4)
+    smalls.tap(-1.4)
+    low, high = smalls.span()
+    smalls.draw(array_right + 8.0 - low, 28.5)
+
+    # Metal4 links between the rows, and the pins along the bottom edge
+    left_links = ["tail", "vdd"] + [f"bit{bit}" for bit in reversed(range(len(DAC_BITS)))] + ["base"]
+    for index, net in enumerate(left_links):
+        x = array_left - 8.4 + index * 0.9
+        if net == "tail":
+            link(net, x, [switches, neg])
+        elif net == "vdd":
+            link(net, x, [pmos, switches])
+        else:
+            link(net, x, [switches] + rows)
+    right_links = [("ndac", [pmos, smalls] + rows), ("x", [pmos, smalls]), ("z", [pmos, smalls]),
+                   ("vss", [pmos, smalls, gm] + rows), ("vdd", [pmos, gm]), ("nbias", [smalls, gm]),
+                   ("iref", [smalls])]
+    for index, (net, joined) in enumerate(right_links):
+        x = array_right + 0.9 + index * 0.9
+        pin = net in ("vss", "vdd", "nbias", "iref")
+        link(net, x, joined, bottom=0.0 if pin else None)
+        if pin:
+            label("Metal4", net, x, 0.3)
+    for bit in range(len(DAC_BITS)):
+        net = f"q{bit}"
+        x = sum(switches.at(end, 0)[0] for end in switches.track_ends[net]) / 2
+        link(net, x, [switches], bottom=0.0, width=0.3)
+        label("Metal4", net, x, 0.3)
+
     # tank rails down the axis on TopMetal2
     rail_top = neg_y + 12.0
     for net in ("tankp", "tankn"):
         x = rail_x(net)
         rect("TopMetal2", x - RAIL_WIDTH / 2, gm.track_y(net) - 2.0, x + RAIL_WIDTH / 2, rail_top)
         for row in (gm, neg):
+            left, right = (row.at(end, 0)[0] for end in row.track_ends[net])
+            y = row.track_y(net)
+            half = row.tracks[net][1] / 2
+            rect("Metal3", min(left, right, x - 0.6), y - half, max(left, right, x + 0.6), y + half)
             place(stack("Metal3", "TopMetal2", 3, 1, (3, 2), (2, 1)), pya.DTrans(pya.DVector(x, row.track_y(net))))
         label("TopMetal2", net, x, rail_top - 1.0)
 
