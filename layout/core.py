@@ -9,38 +9,38 @@ import pya
 # name, w, l, ng, drain, gate, source
 SLOPE_NMOS = [
     ("M1", 2, 0.3, 1, "nbias", "nbias", "vss"),
-    ("MA", 0.5, 0.3, 1, "sinka", "nbias", "vss"),
-    ("MCA", 1, 0.3, 1, "x", "iref", "sinka"),
-    ("MC", 0.5, 0.3, 1, "sinkc", "nbias", "vss"),
-    ("MCC", 1, 0.3, 1, "z", "iref", "sinkc"),
-    ("MD", 2, 0.5, 1, "ndac", "ndac", "vss"),
+    ("MA", 1, 0.3, 1, "sinka", "nbias", "vss"),
+    ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
+    ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss"),
+    ("MCC", 2, 0.3, 1, "z", "iref", "sinkc"),
+    ("MD", 4.8, 0.5, 1, "ndac", "ndac", "vss"),
 ]
 # name, w, l, ng, drain, gate, source, well
 SLOPE_PMOS = [
-    ("MP0", 400, 1, 20, "y", "y", "vdd", "vdd"),
+    ("MP0", 1000, 1, 50, "y", "y", "vdd", "vdd"),
     ("MPA", 200, 1, 10, "x", "x", "y", "y"),
-    ("MPD", 400, 1, 20, "ndac", "z", "y", "y"),
+    ("MPD", 200, 1, 10, "ndac", "z", "y", "y"),
     ("MPC", 200, 1, 10, "z", "z", "s", "s"),
-    ("MPB", 800, 1, 40, "vss", "x", "s", "s"),
+    ("MPB", 600, 1, 30, "vss", "x", "s", "s"),
 ]
 # name, w, l, first net, second net
 SLOPE_RPPD = [
-    ("RS", 0.5, 4, "iref", "nbias"),
-    ("RF", 0.5, 23, "vdd", "s"),
+    ("RS", 0.5, 2, "iref", "nbias"),
+    ("RF", 0.5, 18, "vdd", "s"),
 ]
 # one unit device (MB and MU): w, l, ng; drain to its net, gate ndac, source vss
-DAC_UNIT = (12, 0.5, 3)
-DAC_BASE_UNITS = 19
+DAC_UNIT = (32, 0.5, 8)
+DAC_BASE_UNITS = 16
 DAC_BITS = [1, 2, 4, 8, 16]
-# name, w, l, ng, drain, gate, source, in the order drawn on one active; an odd switch
-# ends on its drain, so MS0 is drawn reversed at the start and MSB at the end
+# name, w, l, ng, drain, gate, source, switch row; an odd switch ends on its drain, so
+# MS0 is drawn reversed at the start of its row
 DAC_SWITCHES = [
-    ("MS0", 4, 0.13, 1, "tail", "q0", "bit0"),
-    ("MS1", 8, 0.13, 2, "bit1", "q1", "tail"),
-    ("MS2", 16, 0.13, 4, "bit2", "q2", "tail"),
-    ("MS3", 32, 0.13, 8, "bit3", "q3", "tail"),
-    ("MS4", 64, 0.13, 16, "bit4", "q4", "tail"),
-    ("MSB", 76, 0.13, 19, "base", "vdd", "tail"),
+    ("MSB", 192, 0.13, 48, "base", "vdd", "tail", 0),
+    ("MS4", 192, 0.13, 48, "bit4", "q4", "tail", 1),
+    ("MS0", 12, 0.13, 3, "tail", "q0", "bit0", 2),
+    ("MS1", 24, 0.13, 6, "bit1", "q1", "tail", 2),
+    ("MS2", 48, 0.13, 12, "bit2", "q2", "tail", 2),
+    ("MS3", 96, 0.13, 24, "bit3", "q3", "tail", 2),
 ]
 
 # Transconductor and negative-gm pair, from their schematics (um)
@@ -414,8 +414,7 @@ def centroid_rows(counts):
         if count % 2:
             singles.append(net)
     if len(singles) % 2:
-        print("the unit counts add up to an odd number; add a unit")
-        sys.exit(1)
+        singles.append("dummy")
     mixed = list(zip(singles[0::2], singles[1::2]))
     columns = len(pairs) + len(mixed)
     slots = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
@@ -435,9 +434,12 @@ def array_row(nets, dummy=False, riser_left=False):
     row = Row({"ndac": "bottom", "vss": "bottom"}, riser_left, riser_offset=1.0)
     row.device("nmos", w, l, ng, "vss", "vss", "vss")
     for index, net in enumerate(nets):
-        gap = 1.6 if index == 0 else 0.5
+        gap = 1.6 if index == 0 else 0.6
         if dummy:
             row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=gap)
+        elif net == "dummy":
+            # a filler for an odd unit count: every terminal on ndac, so the gate line runs on
+            row.device("nmos", w, l, ng, "ndac", "ndac", "ndac", gap=gap)
         else:
             row.device("nmos", w, l, ng, net, "ndac", "vss", gap=gap)
     row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=1.6)
@@ -464,7 +466,7 @@ def run():
     gm, centre = pair_row(INPUT_UNIT, INPUT_UNITS, ("tankn", "inp", "common"), ("tankp", "inn", "common"),
                           gm_tracks, {"inp": "top", "inn": "bottom", "common": "bottom"}, left, right)
     gm.tap(-1.4)
-    gm_y = 60.0
+    gm_y = 71.3
     gm.draw(-centre, gm_y)
 
     # input gates to their bias resistors
@@ -489,68 +491,82 @@ def run():
     wells = {}
     previous = None
     for name, w, l, ng, drain, gate, source, well in SLOPE_PMOS:
-        x = pmos.device("pmos", w, l, ng, drain, gate, source, share=(well == previous), gap=7.0)
+        x = pmos.device("pmos", w, l, ng, drain, gate, source, share=(well == previous), gap=6.6)
         low, high = wells.get(well, (x, x))
         wells[well] = (min(low, x), max(high, pmos.cursor))
         previous = well
-    for name, w, l, first, second in SLOPE_RPPD:
-        if "s" in (first, second):
-            pmos.resistor(w, l, first, second, 10.0, gap=3.0)
+    for name, w, l, first_net, second_net in SLOPE_RPPD:
+        if "s" in (first_net, second_net):
+            pmos.resistor(w, l, first_net, second_net, 10.0, gap=3.0)
     finger = max(w / ng for _, w, _, ng, *_ in SLOPE_PMOS)
     for net, y, width in (("vdd", 1.0, 1.0), ("y", 2.6, 1.0), ("s", 4.2, 1.0), ("vss", 5.6, 0.8),
-                          ("ndac", 6.8, 0.6), ("x", finger + 1.2, 0.5), ("z", finger + 2.0, 0.5)):
+                          ("ndac", 6.8, 0.6), ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
         pmos.track(net, y, width)
+
     # well ties above and below: the fingers are taller than the latch-up distance allows
     for well, (x0, x1) in wells.items():
-        pmos.tap(finger + 2.7, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
-        left, right = pmos.tap(-2.0, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
-        pmos.well(left - 0.3, -2.3, right + 0.3, finger + 4.0)
-    pmos_y = 2.4
+        pmos.tap(finger + 0.7, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        left, right = pmos.tap(-1.5, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        pmos.well(left - 0.3, -1.8, right + 0.3, finger + 2.0)
+    pmos_y = 1.8
     low, high = pmos.span()
     pmos.draw(-(low + high) / 2, pmos_y)
 
-    # Q DAC array: base and binary units in two point-symmetric rows inside a ring of dummies
+    # Q DAC array: base and binary units, point-symmetric over four rows in a ring of dummies
     counts = [("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
     first, second = centroid_rows(counts)
+    half = len(first) // 2
+    layout_rows = [first[:half], first[half:], second[:half], second[half:]]
     channel = ["vss", "base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
     unit_finger = DAC_UNIT[0] / DAC_UNIT[2]
     rows = []
-    for nets, order in ((first, channel), (second, channel[::-1])):
-        row = array_row(nets, riser_left=order is not channel)
-        for index, net in enumerate(order):
-            row.track(net, unit_finger + 0.8 + index * 0.8)
+    for index, nets in enumerate(layout_rows):
+        lower = index % 2 == 0
+        row = array_row(nets, riser_left=not lower)
+        for position, net in enumerate(channel if lower else channel[::-1]):
+            row.track(net, unit_finger + 0.8 + position * 0.8)
         rows.append(row)
-    ring = [array_row(first, dummy=True), array_row(first, dummy=True)]
+    ring = [array_row(first[:half], dummy=True), array_row(first[:half], dummy=True)]
     for row in ring:
         row.tap(-1.4)
     low, high = rows[0].span()
     array_x = -(low + high) / 2
-    array_y = 34.5
+    array_y = 31.2
     pitch = 2 * (unit_finger + 0.8) + (len(channel) - 1) * 0.8
-    # The two rows sit half a strip pitch apart, so that their strips pass each other in the
-    # channel; shifting both by a quarter keeps every pair point-symmetric about the axis.
+
+    # The rows of a pair sit half a strip pitch apart, so that their strips pass each other
+    # in the channel; shifting each by a quarter keeps every pair point-symmetric.
     shift = (DAC_UNIT[1] + 0.38) / 4
-    ring[0].draw(array_x - shift, array_y - unit_finger - 1.0)
-    rows[0].draw(array_x - shift, array_y)
-    rows[1].draw(array_x + shift, array_y + pitch, mirror=True)
-    ring[1].draw(array_x + shift, array_y + pitch + unit_finger + 1.0, mirror=True)
+    bases = [array_y, array_y + pitch, array_y + pitch + 1.4, array_y + 2 * pitch + 1.4]
+    ring[0].draw(array_x - shift, bases[0] - unit_finger - 1.0)
+    for index, row in enumerate(rows):
+        lower = index % 2 == 0
+        row.draw(array_x - shift if lower else array_x + shift, bases[index], mirror=not lower)
+    ring[1].draw(array_x + shift, bases[3] + unit_finger + 1.0, mirror=True)
     array_left, array_right = low + array_x - shift, high + array_x + shift
+    array_top = bases[3] + unit_finger + 2.4
 
-    # switches on one active, left of the array
-    switches = Row()
-    for name, w, l, ng, drain, gate, source in DAC_SWITCHES:
-        switches.device("nmos", w, l, ng, drain, gate, source, share=True)
-    switch_finger = max(w / ng for _, w, _, ng, *_ in DAC_SWITCHES)
-    switches.track("tail", -1.1, 1.2)
-    for index, net in enumerate(["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))]):
-        switches.track(net, 0.45 + index * 0.55, 0.3)
-    for index, net in enumerate([f"q{bit}" for bit in range(len(DAC_BITS))] + ["vdd"]):
-        switches.track(net, switch_finger + 1.0 + index * 0.6, 0.35)
-    switches.tap(-2.6)
-    low, high = switches.span()
-    switches.draw(array_left - 9.0 - high, 29.5)
+    # switches left of the array, one row in each band free of the array's channels
+    switch_rows = []
+    bands = [24.6, bases[0] + pitch / 2 + 2.0, bases[2] + pitch / 2 + 2.0]
+    for index in range(3):
+        members = [entry for entry in DAC_SWITCHES if entry[7] == index]
+        row = Row()
+        for name, w, l, ng, drain, gate, source, _ in members:
+            row.device("nmos", w, l, ng, drain, gate, source, share=True)
+        finger = max(w / ng for _, w, _, ng, *_ in members)
+        row.track("tail", -1.1, 1.2)
+        sources = [net for entry in members for net in (entry[4], entry[6]) if net != "tail"]
+        for position, net in enumerate(sources):
+            row.track(net, 0.45 + position * 0.55, 0.3)
+        for position, net in enumerate(entry[5] for entry in members):
+            row.track(net, finger + 1.0 + position * 0.6, 0.35)
+        row.tap(-2.6)
+        low, high = row.span()
+        row.draw(array_left - 9.0 - high, bands[index] + 3.1)
+        switch_rows.append(row)
 
-    # reference devices right of the array
+    # reference devices right of the array, below its first channel
     smalls = Row()
     for name, w, l, ng, drain, gate, source in SLOPE_NMOS:
         smalls.device("nmos", w, l, ng, drain, gate, source)
@@ -558,35 +574,34 @@ def run():
         if "s" not in (first_net, second_net):
             smalls.resistor(w, l, first_net, second_net, 0.6)
     for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "ndac", "vss"]):
-        smalls.track(net, 3.0 + index * 0.7, 0.4)
+        smalls.track(net, 0.4 + index * 0.62, 0.4)
     smalls.tap(-1.4)
     low, high = smalls.span()
-    smalls.draw(array_right + 8.0 - low, 28.5)
+    smalls.draw(array_right + 8.0 - low, 26.0)
 
     # Metal4 links between the rows, and the pins along the bottom edge
     left_links = ["tail", "vdd"] + [f"bit{bit}" for bit in reversed(range(len(DAC_BITS)))] + ["base"]
     for index, net in enumerate(left_links):
         x = array_left - 8.4 + index * 0.9
         if net == "tail":
-            link(net, x, [switches, neg])
+            link(net, x, switch_rows + [neg])
         elif net == "vdd":
-            link(net, x, [pmos, switches])
+            link(net, x, [pmos] + switch_rows)
         else:
-            link(net, x, [switches] + rows)
-    right_links = [("ndac", [pmos, smalls] + rows), ("x", [pmos, smalls]), ("z", [pmos, smalls]),
-                   ("vss", [pmos, smalls, gm] + rows), ("vdd", [pmos, gm]), ("nbias", [smalls, gm]),
-                   ("iref", [smalls])]
+            link(net, x, switch_rows + rows)
+    right_links = [("ndac", [pmos, smalls] + rows), ("vss", [pmos, smalls, gm] + rows), ("x", [pmos, smalls]),
+                   ("z", [pmos, smalls]), ("vdd", [pmos, gm]), ("nbias", [smalls, gm]), ("iref", [smalls])]
     for index, (net, joined) in enumerate(right_links):
         x = array_right + 0.9 + index * 0.9
         pin = net in ("vss", "vdd", "nbias", "iref")
         link(net, x, joined, bottom=0.0 if pin else None)
         if pin:
             label("Metal4", net, x, 0.3)
-    for bit in range(len(DAC_BITS)):
-        net = f"q{bit}"
-        x = sum(switches.at(end, 0)[0] for end in switches.track_ends[net]) / 2
-        link(net, x, [switches], bottom=0.0, width=0.3)
-        label("Metal4", net, x, 0.3)
+    for row in switch_rows:
+        for net in [net for net in row.tracks if net.startswith("q")]:
+            x = sum(row.at(end, 0)[0] for end in row.track_ends[net]) / 2
+            link(net, x, [row], bottom=0.0, width=0.3)
+            label("Metal4", net, x, 0.3)
 
     # tank rails down the axis on TopMetal2
     rail_top = neg_y + 12.0

@@ -26,10 +26,10 @@ C {lab_pin.sym} -250 0 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {opin.sym} -250 40 0 0 {name=p19 lab=nbias}
 C {lab_pin.sym} -250 40 0 0 {name=l20 sig_type=std_logic lab=nbias}
 T {reference} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS w=0.5u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -170 0 0 {name=l22 sig_type=std_logic lab=nbias}
-T {2 kOhm: iref pin 0.1 V above nbias biases the cascodes and leaves the sinks 0.15 V} 90 -210 0 0 0.2 0.2 {}
+T {1 kOhm: iref pin 50 mV above nbias biases the cascodes, which leaves the loop nodes x and z room at 1.14 V} 90 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=l24 sig_type=std_logic lab=nbias}
@@ -37,25 +37,25 @@ C {lab_pin.sym} 20 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {unit of every nbias mirror: 50 uA PTAT} 90 -10 0 0 0.2 0.2 {}
 T {loop currents} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} -20 400 0 0 {name=l28 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {a quarter of M1: 12.5 uA PTAT out of loop node x} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCA l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M1: about 19 uA PTAT out of loop node x; 1 um, because narrower fingers spread 10% over the corners} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCA l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l32 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} 20 200 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {cascode: holds MA off the supply; twice as wide so that it needs little headroom} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l35 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 580 400 0 0 {name=l36 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 430 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {matches MA: 12.5 uA PTAT out of loop node z} 690 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MCC l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MA: out of loop node z} 690 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MCC l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l39 sig_type=std_logic lab=z}
 C {lab_pin.sym} 580 200 0 0 {name=l40 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=sinkc}
@@ -66,7 +66,7 @@ T {MPA, MPB, MPC and MPD run in weak inversion, so the tail current is 4 x iref^
 T {MPB's current is the current of RF, about Vgs(MP0)/RF, less iref/4, and falls with temperature.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=1000u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 830 0 1 {name=l45 sig_type=std_logic lab=y}
@@ -78,7 +78,7 @@ C {lab_pin.sym} -20 1000 0 0 {name=l48 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1030 0 1 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1000 0 1 {name=l50 sig_type=std_logic lab=y}
 T {loop input diode at iref/4, weak inversion at every corner} 90 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=1u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=1u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l51 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1200 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1230 0 1 {name=l53 sig_type=std_logic lab=vss}
@@ -90,17 +90,17 @@ C {lab_pin.sym} -20 1400 0 0 {name=l56 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1430 0 1 {name=l57 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1400 0 1 {name=l58 sig_type=std_logic lab=s}
 T {matches MPA} 90 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=1u w=400u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1600 0 1 {name=l62 sig_type=std_logic lab=y}
 T {loop output into the DAC diode, about 27 uA at 27 C; 2 x MPA for the loop's gain} 90 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=0.5u l=18u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
 T {12 kOhm: about 35 uA, so iref/4 is a third of it} 690 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l65 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} -20 1800 0 0 {name=l66 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1830 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -110,290 +110,275 @@ T {DAC: 19 base units and q[4:0] over 31 more, every unit W = 12 um, L = 0.5 um,
 T {Every unit draws about 160 uA at 27 C, so one code is about 4% of the tail at the trimmed code.} 800 -260 0 0 0.2 0.2 {}
 T {L = 0.5 um holds a unit's current within about 1% while the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
 T {Every switch, the base's too, is 4 um per unit and drops under 30 mV, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=76u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l71 sig_type=std_logic lab=base}
 C {lab_pin.sym} 820 0 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {always on: matches the bit switches} 890 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MB0 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MB0 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l73 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 200 0 0 {name=l74 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 230 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {base unit: 19 of them put the trim near q = 8} 890 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MB1 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MB1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l77 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 400 0 0 {name=l78 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 430 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MB2 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MB2 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l81 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 600 0 0 {name=l82 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 630 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MB3 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MB3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l85 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 800 0 0 {name=l86 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 830 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 800 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MB4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MB4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l89 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 1000 0 0 {name=l90 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 1030 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1000 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MB5 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MB5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l93 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 1200 0 0 {name=l94 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 1230 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1200 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MB6 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MB6 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l97 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 1400 0 0 {name=l98 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 1430 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1400 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MB7 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MB7 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=l101 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 1600 0 0 {name=l102 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 1630 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1600 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MB8 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MB8 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l105 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 1800 0 0 {name=l106 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 1830 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1800 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=MB9 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=MB9 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 1 {name=l109 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 2000 0 0 {name=l110 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 2030 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2000 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2200 0 0 {name=MB10 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2200 0 0 {name=MB10 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2170 0 1 {name=l113 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 2200 0 0 {name=l114 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 2230 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2200 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MB11 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MB11 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 1 {name=l117 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 2400 0 0 {name=l118 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 2430 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2400 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=MB12 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=MB12 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2570 0 1 {name=l121 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 2600 0 0 {name=l122 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 2630 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2600 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MB13 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MB13 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2770 0 1 {name=l125 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 2800 0 0 {name=l126 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 2830 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2800 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MB14 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MB14 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2970 0 1 {name=l129 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 3000 0 0 {name=l130 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 3030 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 3000 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MB15 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MB15 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 3170 0 1 {name=l133 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 3200 0 0 {name=l134 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 3230 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 3200 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3400 0 0 {name=MB16 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3370 0 1 {name=l137 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 3400 0 0 {name=l138 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 3430 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 3400 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=MB17 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3570 0 1 {name=l141 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 3600 0 0 {name=l142 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 3630 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 3600 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3800 0 0 {name=MB18 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3770 0 1 {name=l145 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 3800 0 0 {name=l146 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 3830 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 3800 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MS0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MS0 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l149 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l150 sig_type=std_logic lab=q0}
 C {lab_pin.sym} 1420 30 0 1 {name=l151 sig_type=std_logic lab=bit0}
 C {lab_pin.sym} 1420 0 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {switch: 4 um per unit} 1490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MU0_0 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: 12 um per unit} 1490 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MU0_0 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l153 sig_type=std_logic lab=bit0}
 C {lab_pin.sym} 1380 200 0 0 {name=l154 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 1420 230 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 200 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {unit, as the base units} 1490 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l157 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1980 0 0 0 {name=l158 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 2020 30 0 1 {name=l159 sig_type=std_logic lab=bit1}
 C {lab_pin.sym} 2020 0 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {switch: 4 um per unit} 2090 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MU1_0 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: 12 um per unit} 2090 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MU1_0 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l161 sig_type=std_logic lab=bit1}
 C {lab_pin.sym} 1980 200 0 0 {name=l162 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 2020 230 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 200 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MU1_1 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MU1_1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l165 sig_type=std_logic lab=bit1}
 C {lab_pin.sym} 1980 400 0 0 {name=l166 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 2020 430 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 400 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MS2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MS2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l169 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2580 0 0 0 {name=l170 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 2620 30 0 1 {name=l171 sig_type=std_logic lab=bit2}
 C {lab_pin.sym} 2620 0 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {switch: 4 um per unit} 2690 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MU2_0 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: 12 um per unit} 2690 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MU2_0 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 170 0 1 {name=l173 sig_type=std_logic lab=bit2}
 C {lab_pin.sym} 2580 200 0 0 {name=l174 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 2620 230 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 200 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MU2_1 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MU2_1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 370 0 1 {name=l177 sig_type=std_logic lab=bit2}
 C {lab_pin.sym} 2580 400 0 0 {name=l178 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 2620 430 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 400 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MU2_2 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MU2_2 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 570 0 1 {name=l181 sig_type=std_logic lab=bit2}
 C {lab_pin.sym} 2580 600 0 0 {name=l182 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 2620 630 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 600 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MU2_3 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MU2_3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 770 0 1 {name=l185 sig_type=std_logic lab=bit2}
 C {lab_pin.sym} 2580 800 0 0 {name=l186 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 2620 830 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 800 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MS3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MS3 l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l189 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 3180 0 0 0 {name=l190 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 3220 30 0 1 {name=l191 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3220 0 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {switch: 4 um per unit} 3290 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MU3_0 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: 12 um per unit} 3290 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MU3_0 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 170 0 1 {name=l193 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 200 0 0 {name=l194 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 230 0 1 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 200 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=MU3_1 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=MU3_1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 370 0 1 {name=l197 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 400 0 0 {name=l198 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 430 0 1 {name=l199 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 400 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MU3_2 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MU3_2 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 570 0 1 {name=l201 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 600 0 0 {name=l202 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 630 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 600 0 1 {name=l204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 800 0 0 {name=MU3_3 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 800 0 0 {name=MU3_3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 770 0 1 {name=l205 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 800 0 0 {name=l206 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 830 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 800 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1000 0 0 {name=MU3_4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1000 0 0 {name=MU3_4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 970 0 1 {name=l209 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 1000 0 0 {name=l210 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 1030 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 1000 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1200 0 0 {name=MU3_5 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1200 0 0 {name=MU3_5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l213 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 1200 0 0 {name=l214 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 1230 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 1200 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1400 0 0 {name=MU3_6 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1400 0 0 {name=MU3_6 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1370 0 1 {name=l217 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 1400 0 0 {name=l218 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 1430 0 1 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 1400 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1600 0 0 {name=MU3_7 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1600 0 0 {name=MU3_7 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1570 0 1 {name=l221 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 3180 1600 0 0 {name=l222 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3220 1630 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 1600 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 0 0 0 {name=MS4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 0 0 0 {name=MS4 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 -30 0 1 {name=l225 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 3780 0 0 0 {name=l226 sig_type=std_logic lab=q4}
 C {lab_pin.sym} 3820 30 0 1 {name=l227 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3820 0 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {switch: 4 um per unit} 3890 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 200 0 0 {name=MU4_0 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch: 12 um per unit} 3890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 200 0 0 {name=MU4_0 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 170 0 1 {name=l229 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 200 0 0 {name=l230 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 230 0 1 {name=l231 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 200 0 1 {name=l232 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 400 0 0 {name=MU4_1 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 400 0 0 {name=MU4_1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 370 0 1 {name=l233 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 400 0 0 {name=l234 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 430 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 400 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 600 0 0 {name=MU4_2 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 600 0 0 {name=MU4_2 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 570 0 1 {name=l237 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 600 0 0 {name=l238 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 630 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 600 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 800 0 0 {name=MU4_3 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 800 0 0 {name=MU4_3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 770 0 1 {name=l241 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 800 0 0 {name=l242 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 830 0 1 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 800 0 1 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1000 0 0 {name=MU4_4 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1000 0 0 {name=MU4_4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 970 0 1 {name=l245 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 1000 0 0 {name=l246 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 1030 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 1000 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1200 0 0 {name=MU4_5 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1200 0 0 {name=MU4_5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1170 0 1 {name=l249 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 1200 0 0 {name=l250 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 1230 0 1 {name=l251 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 1200 0 1 {name=l252 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1400 0 0 {name=MU4_6 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1400 0 0 {name=MU4_6 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1370 0 1 {name=l253 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 1400 0 0 {name=l254 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 1430 0 1 {name=l255 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 1400 0 1 {name=l256 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1600 0 0 {name=MU4_7 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1600 0 0 {name=MU4_7 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1570 0 1 {name=l257 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 1600 0 0 {name=l258 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 1630 0 1 {name=l259 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 1600 0 1 {name=l260 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1800 0 0 {name=MU4_8 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1800 0 0 {name=MU4_8 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1770 0 1 {name=l261 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 1800 0 0 {name=l262 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 1830 0 1 {name=l263 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 1800 0 1 {name=l264 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2000 0 0 {name=MU4_9 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2000 0 0 {name=MU4_9 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1970 0 1 {name=l265 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 2000 0 0 {name=l266 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 2030 0 1 {name=l267 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2000 0 1 {name=l268 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2200 0 0 {name=MU4_10 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2200 0 0 {name=MU4_10 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 2170 0 1 {name=l269 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 2200 0 0 {name=l270 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 2230 0 1 {name=l271 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2200 0 1 {name=l272 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2400 0 0 {name=MU4_11 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2400 0 0 {name=MU4_11 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 2370 0 1 {name=l273 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 2400 0 0 {name=l274 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 2430 0 1 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2400 0 1 {name=l276 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2600 0 0 {name=MU4_12 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2600 0 0 {name=MU4_12 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 2570 0 1 {name=l277 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 2600 0 0 {name=l278 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 2630 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2600 0 1 {name=l280 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2800 0 0 {name=MU4_13 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2800 0 0 {name=MU4_13 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 2770 0 1 {name=l281 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 2800 0 0 {name=l282 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 2830 0 1 {name=l283 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 2800 0 1 {name=l284 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 3000 0 0 {name=MU4_14 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 3000 0 0 {name=MU4_14 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 2970 0 1 {name=l285 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 3000 0 0 {name=l286 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 3030 0 1 {name=l287 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 3000 0 1 {name=l288 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 3200 0 0 {name=MU4_15 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 3200 0 0 {name=MU4_15 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 3170 0 1 {name=l289 sig_type=std_logic lab=bit4}
 C {lab_pin.sym} 3780 3200 0 0 {name=l290 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 3820 3230 0 1 {name=l291 sig_type=std_logic lab=vss}
