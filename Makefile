@@ -5,8 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank cosqef_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac noise p1db stability reach tone power startup
+CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist check-generated typical unit test clean
+.PHONY: all netlist check-generated typical unit test clean layout core-netlist plot
 
 all: typical
 
@@ -16,6 +19,20 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "netlisting $< failed"; cat build/xschem/$*.log; exit 1; }
+
+# core netlist for LVS: the hand-written core and its four leaves
+core-netlist: build/cosqef_core.spice
+
+build/cosqef_core.spice: spice/cosqef_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	cat $^ > $@
+
+# drawn core, rebuilt every time because a planted fault patches its script
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds/cosqef_core.gds -r layout/core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/cosqef_core.gds doc/cosqef_core_layout.png
 
 # check that committed generated files are current
 check-generated:
@@ -34,9 +51,11 @@ typical: netlist check-generated
 
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests
+	$(PYTHON_EXE) -m pytest -v tests/test_core_paths.py
 
-test: unit
+test: unit layout core-netlist
 	signoff run signoff/cosqef.toml
+	signoff run signoff/cosqef_core.toml
 
 clean:
 	rm -rf build

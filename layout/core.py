@@ -5,6 +5,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bank  # noqa: E402
+
 # Slope stage and Q DAC, from xschem/cosqef_q_dac.sch (um)
 # name, w, l, ng, drain, gate, source
 SLOPE_NMOS = [
@@ -65,6 +68,31 @@ LAYERS = {
 }
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 METAL_ABOVE = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4", "Metal4": "Metal5"}
+
+# Typical sheet resistance (mOhm per square) and resistance per via (Ohm), from the
+# SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.14
+SHEET_MOHM = {"Metal1": 110, "Metal2": 88, "Metal3": 88, "Metal4": 88, "Metal5": 88,
+              "Metal3-5": 88 / 3, "TopMetal1": 18, "TopMetal2": 11}
+VIA_OHM = {"Via1": 9, "Via2": 9, "Via3": 9, "Via4": 9, "TopVia1": 2.2, "TopVia2": 1.1}
+
+
+def path_resistance(squares, vias):
+    """Resistance in ohm of a path: squares per metal in series, each via layer's cuts in parallel."""
+    ohm = 0.0
+    for name, count in squares.items():
+        if name not in SHEET_MOHM:
+            raise ValueError(f"no sheet resistance for {name!r}")
+        if not isinstance(count, (int, float)) or isinstance(count, bool) or count < 0:
+            raise ValueError(f"squares of {name} must be a number of at least 0, not {count!r}")
+        ohm += count * SHEET_MOHM[name] / 1000
+    for name, count in vias.items():
+        if name not in VIA_OHM:
+            raise ValueError(f"no via resistance for {name!r}")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise ValueError(f"{name} needs a whole number of cuts, not {count!r}")
+        ohm += VIA_OHM[name] / count
+    return ohm
+
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -405,6 +433,20 @@ def pair_row(unit, units, first, second, tracks, sides, left=(), right=()):
     return row, (start + end) / 2
 
 
+def farm(x0, y0, x1, y1, track):
+    """Metal4 to TopMetal1 plates under a rail, tied down to one Metal3 track; returns the cuts."""
+    for name in ("Metal4", "Metal5", "TopMetal1"):
+        rect(name, x0, y0, x1, y1)
+    counts = {}
+    for name, lower, size, space, inset in (("Via3", "Metal3", 0.19, 0.22, 0.06), ("Via4", "Metal4", 0.19, 0.29, 0.06),
+                                            ("TopVia1", "Metal5", 0.42, 0.42, 0.42), ("TopVia2", "TopMetal1", 0.9, 1.06, 0.5)):
+        box_y = track if name == "Via3" else (y0, y1)
+        before = top.shapes(layer(name)).size()
+        cuts(name, x0 + inset, box_y[0] + inset, x1 - inset, box_y[1] - inset, size, space)
+        counts[name] = top.shapes(layer(name)).size() - before
+    return counts
+
+
 def centroid_rows(counts):
     """Two rows of unit nets in which each net's units pair up point-symmetrically."""
     pairs = []
@@ -479,7 +521,7 @@ def run():
         label("Metal2", net, *gm.at(px, py))
 
     # negative-gm pair above it
-    neg_tracks = {"tankp": (-0.33, 0.6), "tail": (2.5, 2.0), "tankn": (5.33, 0.6)}
+    neg_tracks = {"tankp": (-0.43, 0.8), "tail": (2.5, 2.0), "tankn": (5.43, 0.8)}
     neg, centre = pair_row(NEGATIVE_UNIT, NEGATIVE_UNITS, ("tankp", "tankn", "tail"), ("tankn", "tankp", "tail"),
                            neg_tracks, {"tankn": "top", "tankp": "bottom", "tail": "bottom"})
     neg.tap(-1.8)
@@ -603,18 +645,64 @@ def run():
             link(net, x, [row], bottom=0.0, width=0.3)
             label("Metal4", net, x, 0.3)
 
-    # tank rails down the axis on TopMetal2
-    rail_top = neg_y + 12.0
+    # capacitor bank at the top edge, its rails meeting the ones drawn here
+    bank_y = neg_y + 8.7
+    bank_cell = bank.draw_bank(layout)
+    top.insert(pya.DCellInstArray(bank_cell.cell_index(), pya.DTrans(pya.DVector(0, bank_y))))
+
+    # tank rails down the axis on TopMetal2, each over a via farm at both pairs
+    paths = []
     for net in ("tankp", "tankn"):
         x = rail_x(net)
-        rect("TopMetal2", x - RAIL_WIDTH / 2, gm.track_y(net) - 2.0, x + RAIL_WIDTH / 2, rail_top)
-        for row in (gm, neg):
+        x0, x1 = x - RAIL_WIDTH / 2 + 0.5, x + RAIL_WIDTH / 2 - 0.5
+        rect("TopMetal2", x - RAIL_WIDTH / 2, gm.at(0, -0.8)[1], x + RAIL_WIDTH / 2, bank_y + 1.0)
+        for name, row, low, high in (("input pair", gm, -0.8, 8.7), ("negative-gm pair", neg, -1.0, 6.0)):
             left, right = (row.at(end, 0)[0] for end in row.track_ends[net])
             y = row.track_y(net)
             half = row.tracks[net][1] / 2
-            rect("Metal3", min(left, right, x - 0.6), y - half, max(left, right, x + 0.6), y + half)
-            place(stack("Metal3", "TopMetal2", 3, 1, (3, 2), (2, 1)), pya.DTrans(pya.DVector(x, row.track_y(net))))
-        label("TopMetal2", net, x, rail_top - 1.0)
+            rect("Metal3", min(left, right, x0), y - half, max(left, right, x1), y + half)
+            y0, y1 = row.at(0, low)[1], row.at(0, high)[1]
+            counts = farm(x0, min(y0, y1), x1, max(y0, y1), (y - half, y + half))
+            if net == "tankp":
+                # the track's current reaches the farm from both ends of the row
+                track = (max(left, right) - min(left, right) - (x1 - x0)) / 4 / (2 * half)
+                paths.append((f"bank edge to {name} (tankp)",
+                              {"TopMetal2": (bank_y - (y0 + y1) / 2) / RAIL_WIDTH, "Metal3": max(track, 0.0)},
+                              counts))
+
+    # ports of the bank: tank feeds on the rails' top ends, code bits out to the sides on Metal3
+    rails = pya.Region(bank_cell.begin_shapes_rec(layout.layer(134, 0)))
+    for net, side in (("tankp", -1), ("tankn", 1)):
+        sheet = rails & pya.Region(pya.Box(0, 0, side * 10**7, 10**8))
+        box = max((p.bbox() for p in sheet.each()), key=lambda b: b.top).to_dtype(layout.dbu)
+        label("TopMetal2", net, box.center().x, bank_y + box.top - 1.0)
+    for bit in range(4):
+        net = f"f{bit}"
+        _, fx, _ = bank.PORTS[net]
+        side = -1 if fx < 0 else 1
+        y = bank_y - 0.8 * (1 if abs(fx) > 1 else 2)
+        rect("Metal2", fx - 0.25, y - 0.25, fx + 0.25, bank_y + 0.3)
+        via("Metal2", fx, y, fx, y)
+        edge = side * CORE_HALF
+        rect("Metal3", min(fx - 0.25, edge), y - 0.25, max(fx + 0.25, edge), y + 0.25)
+        label("Metal3", net, edge - side * 0.5, y)
+
+    # bank's vss ring to the vss pin line
+    vss_x = array_right + 1.8
+    rect("Metal4", vss_x - 0.3, gm.track_y("vss"), vss_x + 0.3, bank_y + 0.5)
+    place(stack("Metal1", "Metal4", 3, 1), pya.DTrans(pya.DVector(vss_x, bank_y + 0.4)))
+
+    # tank paths: the bank's own, then the rails drawn here
+    for name, path in bank.TANK_PATHS:
+        squares = {key: value for key, value in path.items() if key in SHEET_MOHM}
+        vias = {key: value for key, value in path.items() if key in VIA_OHM}
+        paths.append((name, squares, vias))
+    print("tank paths, one half (the other mirrors it):")
+    print(f"  {'path':44s} {'squares':>30s} {'vias':>36s} {'mOhm':>6s}")
+    for name, squares, vias in paths:
+        text_squares = ", ".join(f"{key} {value:.2f}" for key, value in squares.items())
+        text_vias = ", ".join(f"{key} {value}" for key, value in vias.items())
+        print(f"  {name:44s} {text_squares:>30s} {text_vias:>36s} {path_resistance(squares, vias) * 1000:6.1f}")
 
     bbox = top.dbbox()
     print(f"core area {bbox.width():.1f} um x {bbox.height():.1f} um = {bbox.area() / 1e6:.4f} mm^2")
@@ -623,4 +711,5 @@ def run():
     print(f"wrote {out}")
 
 
-run()
+if __name__ == "__main__":
+    run()

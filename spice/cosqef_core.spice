@@ -5,16 +5,5 @@ xgm vdd inp inn nbias vss tankp tankn cosqef_transconductor
 xneg tankp tankn vss tail cosqef_negative_gm
 xdac vdd iref q0 q1 q2 q3 q4 vss tail nbias cosqef_q_dac
 xbank tankp tankn f0 f1 f2 f3 vss cosqef_cap_bank
-
-* estimated wire loads until the core is drawn
-* tank rails run the full height of the core past every block
-cwtankp tankp vss 25f
-cwtankn tankn vss 25f
-cwtankpn tankp tankn 5f
-* tail strap from the DAC array to the pair
-cwtail tail vss 15f
-cwinp inp vss 8f
-cwinn inn vss 8f
-cwnbias nbias vss 10f
 .ends
 
