@@ -51,7 +51,6 @@ typical: netlist check-generated
 
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests
-	$(PYTHON_EXE) -m pytest -v tests/test_core_paths.py
 
 test: unit layout core-netlist
 	signoff run signoff/cosqef.toml
