@@ -80,3 +80,42 @@ so the run ended a few femtoseconds short of the exact value and the bench's 1 p
 check read that as a truncated run. The check now allows 10 ppm, under one 4 ps step,
 and the window coverage check still catches a run that ends early. The stability bench
 met the same rounding and compares its look times to 10 ps.
+
+Pair dummies that LVS kept
+--------------------------
+
+The first dummy fingers at the ends of the input pair and the negative-gm pair shared
+the pair's outer source and had their gates on vss. LVS then counted them as extra
+devices (source and drain on the tail node, gate on vss), because only devices whose
+terminals are all on one net are dropped. Each dummy's gate is now tied by Metal1 to
+the strips on both sides of it, so gate, source and drain sit on the tail node and the
+dummy drops out. The first try was a `signoff run --only lvs` on the drawn pairs alone.
+
+Gate lines joined across a well gap
+-----------------------------------
+
+The row drawing first joined every run of gate straps of one net on one side into one
+Metal1 and Metal2 line. The z gates of MPD and MPC lie in different wells 6.6 um apart,
+so their line crossed the tap risers between the wells and shorted y, s and z. LVS
+showed MPA and MPC as parallel devices. A line now joins only straps of one active or
+straps closer than 1.5 um. The short was found by probing Metal1 to Metal4 connectivity
+of the GDS with a scratch KLayout script.
+
+Drain strips of facing array rows on top of each other
+------------------------------------------------------
+
+The two rows of each DAC row pair share one channel of tracks between them. With both
+rows at the same x, a drain strip rising from one row overlapped the strip falling from
+the row opposite, which shorted base to bit1 and, through the gate riser, base to ndac.
+The rows now sit half a strip pitch apart (each shifted a quarter, which keeps every unit
+pair point-symmetric), the units are 0.6 um apart, and the gate risers sit 1 um past the
+last strip. Found by `signoff run --only lvs` and a scratch connectivity probe.
+
+Tank rails on a single via stack
+--------------------------------
+
+Each tank rail first reached the pairs' Metal3 tracks through one via_stack with three
+Via3 and three Via4 cuts, which core.py reported as about 7 Ohm from the bank's edge to
+each pair. The rails now sit on Metal4 to TopMetal1 plates as wide as the rail with via
+fields between them, and the path is about 0.5 Ohm, set by the Via3 row on each Metal3
+track.
