@@ -1,0 +1,83 @@
+Core layout
+===========
+
+The core (cell ``cosqef_core``) is drawn by ``layout/core.py`` from the kit's SG13_dev
+PCells, with the capacitor bank from ``layout/bank.py`` placed as a subcell. You build it
+with ``make layout``, which writes ``build/gds/cosqef_core.gds`` and prints the core's area
+and its tank paths. ``make plot`` draws ``doc/cosqef_core_layout.png`` from that GDS.
+
+.. image:: cosqef_core_layout.png
+
+The core is 194.0 um by 195.8 um (0.038 mm^2) and is symmetric about its vertical axis
+at x = 0. From the top down it contains the capacitor bank (placed at y = 94 um), the
+negative-gm pair, the input pair with its tail halves and bias resistors, the Q DAC's
+unit array with its switches on the left and reference devices on the right, and the
+PMOS loop of the slope stage along the bottom edge. tankp and tankn run down the axis
+on 8 um wide TopMetal2 rails, 5 um apart, from the bank's lower edge to via farms over
+both pairs.
+
+Both pairs are common-centroid (ABBA units on one active) with a dummy finger at each
+end. The DAC's base and binary units form four rows in which every unit has a partner
+point-symmetric about the array's centre, with a ring of dummy units around them. An odd
+unit count is filled with one unit whose terminals are all on ndac.
+
+The device sizes and counts of the slope stage and the Q DAC are the tables at the top of
+``core.py`` and follow ``xschem/cosqef_q_dac.sch``; a change there is a table edit.
+
+Ports
+-----
+
+Coordinates are in um from the core's lower-left corner at (-97, 0). Every port is a
+text label on the metal's purpose 25 in the top cell.
+
+======================  =============  ===========================================
+port                    layer          place
+======================  =============  ===========================================
+tankp, tankn            TopMetal2      bank's rails at (-33.95, 192.58), (33.95, 192.58)
+inp, inn                Metal2         bias resistors' pads at (-10.65, 75.30), (10.65, 75.30)
+vdd, vss, nbias, iref   Metal4         bottom edge at x = 61.45, 58.75, 62.35, 63.25
+q0 to q4                Metal4         bottom edge at x = -88.73, -86.44, -81.85, -72.67, -78.79
+f0, f1                  Metal3         left edge at y = 93.20, 92.40
+f2, f3                  Metal3         right edge at y = 92.40, 93.20
+======================  =============  ===========================================
+
+Tank paths
+----------
+
+Extraction is capacitance only, so the script counts the squares and vias of each tank
+path and prices them with the typical sheet and via resistances of the SG13G2 Process
+Specification Rev. 1.2 (sections 2.13 and 2.14). The table is one half of the tank
+(tankp); the other half mirrors it. The figures are printed by ``make layout`` on the
+drawn layout. The bank's paths are counted by ``bank.py``.
+
+=======================================  =======================================  ========================================  ======
+path                                     squares                                  vias                                      mOhm
+=======================================  =======================================  ========================================  ======
+bank edge to input pair                  TopMetal2 2.34, Metal3 1.43              Via3 51, Via4 280, TopVia1 70, TopVia2 12  483
+bank edge to negative-gm pair            TopMetal2 0.78, Metal3 0.23              Via3 34, Via4 196, TopVia1 49, TopVia2 9   507
+tankp to C1 top plate                    TopMetal2 1.20, TopMetal1 1.39           TopVia2 37                                68
+C2 bottom plate to tankp                 TopMetal2 1.07                           TopVia1 688, TopVia2 132                  23
+tankp to CP0 top plates                  TopMetal2 1.66                           TopVia2 25                                62
+tankp to CP1 top plates                  TopMetal2 1.66                           TopVia2 50                                40
+tankp to CP2 top plates                  TopMetal2 1.91                           TopVia2 100                               32
+tankp to CP3 top plates                  TopMetal2 2.29                           TopVia2 200                               31
+CP0 bottom plates to switch              Metal5 7.33, Metal3 to Metal5 2.17       Via4 290, Via3 290, Via2 56, Via1 56      1092
+CP1 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 1.45       Via4 435, Via3 435, Via2 105, Via1 105    316
+CP2 bottom plates to switch              Metal5 1.39, Metal3 to Metal5 0.97       Via4 667, Via3 667, Via2 210, Via1 210    263
+CP3 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 0.39       Via4 1653, Via3 1653, Via2 420, Via1 420  125
+=======================================  =======================================  ========================================  ======
+
+The paths to the pairs are in series with the pairs' drains and are set by the single row
+of Via3 cuts on each pair's Metal3 track. The unit test ``tests/test_core_paths.py``
+checks the pricing.
+
+Sign-off
+--------
+
+``signoff run signoff/cosqef_core.toml`` runs DRC, LVS against ``build/cosqef_core.spice``
+(made by ``make core-netlist`` from ``spice/cosqef_core.spice`` and the four leaf netlists),
+capacitance extraction and the row tank_balance on the extracted core. The row compares
+the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.13 % to 0.14 % at
+the five corners (extracted layout, ``signoff run`` on 2026-12-22). The planted fault
+``negative_gm_uncrossed`` wires the negative-gm pair's gates to its own drains and is
+caught by LVS.

@@ -76,6 +76,7 @@ You need ngspice 45, xschem, Python 3 with NumPy and pytest, the IHP SG13G2 kit 
 |---|---|
 | `make` | netlists the leaf schematics, checks the generated files, trims the filter at typical and prints its figures |
 | `make unit` | the unit tests |
+| `make layout` | draws the core's layout into build/gds/cosqef_core.gds and prints its area and tank paths |
 | `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the build uses and calls `make test` |
 
@@ -90,6 +91,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | spice/ | hand-written core and top level, generated inductor model |
 | benches/ | ngspice testbenches and the trim script |
 | model/ | inductor equations |
-| signoff/ | sign-off configuration, copy of the limits, pending list |
+| layout/ | the core's layout script (`core.py`, with the capacitor bank in `bank.py`) and its plot script |
+| signoff/ | sign-off configurations, copies of the limits, pending list |
 | tests/ | unit tests and their inputs |
 | doc/ | design review, design notes and failures |
