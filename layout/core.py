@@ -16,7 +16,7 @@ SLOPE_NMOS = [
     ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
     ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss"),
     ("MCC", 2, 0.3, 1, "z", "iref", "sinkc"),
-    ("MD", 4.8, 0.5, 1, "ndac", "ndac", "vss"),
+    ("MD", 4, 0.5, 1, "ndac", "ndac", "vss"),
 ]
 # name, w, l, ng, drain, gate, source, well
 SLOPE_PMOS = [
@@ -33,12 +33,12 @@ SLOPE_RPPD = [
 ]
 # one unit device (MB and MU): w, l, ng; drain to its net, gate ndac, source vss
 DAC_UNIT = (32, 0.5, 8)
-DAC_BASE_UNITS = 16
+DAC_BASE_UNITS = 13
 DAC_BITS = [1, 2, 4, 8, 16]
 # name, w, l, ng, drain, gate, source, switch row; an odd switch ends on its drain, so
 # MS0 is drawn reversed at the start of its row
 DAC_SWITCHES = [
-    ("MSB", 192, 0.13, 48, "base", "vdd", "tail", 0),
+    ("MSB", 156, 0.13, 39, "base", "vdd", "tail", 0),
     ("MS4", 192, 0.13, 48, "bit4", "q4", "tail", 1),
     ("MS0", 12, 0.13, 3, "tail", "q0", "bit0", 2),
     ("MS1", 24, 0.13, 6, "bit1", "q1", "tail", 2),

@@ -29,7 +29,7 @@ T {reference} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -170 0 0 {name=l22 sig_type=std_logic lab=nbias}
-T {1 kOhm: iref pin 50 mV above nbias biases the cascodes, which leaves the loop nodes x and z room at 1.14 V} 90 -210 0 0 0.2 0.2 {}
+T {1 kOhm: the iref pin, 50 mV above nbias, biases the cascodes and leaves x and z room at 1.14 V} 90 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=l24 sig_type=std_logic lab=nbias}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} -20 400 0 0 {name=l28 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {half of M1: about 19 uA PTAT out of loop node x; 1 um, because narrower fingers spread 10% over the corners} 90 390 0 0 0.2 0.2 {}
+T {about 17 uA PTAT out of x; 1 um fingers, since 0.5 um ones spread 10% over the corners} 90 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCA l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l32 sig_type=std_logic lab=iref}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 620 200 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {matches MCA} 690 190 0 0 0.2 0.2 {}
 T {slope loop} 0 540 0 0 0.3 0.3 {}
-T {MPA, MPB, MPC and MPD run in weak inversion, so the tail current is 4 x iref^2 / (current of MPB).} 0 570 0 0 0.2 0.2 {}
-T {MPB's current is the current of RF, about Vgs(MP0)/RF, less iref/4, and falls with temperature.} 0 590 0 0 0.2 0.2 {}
+T {MPA to MPD run near weak inversion, so I(MPD) = 3 I(MA) I(MC) / I(MPB), a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
+T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC).} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=1000u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -71,19 +71,19 @@ C {lab_pin.sym} 20 770 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 830 0 1 {name=l45 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 800 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {level shift: its Vgs, falling with temperature, lies across RF; wide, to leave the sinks headroom at 1.14 V} 90 790 0 0 0.2 0.2 {}
+T {level shift: its Vgs, falling with temperature, lies across RF; wide, so that x keeps 0.3 V at ss, -20 C, 1.14 V} 90 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPA l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l47 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1000 0 0 {name=l48 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1030 0 1 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1000 0 1 {name=l50 sig_type=std_logic lab=y}
-T {loop input diode at iref/4, weak inversion at every corner} 90 990 0 0 0.2 0.2 {}
+T {loop input diode, L = 1 um for low DIBL} 90 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=1u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l51 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1200 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1230 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l54 sig_type=std_logic lab=s}
-T {4 x MPA: adds a PTAT part to the voltage across RF, which sets how steep the tail is} 90 1190 0 0 0.2 0.2 {}
+T {3 x MPA: adds a PTAT part to the voltage across RF; the ratio sets how steep the tail is} 90 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPC l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l55 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1400 0 0 {name=l56 sig_type=std_logic lab=z}
@@ -95,22 +95,22 @@ C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1600 0 1 {name=l62 sig_type=std_logic lab=y}
-T {loop output into the DAC diode, about 27 uA at 27 C; 2 x MPA for the loop's gain} 90 1590 0 0 0.2 0.2 {}
+T {loop output into the DAC diode, 33 uA at 27 C} 90 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=0.5u l=18u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
-T {12 kOhm: about 35 uA, so iref/4 is a third of it} 690 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {9.4 kOhm: 41 uA at 27 C, of which MC takes 40%} 690 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l65 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} -20 1800 0 0 {name=l66 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {DAC diode: a sixth of a unit} 90 1790 0 0 0.2 0.2 {}
-T {DAC: 19 base units and q[4:0] over 31 more, every unit W = 12 um, L = 0.5 um, ng = 3} 800 -300 0 0 0.3 0.3 {}
-T {Every unit draws about 160 uA at 27 C, so one code is about 4% of the tail at the trimmed code.} 800 -260 0 0 0.2 0.2 {}
-T {L = 0.5 um holds a unit's current within about 1% while the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
-T {Every switch, the base's too, is 4 um per unit and drops under 30 mV, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DAC diode: 1/8 of a unit, so that ss keeps reach with the tank-path resistance of the drawn core} 90 1790 0 0 0.2 0.2 {}
+T {DAC: 13 base units and q[4:0] over 31 more, every unit W = 32 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
+T {A unit draws about 250 uA at typical and 27 C, so one code is 4 to 6% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
+T {Wide units keep Vdsat under 0.15 V. Near 0.35 V a unit still moves about 5% per 0.1 V of drain, and the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
+T {Every switch, the base's too, is 12 um per unit and drops under 50 mV at ss and 85 C, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=156u ng=39 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l71 sig_type=std_logic lab=base}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l73 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 200 0 0 {name=l74 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 230 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {base unit: 19 of them put the trim near q = 8} 890 190 0 0 0.2 0.2 {}
+T {base unit: 13 of them keep Q under 40 at q = 0 with ff and worst-case passives} 890 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MB1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l77 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 400 0 0 {name=l78 sig_type=std_logic lab=ndac}
@@ -182,21 +182,6 @@ C {lab_pin.sym} 820 2570 0 1 {name=l121 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 2600 0 0 {name=l122 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 2630 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2600 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MB13 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2770 0 1 {name=l125 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 2800 0 0 {name=l126 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 2830 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 2800 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MB14 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2970 0 1 {name=l129 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 3000 0 0 {name=l130 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 3030 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 3000 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MB15 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3170 0 1 {name=l133 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 3200 0 0 {name=l134 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 3230 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 3200 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MS0 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l149 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l150 sig_type=std_logic lab=q0}
