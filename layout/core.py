@@ -51,13 +51,13 @@ INPUT_UNIT = (16, 0.13, 2)      # M1 and M2 are 8 units each
 INPUT_UNITS = 8
 INPUT_TAIL = (88, 0.3, 11)      # M3 in two halves beside the pair
 GATE_BIAS = (1, 0.3, 1)         # M4
-INPUT_RPPD = [("R1", 1, 15, "vdd", "gatebias"), ("R2", 0.5, 19, "gatebias", "inp"), ("R3", 0.5, 19, "gatebias", "inn")]
+# name, w, l, nets from left to right as drawn
+INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 19, "gatebias", "inp"), "R3": (0.5, 19, "inn", "gatebias")}
 NEGATIVE_UNIT = (10, 0.13, 2)   # M1 and M2 are 4 units each
 NEGATIVE_UNITS = 4
 
 # Floorplan (um); the core spans x = -CORE_HALF to CORE_HALF with its axis at x = 0
 CORE_HALF = 97.0
-BANK_SIZE = (190.0, 110.0)
 RAIL_WIDTH = 8.0
 RAIL_GAP = 5.0
 
@@ -67,12 +67,11 @@ LAYERS = {
     "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
-METAL_ABOVE = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4", "Metal4": "Metal5"}
 
 # Typical sheet resistance (mOhm per square) and resistance per via (Ohm), from the
 # SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.14
 SHEET_MOHM = {"Metal1": 110, "Metal2": 88, "Metal3": 88, "Metal4": 88, "Metal5": 88,
-              "Metal3-5": 88 / 3, "TopMetal1": 18, "TopMetal2": 11}
+              "Metal3-5": 88 / 3, "TopMetal1": 18, "TopMetal2": 11}  # Metal3-5: three strapped in parallel
 VIA_OHM = {"Via1": 9, "Via2": 9, "Via3": 9, "Via4": 9, "TopVia1": 2.2, "TopVia2": 1.1}
 
 
@@ -496,12 +495,12 @@ def run():
     gm_tracks = {"tankp": (0.9, 1.2), "tankn": (2.4, 1.2), "common": (3.9, 1.0), "vss": (5.2, 0.8),
                  "gatebias": (6.3, 0.5), "vdd": (7.1, 0.5), "nbias": (8.33, 0.3)}
     left = [
-        lambda r: r.resistor(1, 15, "vdd", "gatebias", 4.0),
+        lambda r: r.resistor(*INPUT_RPPD["R1"], 4.0),
         lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "common", "nbias", "vss"),
-        lambda r: r.resistor(0.5, 19, "gatebias", "inp", 4.0),
+        lambda r: r.resistor(*INPUT_RPPD["R2"], 4.0),
     ]
     right = [
-        lambda r: r.resistor(0.5, 19, "inn", "gatebias", 4.0),
+        lambda r: r.resistor(*INPUT_RPPD["R3"], 4.0),
         lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "vss", "nbias", "common"),
         lambda r: r.device("nmos", *GATE_BIAS, "gatebias", "nbias", "vss"),
     ]
@@ -586,7 +585,6 @@ def run():
         row.draw(array_x - shift if lower else array_x + shift, bases[index], mirror=not lower)
     ring[1].draw(array_x + shift, bases[3] + unit_finger + 1.0, mirror=True)
     array_left, array_right = low + array_x - shift, high + array_x + shift
-    array_top = bases[3] + unit_finger + 2.4
 
     # switches left of the array, one row in each band free of the array's channels
     switch_rows = []
