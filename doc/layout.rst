@@ -27,16 +27,16 @@ The device sizes and counts of the slope stage and the Q DAC are the tables at t
 Ports
 -----
 
-Coordinates are in um from the core's lower-left corner at (-97, 0). Every port is a
-text label on the metal's purpose 25 in the top cell.
+Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as printed by
+``make layout``. Every port is a text label on the metal's purpose 25 in the top cell.
 
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
 tankp, tankn            TopMetal2      bank's rails at (-33.95, 192.58), (33.95, 192.58)
 inp, inn                Metal2         bias resistors' pads at (-10.65, 75.30), (10.65, 75.30)
-vdd, vss, nbias, iref   Metal4         bottom edge at x = 61.45, 58.75, 62.35, 63.25
-q0 to q4                Metal4         bottom edge at x = -88.73, -86.44, -81.85, -72.67, -78.79
+vdd, vss, nbias, iref   Metal4         bottom edge at x = 57.48, 54.78, 58.38, 59.28
+q0 to q4                Metal4         bottom edge at x = -84.77, -82.47, -77.88, -68.70, -74.82
 f0, f1                  Metal3         left edge at y = 93.20, 92.40
 f2, f3                  Metal3         right edge at y = 92.40, 93.20
 ======================  =============  ===========================================

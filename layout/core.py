@@ -702,6 +702,15 @@ def run():
         text_vias = ", ".join(f"{key} {value}" for key, value in vias.items())
         print(f"  {name:44s} {text_squares:>30s} {text_vias:>36s} {path_resistance(squares, vias) * 1000:6.1f}")
 
+    # report the ports
+    print("ports (layer, x, y in um):")
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 25:
+            for shape in top.shapes(index).each():
+                text = shape.dtext
+                print(f"  {text.string:6s} {info.layer}/25 {text.x:8.2f} {text.y:8.2f}")
+
     bbox = top.dbbox()
     print(f"core area {bbox.width():.1f} um x {bbox.height():.1f} um = {bbox.area() / 1e6:.4f} mm^2")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
