@@ -47,9 +47,9 @@ echo "f_step_down_mhz = $&f_step_down_mhz"
 echo "f_step_up_mhz = $&f_step_up_mhz"
 
 * tail drain voltages at the corner
-save v(outp) v(xdut.xcore.xgm.common) v(xdut.xcore.tail)
+save v(outp) v(xdut.xcore.xgm_common) v(xdut.xcore.tail)
 op
-let headroom_input_tail_v = v(xdut.xcore.xgm.common)
+let headroom_input_tail_v = v(xdut.xcore.xgm_common)
 let headroom_negative_gm_tail_v = v(xdut.xcore.tail)
 let headroom_buffer_sink_v = v(outp)
 echo "headroom_input_tail_v = $&headroom_input_tail_v"

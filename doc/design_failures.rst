@@ -171,3 +171,26 @@ Via3 and three Via4 cuts, which core.py reported as about 7 Ohm from the bank's 
 each pair. The rails now sit on Metal4 to TopMetal1 plates as wide as the rail with via
 fields between them, and the path is about 0.5 Ohm, set by the Via3 row on each Metal3
 track.
+
+Capacitor bank rails too wide for the slit rule
+-----------------------------------------------
+
+The bank's tankp and tankn rails were first drawn as solid TopMetal2 sheets, about 61 um
+wide over the fixed capacitors and 47 um wide over the unit arrays. KLayout's extra rules
+flagged both as Slt.c.TM2, because TopMetal2 wider than 30 um needs slits. The rails now
+carry 2 um wide open slits in short lengths, one line between the second and third unit
+columns and one over each fixed capacitor, and any slit that would come within 0.5 um of
+a TopVia2 is left out. The failure and the fix were seen in the DRC of the bank drawn
+alone by ``layout/bank.py`` (``signoff run`` with ``--only drc,lvs`` on a private analog
+configuration).
+
+Capacitor bank switch spines with too few vias
+----------------------------------------------
+
+The first switch spines were two via columns wide from Metal1 to Metal5, so the four via
+levels between each bit's bottom plates and its switch came to about 0.3 Ohm at the MSB,
+a fifth of the switch's own 1.6 Ohm. The spines are now 3 um wide on Metal1 to Metal3, and
+Metal3 and Metal4 run under each bit's whole Metal5 strap with Via3 and Via4 over its full
+area, which brings the MSB's plate-to-switch path to about 0.12 Ohm. The figures are the
+squares and vias printed by ``layout/bank.py``, priced at the process specification's
+sheet and via resistances (layout estimate, no simulation).
