@@ -6,10 +6,12 @@ xbuf vdd tank_bp tank_bn nbias vss outp outn cosqef_buffer
 xind ind_p ind_n vdd vss cosqef_inductor
 
 * estimated wire loads outside the core
-* The spiral abuts the core, so its feeds are 40 um of TopMetal2, 10 um wide.
-* Every 0.1 Ohm here costs about 5% of the tank's Q.
-rwindp tankp ind_p 0.05
-rwindn tankn ind_n 0.05
+* The spiral abuts the core, so its feeds are 40 um of TopMetal2, 10 um wide (0.05 Ohm).
+* The extraction holds no resistance, so the tank paths inside the core stand here too:
+* 0.03 Ohm a side, mostly the fixed capacitors' plates, from the squares and vias that
+* layout/core.py prints. Every 0.1 Ohm here costs about 5% of the tank's Q.
+rwindp tankp ind_p 0.08
+rwindn tankn ind_n 0.08
 cwindp ind_p vss 20f
 cwindn ind_n vss 20f
 * buffer taps the tank rails at the core edge over Metal3
