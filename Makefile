@@ -39,7 +39,7 @@ check-generated:
 	$(PYTHON) model/inductor.py --check
 
 # trim at typical and print the results
-typical: netlist check-generated
+typical: netlist check-generated layout core-netlist
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
 	  signoff sim signoff/cosqef.toml $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
@@ -52,8 +52,9 @@ unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests
 
 test: unit layout core-netlist
-	signoff run signoff/cosqef.toml
 	signoff run signoff/cosqef_core.toml
+	signoff run signoff/cosqef.toml
+	signoff run signoff/cosqef_crossings.toml
 
 clean:
 	rm -rf build

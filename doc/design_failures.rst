@@ -194,3 +194,35 @@ Metal3 and Metal4 run under each bit's whole Metal5 strap with Via3 and Via4 ove
 area, which brings the MSB's plate-to-switch path to about 0.12 Ohm. The figures are the
 squares and vias printed by ``layout/bank.py``, priced at the process specification's
 sheet and via resistances (layout estimate, no simulation).
+
+Frequency trim off the bank's end on the extracted core
+-------------------------------------------------------
+
+With the schematic's fixed capacitors (33.58 um) the extracted core trimmed typical at
+f = 4, and the slow corners ran off the code range ("f0 at f code 0 is 2415.46 MHz,
+below the target"). The drawn bank adds about 186 fF across the tank at f = 0, and its
+step per code is about 8 % smaller than the schematic's. A smaller fixed capacitor alone
+put typical at f = 7 but left the fast corners at f = 15 (interpolated code 14.6), because
+the process ends then lay 12.9 codes apart. The unit capacitor went from 10.15 um to
+10.55 um, which brings them to 11.7 codes apart with the slow corners' step at 21.5 MHz,
+and the fixed capacitors to 32.45 um, which centres the range: typical trims at f = 7
+(7.11), the slow corners at 2 (1.92) and the fast corners at 14 (13.6). The figures come
+from ``signoff sim signoff/cosqef.toml ac --samples 0`` on the extracted core.
+
+Q DAC step against the passive crossings
+----------------------------------------
+
+The Q DAC's code step stays over 10 % of loaded Q at typical and at the fast process.
+With the translinear slope stage the trimmed tail still moves with the MOS corner
+(0.87 at ss, 1.15 at ff) and with the rppd corner, so the trimmed code spans q = 0 at ff
+with worst-case passives to q = 14 at ss with best-case passives. The base current is
+bounded by the first of these, where q = 0 must stay under loaded Q 40, and the top
+code by reach at ss. Three sizings were recorded in the slope stage's runs (19 and 16
+base units with the DAC diode at 1/6.7 of a unit, in the entry above) and a fourth here:
+13 base units with the DAC diode at 1/8 of a unit, chosen so that reach holds with the
+drawn core's tank-path resistance (q_max_tank6 40.5 at slow_cold). It gives a step of
+9.4 % at the slow process, 12.4 % at typical and 16.2 % at the fast process (``signoff
+sim signoff/cosqef.toml reach --corner slow_cold,tt,fast_cold --samples 0``, extracted
+core). A finer step at every corner needs a tail whose absolute value follows the pair's
+gm over the MOS and resistor corners, or a sixth DAC bit, and stays open in
+signoff/pending.

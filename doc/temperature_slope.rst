@@ -91,11 +91,17 @@ reference draw about 0.16 mA.
 Tail DAC
 --------
 
-The tail is 16 base units and a 5-bit binary array of the same unit (W = 32 um,
-L = 0.5 um, ng = 8), 47 units at the top code. Each unit is a separate instance, so that
+The tail is 13 base units and a 5-bit binary array of the same unit (W = 32 um,
+L = 0.5 um, ng = 8), 44 units at the top code. Each unit is a separate instance, so that
 the layout is one array. Every unit has 12 um of switch (L = 0.13 um), the base units too
-through an always-on switch, so that every unit sees the same drain voltage. MD is 1/6.7
-of a unit, so one unit carries about 210 uA at typical and 27 C.
+through an always-on switch, so that every unit sees the same drain voltage. MD is 1/8
+of a unit, so one unit carries about 250 uA at typical and 27 C.
+
+The figures below were simulated with the sizing that came first, 16 base units and MD
+at 1/6.7 of a unit, before the core was drawn. The ratios belong to the loop and do not
+depend on the unit count. The DAC was resized once the drawn core's tank-path resistance
+was known (see the design-failure notes), and the trimmed figures of the drawn core are
+in corners.rst.
 
 Simulated tail ratios
 ---------------------
