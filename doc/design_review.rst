@@ -108,3 +108,95 @@ A second reading of the plan found three more faults. Each held for the plan.
        the shadow register loads on the rising edge of sle while sck is idle
      - not built yet; the control logic's bench must check it with asymmetric literal bit
        strings (listed under logic in signoff/pending)
+
+Review of the remaining work
+----------------------------
+
+After the first cut met every row on the schematic, the plan for centring, the drawn core,
+the model and the logic was reviewed again. T1 to T5 are hand calculations from the
+first cut's corner figures. M1 and M2 come from the first cut's own ac and stability
+benches at crossings of the specification's ranges, and M3 to M6 from reading the
+netlists and from small test cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - the 4-bit bank leaves little room at both ends: ss with worst-case MIM trims at f = 2
+       and ff with best-case MIM at f = 14, and the drawn core adds plate capacitance
+     - blocks f0 at the fast corners
+     - the fixed capacitor is re-centred on the extracted core so that typical trims at
+       f = 6 or 7; the ac bench prints the interpolated code (f_code_exact)
+     - own rows f_code_range (1 to 14, every corner and crossing) and f_code_typical (6 or
+       7 at tt), on the extracted core
+   * - T2
+     - the extraction is capacitance only, so resistance of the tank paths inside the core
+       is unseen, while 0.05 Ohm a side is the reach margin at ss
+     - risks q_reach at the slow corners
+     - layout/core.py counts the squares and vias of every tank path and their resistance
+       from the kit's sheet values stands as an estimate in spice/cosqef.spice
+     - the resistance function's test in tests/; q_reach at slow_cold and slow_hot with the
+       estimate, and with twice it, recorded in corners.rst
+   * - T3
+     - the Q DAC's step near the trim is 11 to 14 % of loaded Q, so a re-trim can land
+       anywhere in that spread
+     - risks gain at slow_cold and Q at slow_hot
+     - 13 base units and 31 binary units of one unit; the step meets 10 % at the slow
+       process only, because the trimmed tail still spreads over the MOS and resistor
+       corners, and the row stays listed as out of reach
+     - own row q_step (at most 10 % at the trim condition, every corner); f0, Q and gain
+       under the ten mismatch samples, recorded in corners.rst
+   * - T4
+     - loaded Q peaks near 27 C at 1.26 V, a condition no corner looks at
+     - risks q_loaded's upper limit
+     - each process at 1.26 V and 27 C joins the crossings; the trim's Q target stays 30
+     - the corners typical_high, slow_high and fast_high of signoff/cosqef_crossings.toml
+   * - T5
+     - one tank loss per corner in the model reads 0.6 to 0.9 dB high where the trim sits
+       at an end of the bank
+     - risks the model rows
+     - the model is to take the tank admittance at every f code
+     - not built yet; listed under model in signoff/pending
+   * - M1
+     - the slope stage's remainder was a small difference of two currents, so the rppd
+       corner moved the tail's temperature ratio; ss with best-case passives at 1.14 V
+       and -20 C trimmed at q = 21 and read loaded Q 15.5 and 8.6 dB
+     - blocks q_loaded and gain at a crossing
+     - the tail is now a product of currents from a weak-inversion loop, so the resistor
+       only scales it and the trim absorbs that
+     - the crossing rows of signoff/cosqef_crossings.toml; the ratios per MOS and resistor
+       corner in temperature_slope.rst
+   * - M2
+     - the stability bench stopped on a code whose ring fell to the floor within three
+       e-folds
+     - blocks the stability row where Q is low
+     - a ring that falls more than two e-folds from the kick to the floor is judged as
+       decaying, with its fitted rate
+     - test_heavily_damped_codes_decay in tests/test_stability.py
+   * - M3
+     - the leaf schematics were written by a script, so an edit in xschem would be lost
+     - maintainability
+     - the schematics are the edited sources and the script is gone
+     - the repository
+   * - M4
+     - the inductor's substrate network was tied to node 0, not to a port
+     - risks use in a chip
+     - cosqef_inductor has a substrate port, tied to vss in cosqef
+     - test_substrate_has_its_own_port in tests/test_inductor.py
+   * - M5
+     - a configuration of kind models simulates a drawn cell's extraction but runs no DRC
+       or LVS on it
+     - risks every extracted row
+     - signoff/cosqef_core.toml, of kind analog, judges the same GDS in the same CI run
+     - signoff run on signoff/cosqef_core.toml in CI, with its planted layout fault
+   * - M6
+     - Verilator does not fire on a reset that is low from time zero
+     - risks the function rows
+     - benches are to start rst_n high and pulse it low
+     - not built yet; listed under logic in signoff/pending
