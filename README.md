@@ -69,8 +69,15 @@ logic, the drawn core and the rows on the extracted core) are listed in
 
 ## Building and testing
 
-You need ngspice 45, xschem, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and the sign-off command `signoff`, which is the project's sign-off tool.
+You need ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with
+NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`,
+which is the project's sign-off tool.
+
+| configuration | what it judges |
+|---|---|
+| `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
+| `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples |
+| `signoff/cosqef_crossings.toml` | f0, loaded Q, gain and the frequency code at ten crossings of the specification's ranges, with the extracted core |
 
 | command | what it does |
 |---|---|
