@@ -29,32 +29,43 @@ a 5-bit code sets the loaded Q near 30 and a 4-bit code sets the centre frequenc
 
 ## Results
 
-The figures below are from the schematic (ngspice, kit models, estimated wire loads)
-at the tt corner, 1.2 V and 27 C, after the trim search. They were made by `make` on
-2026-12-22, which runs `signoff sim signoff/cosqef.toml BENCH --corner tt --samples 0`
-for every bench. The other corners and the mismatch samples are judged by `signoff run`
-in CI, and no figure here comes from an extracted layout or from the model.
+The figures below are from the whole filter with the extracted core (ngspice, kit models,
+capacitance-only extraction of build/gds/cosqef_core.gds, estimated loads and tank-path
+resistance outside it), after the trim search, at typical and at the worst of the five
+corners. None comes from the model. f0, loaded Q, gain and the frequency steps come from
+`signoff sim signoff/cosqef.toml ac --samples 0 -j 5`, the reach figures from `signoff
+sim signoff/cosqef.toml reach --corner slow_cold,tt,fast_cold --samples 0`, and the
+noise figure and the stability margins from the clean-clone CI run started on
+2026-12-22 at 21:42, all on 2026-12-22. The other rows are judged on the extracted core
+by `signoff run signoff/cosqef.toml` in CI; their last figures in this file are from the
+schematic and are marked so.
 
-| row | limit | tt |
-|---|---|---|
-| centre frequency f0 | 2410 to 2470 MHz | 2442.7 MHz (f = 7) |
-| loaded Q | 18 to 45 | 31.2 (q = 8) |
-| peak gain, input gates to mixer gates | at least 10 dB | 14.9 dB |
-| gain of a -50 dBm tone at 2.44 GHz, transient | at least 10 dB | 14.8 dB |
-| noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.4 dB |
-| input 1 dB compression, available source power | at least -34 dBm | -27.0 dBm |
-| stability margin to the first growing Q code | at least 2 codes | 11 codes |
-| highest stable loaded Q with the tank's Q at 6 | at least 30 | 140 |
-| loaded Q at q = 0 (stretch) | at most 15 | 14.6 |
-| highest stable loaded Q (stretch) | at least 60 | 517 |
-| supply power | at most 16 mW | 14.7 mW |
-| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 18.5 and 20 MHz |
-| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.9 MHz |
+| row | limit | tt | worst corner |
+|---|---|---|---|
+| centre frequency f0 | 2410 to 2470 MHz | 2442.1 MHz (f = 7) | 2425.2 MHz (fast_hot) |
+| loaded Q | 18 to 45 | 29.5 (q = 5) | 22.9 (slow_hot) |
+| peak gain, input gates to mixer gates | at least 10 dB | 14.4 dB | 12.2 dB (slow_hot) |
+| noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.5 dB | 7.6 dB (slow_hot) |
+| stability margin to the first growing Q code | at least 2 codes | 12 codes | 12 codes (tt; slow_hot 24) |
+| highest stable loaded Q with the tank's Q at 6 | at least 30 | 237 | 40.5 (slow_cold) |
+| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.4 % | 16.2 % (fast_cold) |
+| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 19 and 19.5 MHz | 21.5 MHz (slow_cold) |
+| trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 2 (slow) and 14 (fast) |
+| loaded Q at q = 0 (stretch) | at most 15 | 18.2 | 21.5 (fast_cold) |
+| gain of a -50 dBm tone, transient | at least 10 dB | 14.8 dB on the schematic, first cut | |
+| input 1 dB compression, available source power | at least -34 dBm | -25.9 dBm on the schematic, reworked DAC | |
+| supply power | at most 16 mW | 14.4 mW on the schematic, reworked DAC | |
 
-The own rows hold the trim's rounding to half a step and show that the capacitor bank's
-switches conduct after power-up. Parts not built yet (the real-number model, the control
-logic, the drawn core and the rows on the extracted core) are listed in
-`signoff/pending`.
+The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
+both ends of the bank, and show that the capacitor bank's switches conduct after
+power-up (bank_startup). The crossings of the specification's ranges and the mismatch
+spread are in doc/corners.rst, and the drawn core in doc/layout.rst. The Q step row and
+the parts not built yet (the real-number model, the control logic and its flow, the
+datasheet) are listed in `signoff/pending`. The extracted core is simulated finger by
+finger, about twelve times slower than its schematic, so a whole CI run is expected to
+take over an hour on 8 cores, against the 30 minutes aimed at. That estimate comes from
+single bench runs; no whole CI run on the extracted core had been completed when this
+was written.
 
 ## Ports
 
