@@ -55,9 +55,9 @@ The drawn core's tank paths add an estimated 0.03 Ohm a side to the 0.05 Ohm of 
 spiral's feeds (the squares and vias printed by ``make layout``, priced at the process
 specification's sheet and via values). With the estimate, the reach bench reads
 q_max_tank6 = 40.5 at slow_cold (above). With twice the core's part, 0.11 Ohm a side, the
-same bench reads the figure in the next line (``signoff sim signoff/cosqef.toml reach
---corner slow_cold --samples 0`` on a copy with rwindp and rwindn at 0.11 Ohm, extracted
-core).
+same bench reads q_max_tank6 = 35.0 at slow_cold, trimmed at q = 9 (``signoff sim
+signoff/cosqef.toml reach --corner slow_cold --samples 0`` on a copy with rwindp and
+rwindn at 0.11 Ohm, extracted core), so reach still holds with margin.
 
 Crossings
 ---------
