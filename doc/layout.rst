@@ -8,7 +8,7 @@ and its tank paths. ``make plot`` draws ``doc/cosqef_core_layout.png`` from that
 
 .. image:: cosqef_core_layout.png
 
-The core is 194.0 um by 195.8 um (0.038 mm^2) and is symmetric about its vertical axis
+The core is 194.0 um by 196.3 um (0.0381 mm^2) and is symmetric about its vertical axis
 at x = 0. From the top down it contains the capacitor bank (placed at y = 94 um), the
 negative-gm pair, the input pair with its tail halves and bias resistors, the Q DAC's
 unit array with its switches on the left and reference devices on the right, and the
@@ -33,7 +33,7 @@ Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as p
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
-tankp, tankn            TopMetal2      bank's rails at (-33.95, 192.58), (33.95, 192.58)
+tankp, tankn            TopMetal2      bank's rails at (-34.75, 193.05), (34.75, 193.05)
 inp, inn                Metal2         bias resistors' pads at (-10.65, 75.30), (10.65, 75.30)
 vdd, vss, nbias, iref   Metal4         bottom edge at x = 57.48, 54.78, 58.38, 59.28
 q0 to q4                Metal4         bottom edge at x = -84.77, -82.47, -77.88, -68.70, -74.82
@@ -55,16 +55,16 @@ path                                     squares                                
 =======================================  =======================================  ========================================  ======
 bank edge to input pair                  TopMetal2 2.34, Metal3 1.43              Via3 51, Via4 280, TopVia1 70, TopVia2 12  483
 bank edge to negative-gm pair            TopMetal2 0.78, Metal3 0.23              Via3 34, Via4 196, TopVia1 49, TopVia2 9   507
-tankp to C1 top plate                    TopMetal2 1.20, TopMetal1 1.39           TopVia2 37                                68
-C2 bottom plate to tankp                 TopMetal2 1.07                           TopVia1 688, TopVia2 132                  23
-tankp to CP0 top plates                  TopMetal2 1.66                           TopVia2 25                                62
-tankp to CP1 top plates                  TopMetal2 1.66                           TopVia2 50                                40
-tankp to CP2 top plates                  TopMetal2 1.91                           TopVia2 100                               32
-tankp to CP3 top plates                  TopMetal2 2.29                           TopVia2 200                               31
-CP0 bottom plates to switch              Metal5 7.33, Metal3 to Metal5 2.17       Via4 290, Via3 290, Via2 56, Via1 56      1092
+tankp to C1 top plate                    TopMetal2 1.19, TopMetal1 1.46           TopVia2 35                                71
+C2 bottom plate to tankp                 TopMetal2 1.06                           TopVia1 825, TopVia2 126                  23
+tankp to CP0 top plates                  TopMetal2 1.63                           TopVia2 25                                62
+tankp to CP1 top plates                  TopMetal2 1.63                           TopVia2 50                                40
+tankp to CP2 top plates                  TopMetal2 1.88                           TopVia2 100                               32
+tankp to CP3 top plates                  TopMetal2 2.26                           TopVia2 200                               31
+CP0 bottom plates to switch              Metal5 7.57, Metal3 to Metal5 2.17       Via4 290, Via3 290, Via2 56, Via1 56      1113
 CP1 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 1.45       Via4 435, Via3 435, Via2 105, Via1 105    316
-CP2 bottom plates to switch              Metal5 1.39, Metal3 to Metal5 0.97       Via4 667, Via3 667, Via2 210, Via1 210    263
-CP3 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 0.39       Via4 1653, Via3 1653, Via2 420, Via1 420  125
+CP2 bottom plates to switch              Metal5 1.38, Metal3 to Metal5 0.86       Via4 754, Via3 754, Via2 210, Via1 210    257
+CP3 bottom plates to switch              Metal5 0.67, Metal3 to Metal5 0.38       Via4 1711, Via3 1711, Via2 420, Via1 420  124
 =======================================  =======================================  ========================================  ======
 
 The paths to the pairs are in series with the pairs' drains and are set by the single row
@@ -78,6 +78,8 @@ Sign-off
 (made by ``make core-netlist`` from ``spice/cosqef_core.spice`` and the four leaf netlists),
 capacitance extraction and the row tank_balance on the extracted core. The row compares
 the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.13 % to 0.14 % at
-the five corners (extracted layout, ``signoff run`` on 2026-12-22). The planted fault
+the five corners (extracted layout, ``signoff run`` on 2026-12-22, before the bank's
+fixed and unit capacitors were resized for the extraction). The resized core passed DRC
+and LVS again in the clean-clone CI run of the same day. The planted fault
 ``negative_gm_uncrossed`` wires the negative-gm pair's gates to its own drains and is
 caught by LVS.
