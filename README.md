@@ -34,7 +34,9 @@ capacitance-only extraction of build/gds/cosqef_core.gds, estimated loads and ta
 resistance outside it), after the trim search, at typical and at the worst of the five
 corners. None comes from the model. f0, loaded Q, gain and the frequency steps come from
 `signoff sim signoff/cosqef.toml ac --samples 0 -j 5`, the reach figures from `signoff
-sim signoff/cosqef.toml reach --corner slow_cold,tt,fast_cold --samples 0`, and the
+sim signoff/cosqef.toml reach --corner slow_cold,tt,fast_cold --samples 0`, the tone,
+power and start-up figures from `signoff sim signoff/cosqef.toml p1db tone power startup
+--corner tt --samples 0 -j 4`, and the
 noise figure and the stability margins from the clean-clone CI run started on
 2026-12-22 at 21:42, all on 2026-12-22. The other rows are judged on the extracted core
 by `signoff run signoff/cosqef.toml` in CI; their last figures in this file are from the
@@ -52,9 +54,10 @@ schematic and are marked so.
 | f0 step to the neighbouring f codes (own row) | at most 22 MHz | 19 and 19.5 MHz | 21.5 MHz (slow_cold) |
 | trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 2 (slow) and 14 (fast) |
 | loaded Q at q = 0 (stretch) | at most 15 | 18.2 | 21.5 (fast_cold) |
-| gain of a -50 dBm tone, transient | at least 10 dB | 14.8 dB on the schematic, first cut | |
+| gain of a -50 dBm tone, transient | at least 10 dB | 14.4 dB | |
 | input 1 dB compression, available source power | at least -34 dBm | -25.9 dBm on the schematic, reworked DAC | |
-| supply power | at most 16 mW | 14.4 mW on the schematic, reworked DAC | |
+| supply power | at most 16 mW | 14.7 mW | (typical only) |
+| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.8 MHz | |
 
 The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
 both ends of the bank, and show that the capacitor bank's switches conduct after
