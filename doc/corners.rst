@@ -90,7 +90,8 @@ that adds the stability bench and row to the crossings' corners. Five crossings 
 on the schematic core (``--schematic``), where the bank, centred for the extracted core,
 trims at f = 5 to 10 and the margins still hold. Five were run on the extracted core. Of
 those, three were stopped by signoff's 30-minute run limit while the machine was shared
-with a CI run, and their bisection had bracketed the first growing code. They stand in
+with a CI run, and a second run with a 75-minute limit was cut short at the same point.
+Their bisection had bracketed the first growing code. They stand in
 signoff/pending until they are run to the end.
 
 ========================== ========= ====== ============================= ============
