@@ -9,7 +9,7 @@ CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist check-generated typical unit test clean layout core-netlist plot
+.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot
 
 all: typical
 
@@ -26,6 +26,11 @@ core-netlist: build/cosqef_core.spice
 build/cosqef_core.spice: spice/cosqef_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	cat $^ > $@
 
+# the core's netlist for simulation: Magic's extraction with parallel fingers merged
+core-extracted: layout core-netlist
+	signoff extract signoff/cosqef_core_magic.toml cosqef_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/cosqef_core.spice build/cosqef_core_merged.spice
+
 # drawn core, rebuilt every time because a planted fault patches its script
 layout:
 	@mkdir -p build/gds
@@ -39,7 +44,7 @@ check-generated:
 	$(PYTHON) model/inductor.py --check
 
 # trim at typical and print the results
-typical: netlist check-generated layout core-netlist
+typical: netlist check-generated core-extracted
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
 	  signoff sim signoff/cosqef.toml $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
@@ -51,7 +56,7 @@ typical: netlist check-generated layout core-netlist
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests
 
-test: unit layout core-netlist
+test: unit core-extracted
 	signoff run signoff/cosqef_core.toml
 	signoff run signoff/cosqef.toml
 	signoff run signoff/cosqef_crossings.toml

@@ -26,10 +26,10 @@ set ac_f0 = "$&ac_f0"
 * power up from zero at f = 8 with a 100 ns ramp, then ring the tank
 alterparam supply_ramp = 100n
 reset
-save v(outp) v(outn) v(xdut.xcore.xbank.sp3)
+save v(outp) v(outn) v(xdut.xcore.xbank_sp3)
 tran 4p 315n 0 $&tran_max_step
 let ring = v(outp) - v(outn)
-let node_p = v(xdut.xcore.xbank.sp3)
+let node_p = v(xdut.xcore.xbank_sp3)
 meas tran msb_node_v find node_p at=299n
 meas tran ring_first when ring=0 rise=2 from=301n
 meas tran ring_last when ring=0 rise=12 from=301n

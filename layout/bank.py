@@ -3,8 +3,8 @@
 import pya
 
 # Sizes follow the schematic. The fixed capacitor is re-centred after extraction.
-FIXED_SIDE = 32.45
-UNIT_SIDE = 10.55
+FIXED_SIDE = 32.75
+UNIT_SIDE = 10.35
 SWITCH_UNIT_W = 50.0
 SWITCH_UNIT_NG = 6
 SWITCH_L = 0.13
