@@ -22,7 +22,7 @@ C {lab_pin.sym} -400 240 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=32.75u l=32.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l15 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 0 30 0 0 {name=l16 sig_type=std_logic lab=tankn}
-T {1.58 pF: centres the extracted core, so that typical trims at f = 7 and the process ends at 2 and 14} 90 -10 0 0 0.2 0.2 {}
+T {1.61 pF: centres the extracted core, so that typical trims at f = 7 and the process ends at 2 and 14} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=32.75u l=32.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l17 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 0 230 0 0 {name=l18 sig_type=std_logic lab=tankp}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 600 430 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CP0_0 model=cap_cmim w=10.35u l=10.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l27 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 600 630 0 0 {name=l28 sig_type=std_logic lab=sp0}
-T {167 fF: 19 MHz a code at typical, at most 22 MHz at the slow corners; a larger step would not fit both process ends into the bank} 690 590 0 0 0.2 0.2 {}
+T {161 fF: 19 MHz a code at typical, at most 22 MHz at the slow corners; a larger step would not fit both process ends into the bank} 690 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CN0_0 model=cap_cmim w=10.35u l=10.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l29 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 600 830 0 0 {name=l30 sig_type=std_logic lab=sn0}
