@@ -207,7 +207,8 @@ the process ends then lay 12.9 codes apart. The unit capacitor went from 10.15 u
 10.55 um, which brings them to 11.7 codes apart with the slow corners' step at 21.5 MHz,
 and the fixed capacitors to 32.45 um, which centres the range: typical trims at f = 7
 (7.11), the slow corners at 2 (1.92) and the fast corners at 14 (13.6). The figures come
-from ``signoff sim signoff/cosqef.toml ac --samples 0`` on the extracted core.
+from ``signoff sim signoff/cosqef.toml ac --samples 0`` on the extracted core, simulated
+finger by finger. The bank was centred once more on the merged extraction (next entries).
 
 Q DAC step against the passive crossings
 ----------------------------------------
@@ -223,6 +224,40 @@ base units with the DAC diode at 1/6.7 of a unit, in the entry above) and a four
 drawn core's tank-path resistance (q_max_tank6 40.5 at slow_cold). It gives a step of
 9.4 % at the slow process, 12.4 % at typical and 16.2 % at the fast process (``signoff
 sim signoff/cosqef.toml reach --corner slow_cold,tt,fast_cold --samples 0``, extracted
-core). A finer step at every corner needs a tail whose absolute value follows the pair's
-gm over the MOS and resistor corners, or a sixth DAC bit, and stays open in
-signoff/pending.
+core, per finger). On the merged extraction with the re-centred bank the same sizing reads
+9.5 %, 12.6 % and 16.6 %, with q_max_tank6 41.0 at slow_cold (doc/corners.rst). A finer
+step at every corner needs a tail whose absolute value follows the pair's gm over the
+MOS and resistor corners, or a sixth DAC bit, and stays open in signoff/pending.
+
+Extracted core too slow for CI
+------------------------------
+
+Magic writes every drawn finger as a device of its own, so the first extracted core held
+1082 MOS devices, 272 of them dummies tied to one net, against 35 in the schematic. One
+ac run at typical took 46 s, a stability run 10 to 12 minutes and a p1db run over
+30 minutes; the CI run of the commit that first simulated this netlist at every corner
+took 89 minutes and ended SIGNOFF FAIL. ``layout/merge_fingers.py`` now merges the
+parallel fingers into one device each and drops the tied dummies, keeping every parasitic
+capacitor, and the three configurations simulate that netlist: 7 s, 45 s and 100 s for
+the same runs (doc/layout.rst). The per-finger netlist carried about 10 % more gate
+and drain capacitance than the merged one, so the bank was centred again: with the
+fixed capacitors at 32.45 um typical trimmed at f = 8 (7.84); at 32.75 um with the unit
+at 10.55 um the slow corners' step to the code below was 22.5 MHz, over the own row's
+22 MHz; with the unit at 10.35 um typical trims at 7 (7.27), the slow corners at 2 (2.02)
+with a 21.5 MHz step, and the fast corners at 14 (13.82) (``signoff sim
+signoff/cosqef.toml ac --samples 0 -j 5``, merged extraction, 2026-12-23).
+
+Start-up bench probing a schematic net name
+-------------------------------------------
+
+The start-up bench read the bank's MSB node as ``xdut.xcore.xbank.sp3``, the schematic's
+hierarchical name. The extracted core is flat, and signoff names that net
+``xbank_sp3``, so the bench stopped at every corner with "no such vector as node_p" and
+the row bank_startup was not measured. The part of the CI output of the 89-minute run
+that is on record does not name its failed rows, so whether this was among them was not
+seen there; the bench failed the same way when run alone on the extracted core. The bench
+now probes ``xdut.xcore.xbank_sp3``, as the ac bench already probed
+``xdut.xcore.xgm_common``, and reads 0.14 MHz at typical and at most 0.51 MHz over the
+corners (``signoff sim signoff/cosqef.toml startup --samples 0 -j 5``, merged
+extraction).
+

@@ -98,7 +98,8 @@ A second reading of the plan found three more faults. Each held for the plan.
        than estimated puts the highest f0 at the slow corner below 2410 MHz
      - blocks f0 with the drawn core
      - every binding row is to run on the extracted core inside cosqef at every corner
-     - not built yet; listed as extracted_rows in signoff/pending
+     - every row of signoff/cosqef.toml and signoff/cosqef_crossings.toml simulates the
+       drawn core's extraction (doc/layout.rst)
    * - S3
      - the serial trim word had no field or bit order, so RTL packing {f, q} reads a
        q = 11, f = 8 word as q = 24 and the filter oscillates, while a bench sharing the

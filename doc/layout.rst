@@ -8,7 +8,7 @@ and its tank paths. ``make plot`` draws ``doc/cosqef_core_layout.png`` from that
 
 .. image:: cosqef_core_layout.png
 
-The core is 194.0 um by 196.3 um (0.0381 mm^2) and is symmetric about its vertical axis
+The core is 194.0 um by 195.8 um (0.0380 mm^2) and is symmetric about its vertical axis
 at x = 0. From the top down it contains the capacitor bank (placed at y = 94 um), the
 negative-gm pair, the input pair with its tail halves and bias resistors, the Q DAC's
 unit array with its switches on the left and reference devices on the right, and the
@@ -33,7 +33,7 @@ Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as p
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
-tankp, tankn            TopMetal2      bank's rails at (-34.75, 193.05), (34.75, 193.05)
+tankp, tankn            TopMetal2      bank's rails at (-34.35, 192.55), (34.35, 192.55)
 inp, inn                Metal2         bias resistors' pads at (-10.65, 75.30), (10.65, 75.30)
 vdd, vss, nbias, iref   Metal4         bottom edge at x = 57.48, 54.78, 58.38, 59.28
 q0 to q4                Metal4         bottom edge at x = -84.77, -82.47, -77.88, -68.70, -74.82
@@ -55,21 +55,50 @@ path                                     squares                                
 =======================================  =======================================  ========================================  ======
 bank edge to input pair                  TopMetal2 2.34, Metal3 1.43              Via3 51, Via4 280, TopVia1 70, TopVia2 12  483
 bank edge to negative-gm pair            TopMetal2 0.78, Metal3 0.23              Via3 34, Via4 196, TopVia1 49, TopVia2 9   507
-tankp to C1 top plate                    TopMetal2 1.19, TopMetal1 1.46           TopVia2 35                                71
-C2 bottom plate to tankp                 TopMetal2 1.06                           TopVia1 825, TopVia2 126                  23
-tankp to CP0 top plates                  TopMetal2 1.63                           TopVia2 25                                62
-tankp to CP1 top plates                  TopMetal2 1.63                           TopVia2 50                                40
-tankp to CP2 top plates                  TopMetal2 1.88                           TopVia2 100                               32
-tankp to CP3 top plates                  TopMetal2 2.26                           TopVia2 200                               31
-CP0 bottom plates to switch              Metal5 7.57, Metal3 to Metal5 2.17       Via4 290, Via3 290, Via2 56, Via1 56      1113
+tankp to C1 top plate                    TopMetal2 1.20, TopMetal1 1.35           TopVia2 29                                76
+C2 bottom plate to tankp                 TopMetal2 1.07                           TopVia1 672, TopVia2 66                   32
+tankp to CP0 top plates                  TopMetal2 1.64                           TopVia2 25                                62
+tankp to CP1 top plates                  TopMetal2 1.64                           TopVia2 50                                40
+tankp to CP2 top plates                  TopMetal2 1.89                           TopVia2 100                               32
+tankp to CP3 top plates                  TopMetal2 2.27                           TopVia2 200                               31
+CP0 bottom plates to switch              Metal5 7.45, Metal3 to Metal5 2.17       Via4 290, Via3 290, Via2 56, Via1 56      1102
 CP1 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 1.45       Via4 435, Via3 435, Via2 105, Via1 105    316
-CP2 bottom plates to switch              Metal5 1.38, Metal3 to Metal5 0.86       Via4 754, Via3 754, Via2 210, Via1 210    257
-CP3 bottom plates to switch              Metal5 0.67, Metal3 to Metal5 0.38       Via4 1711, Via3 1711, Via2 420, Via1 420  124
+CP2 bottom plates to switch              Metal5 1.39, Metal3 to Metal5 0.91       Via4 696, Via3 696, Via2 210, Via1 210    260
+CP3 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 0.38       Via4 1682, Via3 1682, Via2 420, Via1 420  124
 =======================================  =======================================  ========================================  ======
 
 The paths to the pairs are in series with the pairs' drains and are set by the single row
 of Via3 cuts on each pair's Metal3 track. The unit test ``tests/test_core_paths.py``
 checks the pricing.
+
+Simulated netlist
+-----------------
+
+``make core-extracted`` has ``signoff extract`` write Magic's flat netlist of the drawn
+core (from ``signoff/cosqef_core_magic.toml``, which names the cell and nothing else) and
+then runs ``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of
+its own: 765 active fingers and 272 dummies whose four terminals are all on one net. The
+script merges the fingers that share model, length, gate, bulk and both channel nets into
+one device with ``ng`` fingers and the summed w, as, ad, ps and pd, as the schematic draws
+them and as the kit's MOS wrapper expects of an extractor, and drops the tied dummies, as
+LVS does. Every parasitic capacitor, MIM capacitor and resistor line is copied unchanged.
+The result, ``build/cosqef_core_merged.spice``, holds 35 MOS devices, and is the
+``extracted`` netlist of the core in all three configurations; signoff's pex check matches
+it against the schematic and against Magic's capacitance.
+
+Merging changes the simulated core in one known way. A 32 um, 8-finger nmos at 0.5 V on
+its gate and 0.6 V on its drain reads 118 fF at its gate and 45 fF at its drain at
+2.44 GHz as one 8-finger device, and 129 fF and 51 fF as eight 1-finger devices with the
+same total junction areas (ngspice AC on the kit's typical models, a throwaway deck). Which of
+the model's terms makes the difference was not traced. The bank was re-centred on the
+merged netlist: with the fixed capacitors at 32.45 um and the unit at 10.55 um (centred on
+the per-finger netlist) typical trimmed at f = 8 (7.84); the fixed capacitors are now
+32.75 um and the unit 10.35 um, so typical trims at 7 (7.27), the slow corners at 2 and
+the fast at 14 (doc/corners.rst).
+
+On the per-finger netlist one ac run at typical took 46 s, a stability run 10 to 12
+minutes and a p1db run over 30 minutes; on the merged one they take 7 s, 45 s and 100 s
+(``signoff sim ... --corner tt --samples 0``, one ngspice thread each, 2026-12-23).
 
 Sign-off
 --------
@@ -77,9 +106,8 @@ Sign-off
 ``signoff run signoff/cosqef_core.toml`` runs DRC, LVS against ``build/cosqef_core.spice``
 (made by ``make core-netlist`` from ``spice/cosqef_core.spice`` and the four leaf netlists),
 capacitance extraction and the row tank_balance on the extracted core. The row compares
-the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.13 % to 0.14 % at
-the five corners (extracted layout, ``signoff run`` on 2026-12-22, before the bank's
-fixed and unit capacitors were resized for the extraction). The resized core passed DRC
-and LVS again in the clean-clone CI run of the same day. The planted fault
+the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.15 % to 0.17 % at
+the five corners (merged extraction, ``signoff run signoff/cosqef_core.toml`` on
+2026-12-23, SIGNOFF PASS). The planted fault
 ``negative_gm_uncrossed`` wires the negative-gm pair's gates to its own drains and is
 caught by LVS.

@@ -30,45 +30,39 @@ a 5-bit code sets the loaded Q near 30 and a 4-bit code sets the centre frequenc
 ## Results
 
 The figures below are from the whole filter with the extracted core (ngspice, kit models,
-capacitance-only extraction of build/gds/cosqef_core.gds, estimated loads and tank-path
-resistance outside it), after the trim search, at typical and at the worst of the five
-corners. None comes from the model. f0, loaded Q, gain and the frequency steps come from
-`signoff sim signoff/cosqef.toml ac --samples 0 -j 5`, the reach figures from `signoff
-sim signoff/cosqef.toml reach --corner slow_cold,tt,fast_cold --samples 0`, the tone,
-power and start-up figures from `signoff sim signoff/cosqef.toml p1db tone power startup
---corner tt --samples 0 -j 4`, and the
-noise figure and the stability margins from the clean-clone CI run started on
-2026-12-22 at 21:42, all on 2026-12-22. The other rows are judged on the extracted core
-by `signoff run signoff/cosqef.toml` in CI; their last figures in this file are from the
-schematic and are marked so.
+capacitance-only extraction of build/gds/cosqef_core.gds with its parallel fingers merged,
+estimated loads and tank-path resistance outside it; the buffer from its schematic),
+after the trim search, at typical and at the worst of the five corners. None comes from
+the model. Each comes from `signoff sim signoff/cosqef.toml BENCH --samples 0 -j 5`, one
+bench at a time, on 2026-12-23; the mismatch margin from `signoff sim
+signoff/cosqef.toml stability --corner tt -j 6` on the same day. `signoff run
+signoff/cosqef.toml` judges the same rows in CI. signoff's table says "met on the
+schematic" for them, because the buffer is a schematic cell.
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| centre frequency f0 | 2410 to 2470 MHz | 2442.1 MHz (f = 7) | 2425.2 MHz (fast_hot) |
-| loaded Q | 18 to 45 | 29.5 (q = 5) | 22.9 (slow_hot) |
-| peak gain, input gates to mixer gates | at least 10 dB | 14.4 dB | 12.2 dB (slow_hot) |
-| noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.5 dB | 7.6 dB (slow_hot) |
-| stability margin to the first growing Q code | at least 2 codes | 12 codes | 12 codes (tt; slow_hot 24) |
-| highest stable loaded Q with the tank's Q at 6 | at least 30 | 237 | 40.5 (slow_cold) |
-| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.4 % | 16.2 % (fast_cold) |
-| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 19 and 19.5 MHz | 21.5 MHz (slow_cold) |
+| centre frequency f0 | 2410 to 2470 MHz | 2445.5 MHz (f = 7) | 2428.6 MHz (fast_hot) |
+| loaded Q | 18 to 45 | 30.0 (q = 5) | 23.0 (slow_hot) |
+| peak gain, input gates to mixer gates | at least 10 dB | 14.5 dB | 12.2 dB (slow_hot) |
+| noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.4 dB | 7.5 dB (slow_hot) |
+| stability margin to the first growing Q code | at least 2 codes | 11 codes | 9 codes (fast_hot) |
+| stability margin under ten mismatch samples | at least 2 codes | 10 codes (least sample) | |
+| highest stable loaded Q with the tank's Q at 6 | at least 30 | 278 | 41.0 (slow_cold) |
+| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.6 % | 16.6 % (fast_cold) |
+| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 18.5 and 20.5 MHz | 21.5 MHz (slow_cold) |
 | trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 2 (slow) and 14 (fast) |
-| loaded Q at q = 0 (stretch) | at most 15 | 18.2 | 21.5 (fast_cold) |
-| gain of a -50 dBm tone, transient | at least 10 dB | 14.4 dB | |
-| input 1 dB compression, available source power | at least -34 dBm | -25.9 dBm on the schematic, reworked DAC | |
+| loaded Q at q = 0 (stretch) | at most 15 | 18.4 | 21.8 (fast_cold) |
+| gain of a -50 dBm tone, transient | at least 10 dB | 14.5 dB | 12.1 dB (slow_hot) |
+| input 1 dB compression, available source power | at least -34 dBm | -26.2 dBm | -27.8 dBm (fast_cold) |
 | supply power | at most 16 mW | 14.7 mW | (typical only) |
-| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.8 MHz | |
+| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.14 MHz | 0.51 MHz (slow_cold) |
 
 The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
 both ends of the bank, and show that the capacitor bank's switches conduct after
 power-up (bank_startup). The crossings of the specification's ranges and the mismatch
-spread are in doc/corners.rst, and the drawn core in doc/layout.rst. The Q step row and
-the parts not built yet (the real-number model, the control logic and its flow, the
-datasheet) are listed in `signoff/pending`. The extracted core is simulated finger by
-finger, about twelve times slower than its schematic, so a whole CI run is expected to
-take over an hour on 8 cores, against the 30 minutes aimed at. That estimate comes from
-single bench runs; no whole CI run on the extracted core had been completed when this
-was written.
+spread are in doc/corners.rst, and the drawn core and its simulated netlist in
+doc/layout.rst. The Q step row and the parts not built yet (the real-number model, the
+control logic and its flow, the datasheet) are listed in `signoff/pending`.
 
 ## Ports
 
@@ -91,14 +85,16 @@ which is the project's sign-off tool.
 |---|---|
 | `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
 | `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples |
-| `signoff/cosqef_crossings.toml` | f0, loaded Q, gain and the frequency code at ten crossings of the specification's ranges, with the extracted core |
+| `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
+| `signoff/cosqef_core_magic.toml` | nothing: it names the drawn core for `signoff extract` in `make core-extracted`, and no check is run from it |
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf schematics, checks the generated files, trims the filter at typical and prints its figures |
 | `make unit` | the unit tests |
 | `make layout` | draws the core's layout into build/gds/cosqef_core.gds and prints its area and tank paths |
-| `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make core-extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers into build/cosqef_core_merged.spice |
+| `make test` | everything from source, the unit tests and `signoff run` on the first three configurations above |
 | `.ci/run` | installs what the build uses and calls `make test` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
