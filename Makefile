@@ -28,7 +28,7 @@ build/cosqef_core.spice: spice/cosqef_core.spice $(CORE_LEAVES:%=build/xschem/%.
 
 # the core's netlist for simulation: Magic's extraction with parallel fingers merged
 core-extracted: layout core-netlist
-	signoff extract signoff/cosqef_core_magic.toml cosqef_core
+	signoff extract layout/extract.toml cosqef_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/cosqef_core.spice build/cosqef_core_merged.spice
 
 # drawn core, rebuilt every time because a planted fault patches its script

@@ -75,7 +75,7 @@ Simulated netlist
 -----------------
 
 ``make core-extracted`` has ``signoff extract`` write Magic's flat netlist of the drawn
-core (from ``signoff/cosqef_core_magic.toml``, which names the cell and nothing else) and
+core (from ``layout/extract.toml``, which names the cell and nothing else) and
 then runs ``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of
 its own: 765 active fingers and 272 dummies whose four terminals are all on one net. The
 script merges the fingers that share model, length, gate, bulk and both channel nets into

@@ -86,7 +86,6 @@ which is the project's sign-off tool.
 | `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
 | `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples |
 | `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
-| `signoff/cosqef_core_magic.toml` | nothing: it names the drawn core for `signoff extract` in `make core-extracted`, and no check is run from it |
 
 | command | what it does |
 |---|---|
@@ -94,7 +93,7 @@ which is the project's sign-off tool.
 | `make unit` | the unit tests |
 | `make layout` | draws the core's layout into build/gds/cosqef_core.gds and prints its area and tank paths |
 | `make core-extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers into build/cosqef_core_merged.spice |
-| `make test` | everything from source, the unit tests and `signoff run` on the first three configurations above |
+| `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the build uses and calls `make test` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -108,7 +107,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | spice/ | hand-written core and top level, generated inductor model |
 | benches/ | ngspice testbenches and the trim script |
 | model/ | inductor equations |
-| layout/ | the core's layout script (`core.py`, with the capacitor bank in `bank.py`) and its plot script |
+| layout/ | the core's layout script (`core.py`, with the capacitor bank in `bank.py`), its plot script, and the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`) |
 | signoff/ | sign-off configurations, copies of the limits, pending list |
 | tests/ | unit tests and their inputs |
 | doc/ | design review, design notes and failures |
