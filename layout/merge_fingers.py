@@ -50,7 +50,6 @@ def merge(lines):
     """Return the netlist with parallel fingers merged and tied dummies dropped."""
     out = []
     groups = {}
-    order = []
     dropped = 0
     for line in lines:
         fields = line.split()
@@ -70,14 +69,14 @@ def merge(lines):
             params["pd"], params["ps"] = params["ps"], params["pd"]
         key = (model, params["l"], drain, gate, source, bulk)
         if key not in groups:
-            groups[key] = {"name": name, "count": 0, "sums": dict.fromkeys(SUMMED, 0.0), "rest": {}}
-            order.append(key)
+            # the first finger's other parameters (pre_layout) stand for the device
+            rest = {k: v for k, v in params.items() if k not in SUMMED + ("l", "ng", "m")}
+            groups[key] = {"name": name, "count": 0, "sums": dict.fromkeys(SUMMED, 0.0), "rest": rest}
             out.append(key)  # placeholder, kept where the first finger stood
         group = groups[key]
         group["count"] += 1
         for item in SUMMED:
             group["sums"][item] += value(params[item])
-        group["rest"] = {k: v for k, v in params.items() if k not in SUMMED + ("l", "ng", "m")}
     text = []
     for entry in out:
         if isinstance(entry, tuple):
