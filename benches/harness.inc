@@ -4,7 +4,6 @@
 * stim to ground (a 0 V source where only AC is run).
 
 .param ind_q6=0
-.param qcode=0 fcode=8
 .param tran_max_step=4p
 .csparam tran_max_step={tran_max_step}
 
@@ -19,20 +18,12 @@ Btemp temp_sense 0 v = temper
 Rtemp temp_sense 0 1k
 
 * code bits at 0 or vdd, 1 kOhm source resistance
-Eq0 q0_drive 0 vdd 0 {qcode - 2*floor(qcode/2)}
-Eq1 q1_drive 0 vdd 0 {floor(qcode/2) - 2*floor(qcode/4)}
-Eq2 q2_drive 0 vdd 0 {floor(qcode/4) - 2*floor(qcode/8)}
-Eq3 q3_drive 0 vdd 0 {floor(qcode/8) - 2*floor(qcode/16)}
-Eq4 q4_drive 0 vdd 0 {floor(qcode/16) - 2*floor(qcode/32)}
+.include code_bits.inc
 Rq0 q0_drive q0 1k
 Rq1 q1_drive q1 1k
 Rq2 q2_drive q2 1k
 Rq3 q3_drive q3 1k
 Rq4 q4_drive q4 1k
-Ef0 f0_drive 0 vdd 0 {fcode - 2*floor(fcode/2)}
-Ef1 f1_drive 0 vdd 0 {floor(fcode/2) - 2*floor(fcode/4)}
-Ef2 f2_drive 0 vdd 0 {floor(fcode/4) - 2*floor(fcode/8)}
-Ef3 f3_drive 0 vdd 0 {floor(fcode/8) - 2*floor(fcode/16)}
 Rf0 f0_drive f0 1k
 Rf1 f1_drive f1 1k
 Rf2 f2_drive f2 1k
