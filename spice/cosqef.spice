@@ -2,6 +2,11 @@
 
 .subckt cosqef vdd vss inp inn outp outn iref q0 q1 q2 q3 q4 f0 f1 f2 f3
 xcore vdd vss inp inn tankp tankn iref nbias q0 q1 q2 q3 q4 f0 f1 f2 f3 cosqef_core
+xouter vdd vss tankp tankn nbias outp outn cosqef_outer
+.ends
+
+* spiral, buffer and wiring outside the drawn core
+.subckt cosqef_outer vdd vss tankp tankn nbias outp outn
 xbuf vdd tank_bp tank_bn nbias vss outp outn cosqef_buffer
 xind ind_p ind_n vdd vss cosqef_inductor
 
@@ -24,5 +29,6 @@ cwoutp outp vss 12f
 cwoutn outn vss 12f
 .ends
 
-.include cosqef_core.spice
+* The core comes from signoff's cells: its extraction, or its schematic in
+* build/cosqef_core.spice.
 .include cosqef_inductor.spice
