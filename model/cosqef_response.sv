@@ -1,0 +1,128 @@
+// COSQEF model response at fixed codes
+
+`timescale 1ps / 1ps
+
+module cosqef_response;
+
+  localparam int STEP_PS = 2;
+  localparam real STEP = STEP_PS * 1.0e-12;
+  localparam real TWO_PI = 6.283185307179586;
+  localparam real SMALL_V = 1.0e-4;
+  localparam int SETTLE_STEPS = 30000;
+  localparam int COARSE_POINTS = 61;
+  localparam real COARSE_HZ = 5.0e6;
+  localparam int FINE_POINTS = 25;
+  localparam real FINE_HZ = 0.5e6;
+  localparam int LEVELS = 81;
+  localparam real FIRST_DBM = -50.0;
+  localparam real LEVEL_DB = 0.5;
+  localparam int LEVEL_STEPS = 40000;
+
+  real vin_re = 0.0, vin_im = 0.0;
+  real vout_re, vout_im;
+  logic [4:0] q;
+  logic [3:0] f;
+
+  cosqef_model #(.STEP_PS(STEP_PS)) dut (
+      .vin_re(vin_re),
+      .vin_im(vin_im),
+      .q(q),
+      .f(f),
+      .vout_re(vout_re),
+      .vout_im(vout_im)
+  );
+
+  // tone at an offset from the carrier, phase carried on from step to step
+  real offset_hz = 0.0;
+  real amplitude = SMALL_V;
+  real phase = 0.0;
+
+  always #(STEP_PS) begin
+    phase = phase + TWO_PI * offset_hz * STEP;
+    if (phase > TWO_PI) phase = phase - TWO_PI;
+    if (phase < -TWO_PI) phase = phase + TWO_PI;
+    vin_re = amplitude * $cos(phase);
+    vin_im = amplitude * $sin(phase);
+  end
+
+  // gain of the settled tone, output over input
+  task settled_gain(input real at_hz, input real volts, input int steps,
+                              output real gain);
+    offset_hz = at_hz;
+    amplitude = volts;
+    repeat (steps) #(STEP_PS);
+    gain = $sqrt(vout_re * vout_re + vout_im * vout_im) / volts;
+  endtask
+
+  integer q_code, f_code;
+  real gains[COARSE_POINTS];
+  real fine_gains[FINE_POINTS];
+  real best_hz, peak_hz, peak_gain, left, middle, right, shift;
+  real carrier_hz, small_gain, gain, level_dbm, emf, last_dbm, last_db, level_db, ip1db_dbm;
+  int best, point, level;
+
+  initial begin
+    if (!$value$plusargs("q=%d", q_code) || !$value$plusargs("f=%d", f_code)) begin
+      $fatal(1, "cosqef_response: give +q= and +f=");
+    end
+    q = q_code[4:0];
+    f = f_code[3:0];
+    #(STEP_PS);
+    carrier_hz = dut.carrier_hz;
+
+    // sweep coarsely around the carrier
+    best = 0;
+    for (point = 0; point < COARSE_POINTS; point++) begin
+      settled_gain((point - (COARSE_POINTS - 1) / 2) * COARSE_HZ, SMALL_V, SETTLE_STEPS, gain);
+      gains[point] = gain;
+      if (gains[point] > gains[best]) best = point;
+    end
+    if (best == 0 || best == COARSE_POINTS - 1) begin
+      $fatal(1, "cosqef_response: the peak lies at the sweep's edge");
+    end
+    best_hz = (best - (COARSE_POINTS - 1) / 2) * COARSE_HZ;
+
+    // sweep finely around the best point, then fit a parabola to the peak
+    best = 0;
+    for (point = 0; point < FINE_POINTS; point++) begin
+      settled_gain(best_hz + (point - (FINE_POINTS - 1) / 2) * FINE_HZ, SMALL_V, SETTLE_STEPS, gain);
+      fine_gains[point] = gain;
+      if (fine_gains[point] > fine_gains[best]) best = point;
+    end
+    if (best == 0 || best == FINE_POINTS - 1) begin
+      $fatal(1, "cosqef_response: the fine sweep's peak lies at its edge");
+    end
+    left = fine_gains[best-1];
+    middle = fine_gains[best];
+    right = fine_gains[best+1];
+    shift = 0.5 * (left - right) / (left - 2.0 * middle + right);
+    peak_hz = best_hz + (best - (FINE_POINTS - 1) / 2 + shift) * FINE_HZ;
+    peak_gain = middle - 0.25 * (left - right) * shift;
+    $display("model_f0_mhz = %.3f", (carrier_hz + peak_hz) / 1.0e6);
+    $display("model_gain_db = %.4f", 20.0 * $log10(peak_gain));
+
+    // step the available source power at the peak until the gain falls by 1 dB
+    settled_gain(peak_hz, SMALL_V, SETTLE_STEPS, small_gain);
+    ip1db_dbm = 0.0;
+    last_dbm = FIRST_DBM;
+    last_db = 0.0;
+    for (level = 0; level < LEVELS; level++) begin
+      level_dbm = FIRST_DBM + level * LEVEL_DB;
+      emf = $sqrt(8.0 * 50.0 * 1.0e-3 * 10.0 ** (level_dbm / 10.0));
+      settled_gain(peak_hz, emf * dut.source_to_gates, LEVEL_STEPS, gain);
+      level_db = 20.0 * $log10(gain / small_gain);
+      if (level_db <= -1.0) begin
+        ip1db_dbm = last_dbm + (-1.0 - last_db) / (level_db - last_db) * (level_dbm - last_dbm);
+        break;
+      end
+      last_dbm = level_dbm;
+      last_db = level_db;
+    end
+    if (ip1db_dbm == 0.0) begin
+      $fatal(1, "cosqef_response: no 1 dB compression up to %.1f dBm", level_dbm);
+    end
+    $display("model_ip1db_dbm = %.3f", ip1db_dbm);
+    $finish;
+  end
+
+endmodule
