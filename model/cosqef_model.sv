@@ -21,6 +21,7 @@ module cosqef_model #(
   real carrier_hz;
   real gm_re, gm_im;
   real inductance;
+  real conductance_slope;
   real tank_g[16];
   real tank_c[16];
   real gneg[32];
@@ -65,6 +66,7 @@ module cosqef_model #(
     read_value("gm_re", gm_re);
     read_value("gm_im", gm_im);
     read_value("inductance", inductance);
+    read_value("conductance_slope", conductance_slope);
     for (int code = 0; code < 16; code++) begin
       read_value($sformatf("tank_g_f%0d", code), tank_g[code]);
       read_value($sformatf("tank_c_f%0d", code), tank_c[code]);
@@ -112,9 +114,10 @@ module cosqef_model #(
     return compression_g[COMPRESSION_POINTS-1];
   endfunction
 
-  // 2C dV/dt = Gm Vin - (Gp - Gneg(|V|)) V + j 2C (w0 - wc) V, forward Euler
-  real capacitance, conductance, w0, detune;
-  real drive_re, drive_im, current_re, current_im;
+  // (2C - j dG/dw) dV/dt = Gm Vin - (Gp - Gneg(|V|)) V + j 2C (w0 - wc) V, forward Euler
+  // The spiral's loss falls with frequency; dG/dw moves the peak about 5 MHz up from w0.
+  real capacitance, conductance, w0, detune, slope;
+  real drive_re, drive_im, current_re, current_im, divisor;
 
   always #(STEP_PS) begin
     if (!loaded || $isunknown(q) || $isunknown(f)) begin
@@ -126,13 +129,17 @@ module cosqef_model #(
       conductance = tank_g[f] - gneg[q] + compression(v_re * v_re + v_im * v_im);
       w0 = 1.0 / $sqrt(inductance * capacitance);
       detune = w0 - TWO_PI * carrier_hz;
+      slope = conductance_slope / TWO_PI;
 
       drive_re = gm_re * vin_re - gm_im * vin_im;
       drive_im = gm_re * vin_im + gm_im * vin_re;
       current_re = drive_re - conductance * v_re - 2.0 * capacitance * detune * v_im;
       current_im = drive_im - conductance * v_im + 2.0 * capacitance * detune * v_re;
-      v_re = v_re + STEP * current_re / (2.0 * capacitance);
-      v_im = v_im + STEP * current_im / (2.0 * capacitance);
+
+      // divide by 2C - j dG/dw
+      divisor = 4.0 * capacitance * capacitance + slope * slope;
+      v_re = v_re + STEP * (2.0 * capacitance * current_re - slope * current_im) / divisor;
+      v_im = v_im + STEP * (2.0 * capacitance * current_im + slope * current_re) / divisor;
     end
     vout_re = buffer_re * v_re - buffer_im * v_im;
     vout_im = buffer_re * v_im + buffer_im * v_re;
