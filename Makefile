@@ -9,7 +9,7 @@ CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot
+.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot records
 
 all: typical
 
@@ -52,6 +52,13 @@ typical: netlist check-generated core-extracted
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/cosqef.sim.$$bench/spec/table.md; done
+
+# two-tone and adjacent-channel records on the model, written to doc/records.rst
+# A failed corner is written into the record, so the runs may fail without stopping make.
+records: netlist core-extracted
+	-signoff sim signoff/cosqef.toml model --samples 0 -j 5
+	-signoff sim signoff/cosqef.toml p1db --corner tt --samples 0
+	$(PYTHON) model/records.py build/signoff/cosqef.sim.model/spec/model build/signoff/cosqef.sim.p1db/spec/values.csv doc/records.rst
 
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests

@@ -17,4 +17,27 @@ save v(inp) v(inn)
 ac lin 1 $&corner_f0 $&corner_f0
 let source_to_gates = mag(v(inp) - v(inn))
 echo "filter_source_to_gates $&source_to_gates"
+destroy all
+
+* rejection at fixed offsets from the peak, for the adjacent-channel record
+let offsets = vector(8)
+let offsets[0] = -200e6
+let offsets[1] = -100e6
+let offsets[2] = -50e6
+let offsets[3] = -20e6
+let offsets[4] = 20e6
+let offsets[5] = 50e6
+let offsets[6] = 100e6
+let offsets[7] = 200e6
+let index = 0
+while index lt 8
+  let offset = offsets[index]
+  let at = corner_f0 + offset
+  save v(inp) v(inn) v(outp) v(outn)
+  ac lin 1 $&at $&at
+  let rejection = corner_gain_db - 20*log10(mag((v(outp) - v(outn))/(v(inp) - v(inn))))
+  echo "filter_rejection $&offset $&rejection"
+  destroy all
+  let index = index + 1
+end
 .endc
