@@ -9,7 +9,7 @@ CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot
+.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot logic
 
 all: typical
 
@@ -52,6 +52,10 @@ typical: netlist check-generated core-extracted
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/cosqef.sim.$$bench/spec/table.md; done
+
+# trim register testbenches in Icarus and Verilator
+logic:
+	$(PYTHON) tb/run_logic.py
 
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests
