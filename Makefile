@@ -9,7 +9,7 @@ CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot logic
+.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot logic flow
 
 all: typical
 
@@ -56,6 +56,10 @@ typical: netlist check-generated core-extracted
 # trim register testbenches in Icarus and Verilator
 logic:
 	$(PYTHON) tb/run_logic.py
+
+# trim register through the OpenROAD flow
+flow:
+	$(PYTHON) flow/run.py
 
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests
