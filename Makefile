@@ -9,7 +9,7 @@ CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot records
+.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot records logic flow
 
 all: typical
 
@@ -59,6 +59,14 @@ records: netlist core-extracted
 	-signoff sim signoff/cosqef.toml model --samples 0 -j 5
 	-signoff sim signoff/cosqef.toml p1db --corner tt --samples 0
 	$(PYTHON) model/records.py build/signoff/cosqef.sim.model/spec/model build/signoff/cosqef.sim.p1db/spec/values.csv doc/records.rst
+
+# trim register testbenches in Icarus and Verilator
+logic:
+	$(PYTHON) tb/run_logic.py
+
+# trim register through the OpenROAD flow
+flow:
+	$(PYTHON) flow/run.py
 
 unit: netlist check-generated
 	$(PYTHON) -m pytest -v tests
