@@ -55,6 +55,19 @@ let headroom_buffer_sink_v = v(outp)
 echo "headroom_input_tail_v = $&headroom_input_tail_v"
 echo "headroom_negative_gm_tail_v = $&headroom_negative_gm_tail_v"
 echo "headroom_buffer_sink_v = $&headroom_buffer_sink_v"
+
+* write the trimmed response at the corner for the datasheet
+alterparam fcode = $&trim_f
+alterparam qcode = $&trim_q
+reset
+save v(inp) v(inn) v(outp) v(outn)
+ac lin 501 2.2e9 2.7e9
+let response = (v(outp) - v(outn))/(v(inp) - v(inn))
+let response_db = db(response)
+let response_deg = 180/pi*cph(response)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt response_db response_deg
 .endc
 
 .end
