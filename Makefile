@@ -8,8 +8,9 @@ BENCHES := ac noise p1db stability reach tone power startup
 CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
+PLOT_RUNS ?= $(addprefix build/signoff/cosqef.sim.,ac p1db reach)
 
-.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot
+.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot plots
 
 all: typical
 
@@ -38,6 +39,11 @@ layout:
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/cosqef_core.gds doc/cosqef_core_layout.png
+
+# datasheet plots from signoff's folders, by default those of signoff sim
+# After signoff run, give its folder instead: make plots PLOT_RUNS=build/signoff/cosqef
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)
 
 # check that committed generated files are current
 check-generated:
