@@ -1,0 +1,298 @@
+COSQEF datasheet
+================
+
+COSQEF is a Q-enhanced LC band-pass filter at 2.44 GHz on IHP SG13G2. It is placed in the
+receive path of a 2.4 GHz transceiver between the LNA and a double-balanced mixer, where it
+takes part of the selectivity that an off-chip SAW filter would otherwise provide. After
+trim it has a loaded Q near 30 and gives voltage gain from its input gates to the gates
+of the mixer's switching quad. It runs from one supply over -20 C to 85 C.
+
+How it works
+------------
+
+A 1 nH centre-tapped spiral resonates with a fixed MIM capacitor and a 4-bit binary
+MIM bank whose bits are switched by NMOS devices. The spiral alone has a Q of 7.8 at
+2.44 GHz. A cross-coupled NMOS pair across the tank supplies a negative conductance that
+cancels most of the spiral's loss, and its tail current, set by a 5-bit binary-weighted
+current DAC, sets the loaded Q. An NMOS differential pair drives the tank as a
+transconductor, and a differential source follower buffers the tank from the mixer's
+gate capacitance.
+
+The codes are found once at 1.2 V and 27 C and then held. The spiral's loss rises with
+temperature while a pair's gm at fixed current falls, so a slope stage in the DAC makes
+the negative-gm tail rise with temperature much faster than the PTAT reference does. The
+loaded Q then stays within the specification's range over temperature without a new
+trim. The input pair and the buffer run from the PTAT reference current.
+
+======================== ==========================================================
+block                    function
+======================== ==========================================================
+transconductor           NMOS differential pair with a current-source tail, gates
+                         biased about 0.1 V below vdd
+negative-gm pair         cross-coupled NMOS pair on the tank
+Q DAC                    reference diode for iref, slope stage, and the
+                         negative-gm tail of a base current plus 5 binary units
+capacitor bank           fixed MIM capacitor and 4 binary MIM bits with NMOS switches
+buffer                   differential source follower into the mixer quad's gates
+spiral                   1 nH centre-tapped tapered TopMetal2 spiral, centre tap at vdd
+======================== ==========================================================
+
+The transconductor, the negative-gm pair, the Q DAC and the capacitor bank form the drawn
+core (cell ``cosqef_core``). The spiral and the buffer are placed outside it.
+
+Ports
+-----
+
+=========== ========= ===============================================================
+port        direction description
+=========== ========= ===============================================================
+vdd, vss    supply    1.2 V nominal, 1.14 V to 1.26 V
+inp, inn    input     transconductor gates, biased 0.1 V below vdd inside, so they must
+                      be driven AC-coupled
+outp, outn  output    source-follower outputs, about 0.5 V DC, for the mixer quad's gates
+iref        input     50 uA at 27 C, proportional to absolute temperature, sunk into the
+                      filter
+q0 to q4    input     loaded-Q code q[4:0], q0 the LSB, 0 the least negative
+                      conductance
+f0 to f3    input     centre-frequency code f[3:0], f0 the LSB, 0 the least capacitance
+                      (highest frequency)
+=========== ========= ===============================================================
+
+The code pins take vss or vdd levels.
+
+Serial trim word
+----------------
+
+The codes are loaded through the serial trim register ``cosqef_ctrl``
+(``rtl/cosqef_ctrl.sv``). Its outputs drive q0 to q4 and f0 to f3.
+
+=========== ========= ===============================================================
+port        direction description
+=========== ========= ===============================================================
+sck         input     serial clock, up to 50 MHz
+sdi         input     serial data, sampled on the rising edge of sck
+sle         input     load enable, copies the shift register to the shadow register on
+                      its rising edge
+rst_n       input     asynchronous reset, active low
+q[4:0]      output    Q code to the filter
+f[3:0]      output    frequency code to the filter
+=========== ========= ===============================================================
+
+The word is 9 bits long, the Q code first and MSB first:
+
+===== ==== ==== ==== ==== ==== ==== ==== ==== ====
+clock 1    2    3    4    5    6    7    8    9
+===== ==== ==== ==== ==== ==== ==== ==== ==== ====
+bit   q4   q3   q2   q1   q0   f3   f2   f1   f0
+===== ==== ==== ==== ==== ==== ==== ==== ==== ====
+
+Shift the nine bits in on sdi, then raise sle while sck is low. Both codes change
+together on that edge, so the filter never sees half a word. The typical trim (q = 5,
+f = 7) is the word 00101 0111. While rst_n is low the register holds q = 0 and f = 8,
+the least negative conductance and the middle of the frequency range.
+
+The figures below were simulated with the codes applied to the code pins at vss or vdd
+through 1 kOhm, without ``cosqef_ctrl`` in the circuit.
+
+Trimming
+--------
+
+Trim each part once at 1.2 V and 27 C, in this order:
+
+1. Find the frequency code by binary search over 0 to 15 on the peak of the response,
+   starting at f = 8 with q = 0. Keep the nearer to 2440 MHz of the two codes that
+   bracket it.
+2. Step the Q code up from 0 at that frequency code and measure the loaded Q from the
+   -3 dB bandwidth at each code. Stop once the loaded Q passes 30 and keep the code whose
+   loaded Q lies nearest 30. A code at which the filter oscillates must never be kept.
+3. Repeat the frequency search once at the chosen Q code, because the negative-gm tail
+   current moves the pair's capacitance.
+
+Then load the word and leave it while supply and temperature move. The testbenches run
+the same search, and tell an oscillating code from a stable one by the sign of the real
+part of the response at the peak, which turns when the net tank conductance does.
+A frequency code is about 16 MHz to 22 MHz wide, so the nearest code leaves at most
+11 MHz of trim error.
+
+The codes found at each process corner are:
+
+=========== ======= ======== ======= ================= ====================== ======
+corner      process supply   temp    passives          f code (interpolated)  q code
+=========== ======= ======== ======= ================= ====================== ======
+tt          tt      1.2 V    27 C    typical           7 (7.27)               5
+slow_cold   ss      1.14 V   -20 C   worst case        2 (2.02)               8
+slow_hot    ss      1.14 V   85 C    worst case        2 (2.02)               8
+fast_cold   ff      1.26 V   -20 C   best case         14 (13.82)             3
+fast_hot    ff      1.26 V   85 C    best case         14 (13.82)             3
+=========== ======= ======== ======= ================= ====================== ======
+
+Each corner is trimmed at 1.2 V and 27 C of its process and passives, then measured at
+its own supply and temperature, so the two corners of a process share their codes. The
+codes come from the ac bench (``signoff sim signoff/cosqef.toml ac --samples 0 -j 2``,
+2026-12-23).
+
+Test conditions
+---------------
+
+The source is 50 Ohm differential, through an ideal balun and 20 pF coupling capacitors
+to inp and inn. The load is the mixer's switching quad, four sg13_lv_nmos devices of
+W = 20 um and L = 0.13 um (4 fingers each), two on each output, reached over 100 um of
+estimated wire. iref is the PTAT current of the Ports table. Every figure comes from
+ngspice with the kit's models, on the whole filter with the core from its extraction
+(capacitance only, parallel fingers merged) and the buffer from its schematic. The
+spiral is its lumped differential pi-model. The tank-path resistance that the extraction
+cannot see (0.08 Ohm a side, the spiral's feeds and the core's paths) stands outside the
+core as an estimate.
+
+Results
+-------
+
+Unless a note names another command, every figure below was simulated on 2026-12-23
+with ``signoff sim signoff/cosqef.toml BENCH --samples 0 -j 2``, where BENCH is the bench
+named in the row, one bench after another. signoff's own table reads "met on the schematic" for these rows, because the
+buffer is a schematic cell.
+
+Binding rows
+~~~~~~~~~~~~
+
+====================================== ============ ========== ========= ======== ========= ======== ========= ================================
+row                                    limit        tt         slow_cold slow_hot fast_cold fast_hot bench     netlist
+====================================== ============ ========== ========= ======== ========= ======== ========= ================================
+centre frequency (MHz)                 2410 to 2470 2445.5     2447.2    2433.2   2442.9    2428.6   ac        extracted core, buffer schematic
+loaded Q                               18 to 45     30.0       26.1      23.0     32.2      30.8     ac        extracted core, buffer schematic
+peak gain (dB)                         at least 10  14.53      13.06     12.21    15.04     15.14    ac        extracted core, buffer schematic
+noise figure (dB)                      at most 11   6.42       5.68      7.51     5.59      7.24     noise     extracted core, buffer schematic
+stability margin (codes)               at least 2   11         20        24       10        9        stability extracted core, buffer schematic
+stability margin, mismatch (codes)     at least 2   10                                               stability extracted core, buffer schematic
+input 1 dB compression (dBm)           at least -34 -26.2      -24.9     -20.5    -27.8     -25.7    p1db      extracted core, buffer schematic
+supply power (mW)                      at most 16   14.7                                             power     extracted core, buffer schematic
+loaded Q reach, tank's Q at 6          at least 30  278        41.0      41.0     1910      1910     reach     extracted core, buffer schematic
+gain of a -50 dBm tone (dB)            at least 10  14.45      12.97     12.13    14.99     14.75    tone      extracted core, buffer schematic
+model less transistors, Icarus (dB)    -1 to 1      not yet in                                       model     model, extracted core
+model less transistors, Verilator (dB) -1 to 1      not yet in                                       model     model, extracted core
+control logic testbench failures       0            not yet in                                       logic     RTL
+setup slack (ns)                       at least 0   not yet in                                       flow      routed control logic
+hold slack (ns)                        at least 0   not yet in                                       flow      routed control logic
+routed design's violations             0            not yet in                                       flow      routed control logic
+====================================== ============ ========== ========= ======== ========= ======== ========= ================================
+
+Every row with figures is met at every corner.
+
+- The gain is the differential voltage gain from the input gates to the mixer gates. The
+  noise figure is from .noise at the trimmed peak, with the 50 Ohm source at 290 K.
+- The stability margin is the number of Q codes from the trimmed code to the first code
+  whose kicked transient grows, and reads 32 less the trimmed code where none grows.
+- The mismatch row is the least margin of ten fixed-seed mismatch samples at tt, each
+  trimmed on its own (``signoff sim signoff/cosqef.toml stability --corner tt -j 2``,
+  2026-12-23).
+- Compression is stated in available source power.
+- Power is specified at tt only.
+- The reach row is measured at 1.2 V and 27 C, the trim condition, so both corners of a
+  process read the same.
+- The tone row is held at tt on its own as well as at every corner, and both read the
+  same figure.
+- The model is compared with the transistors in Icarus Verilog and in Verilator. The
+  slack is the worse of the flow's slow and fast corners with a 5 % derate. These
+  figures are not yet in (see the sections below).
+
+Own rows
+~~~~~~~~
+
+These rows are the project's own. They hold the trim's resolution, keep a frequency code
+in hand at both ends of the bank, and show that the bank's switches conduct after
+power-up. The last row rings the tank after a 100 ns supply ramp at f = 8 and compares
+its frequency with the AC f0 at the same codes. The netlist is the extracted core with
+the buffer schematic.
+
+====================================== ========== ==== ========= ======== ========= ======== =======
+row                                    limit      tt   slow_cold slow_hot fast_cold fast_hot bench
+====================================== ========== ==== ========= ======== ========= ======== =======
+f0 step to the code below (MHz)        at most 22 18.5 21.5      21.5     16.0      16.0     ac
+f0 step to the code above (MHz)        at most 22 20.5 20.5      20.5     16.0      16.0     ac
+trimmed frequency code                 1 to 14    7    2         2        14        14       ac
+trimmed frequency code at tt           6 or 7     7                                          ac
+Q step at the trimmed code (%)         at most 10 12.6 9.5       9.5      16.6      16.6     reach
+f0 after a supply ramp, error (MHz)    at most 5  0.14 0.51      0.26     0.10      0.40     startup
+====================================== ========== ==== ========= ======== ========= ======== =======
+
+The Q step is measured at 1.2 V and 27 C. It misses its limit at tt and at the fast
+process and stands as out of reach, because a 5-bit DAC cannot cover today's corner
+spread of the tail in steps of under 10 % of loaded Q. At tt one Q code moves the loaded
+Q by 12.6 %, so the trim lands within about 6 % of 30 there.
+
+Stretch rows
+~~~~~~~~~~~~
+
+Stretch rows are printed and gate nothing. The netlist is the extracted core with the
+buffer schematic.
+
+====================================== =========== ==== ========= ======== ========= ======== =====
+row                                    limit       tt   slow_cold slow_hot fast_cold fast_hot bench
+====================================== =========== ==== ========= ======== ========= ======== =====
+noise figure (dB)                      at most 9   6.42 5.68      7.51     5.59      7.24     noise
+loaded Q at q = 0                      at most 15  18.4                                       reach
+highest stable loaded Q                at least 60 1045                                       reach
+====================================== =========== ==== ========= ======== ========= ======== =====
+
+The loaded Q at q = 0 misses the stretch row, because the DAC's base current was raised
+for reach and for the Q step.
+
+Plots
+-----
+
+``make plots`` draws the three plots below with ``doc/plots.py`` from the folders that
+``signoff sim`` leaves in ``build/signoff/``. After ``signoff run signoff/cosqef.toml``,
+``make plots PLOT_RUNS=build/signoff/cosqef`` draws them from its folder. The script needs
+matplotlib.
+
+.. image:: cosqef_ac_corners.png
+
+The trimmed filter's differential gain from the input gates to the mixer gates at each
+corner, at the corner's supply and temperature (extracted core, buffer schematic, ac
+bench, ``signoff sim signoff/cosqef.toml ac --samples 0 -j 2``, 2026-12-23).
+
+.. image:: cosqef_q_codes.png
+
+Loaded Q against the Q code at tt, 1.2 V and 27 C with f = 7, for the nominal tank and
+with the tank's Q lowered to 6. A code counts as stable while the sign of the response
+at the peak matches that of q = 0. With the nominal tank the first growing code is 16,
+and with the tank's Q at 6 no code grows (extracted core, buffer schematic, reach bench,
+``signoff sim signoff/cosqef.toml reach --samples 0 -j 2``, 2026-12-23).
+
+.. image:: cosqef_compression.png
+
+The gain at each level of the stepped tone, relative to that of the lowest level,
+against the available input power, at each corner. The crosses are the interpolated
+1 dB compression points (extracted core, buffer schematic, p1db bench, ``signoff sim
+signoff/cosqef.toml p1db --samples 0 -j 2``, 2026-12-23).
+
+Area
+----
+
+The drawn core is 194.0 um by 195.8 um (0.0380 mm^2), as ``layout/core.py`` printed it
+on 2026-12-23 (the script that ``make layout`` runs). The spiral and the buffer lie
+outside it.
+
+.. image:: cosqef_core_layout.png
+
+The core's layout (``make plot``, 2026-12-23). The capacitor bank is at the top next to
+the spiral's feeds, then the negative-gm pair and the input pair, with the Q DAC and the
+slope stage at the bottom. The core is symmetric about its vertical axis.
+
+Agreement of the real-number model
+----------------------------------
+
+The model and its comparison with the transistors are not built yet, so the figures are
+not yet in.
+
+Two-tone and adjacent-channel records
+-------------------------------------
+
+These records are run on the real-number model, which is not built yet, so the figures
+are not yet in.
+
+Control logic flow
+------------------
+
+The control logic's testbench and its OpenROAD flow have not been run yet, so the figures
+are not yet in.
