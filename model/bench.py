@@ -74,7 +74,8 @@ def main():
     records.update(parameters.read_records(block_text))
     params = parameters.build(records)
     params_file = work / "cosqef_params.txt"
-    parameters.write(params, params_file)
+    parameters.write(params, params_file, f"COSQEF model parameters at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, "
+                     "from block simulations by model/bench.py")
 
     # per-code figures of the bank and the DAC
     f0_codes, bank_steps, dac_steps = parameters.per_code(params, q_code)

@@ -18,6 +18,7 @@ module cosqef_model #(
   localparam real TWO_PI = 6.283185307179586;
 
   // one corner's parameters, differential, from the file named by +cosqef_params=
+  // Lines that begin with # are notes.
   real carrier_hz;
   real gm_re, gm_im;
   real inductance;
@@ -41,10 +42,17 @@ module cosqef_model #(
   integer params_file;
   string params_name;
 
+  // read the next "key value" line, passing over lines that begin with #
   task automatic read_value(input string name, output real value);
-    string key;
+    string line, key;
     integer count;
-    count = $fscanf(params_file, "%s %g\n", key, value);
+    line = "#";
+    while (line.len() == 0 || line[0] == "#" || line[0] == "\n") begin
+      if ($feof(params_file) || $fgets(line, params_file) == 0) begin
+        $fatal(1, "cosqef_model: %s: ends before %s", params_name, name);
+      end
+    end
+    count = $sscanf(line, "%s %g", key, value);
     if (count != 2 || key != name) begin
       $fatal(1, "cosqef_model: %s: expected %s, read '%s' (%0d fields)", params_name, name, key,
              count);

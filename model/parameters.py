@@ -143,9 +143,10 @@ ORDER = (["carrier_hz", "gm_re", "gm_im", "inductance", "conductance_slope"]
          + ["buffer_re", "buffer_im", "source_to_gates"])
 
 
-def write(params, path):
-    """Write the parameters in the order that cosqef_model reads them."""
+def write(params, path, note="COSQEF model parameters"):
+    """Write the parameters in the order that cosqef_model reads them, after a note line."""
     with open(path, "w") as handle:
+        handle.write(f"# {note}\n")
         for key in ORDER:
             handle.write(f"{key} {params[key]:.9e}\n")
 

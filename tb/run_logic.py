@@ -30,17 +30,6 @@ def failures_in(text, name):
     return int(found[0])
 
 
-def model_parameters(source, target):
-    """Copy a parameter file without its note line, which the model cannot read."""
-    try:
-        lines = Path(source).read_text().splitlines(keepends=True)
-    except OSError as error:
-        raise BenchError(f"cannot read {source}: {error.strerror}") from None
-    if not lines or re.fullmatch(r"\w+\s+\S+\s*", lines[0]):
-        raise BenchError(f"{source} does not begin with a note line")
-    Path(target).write_text("".join(lines[1:]))
-
-
 def run_step(title, command, log):
     """Run one build or simulation into its log, stopping on any error."""
     print(f"running {title}", flush=True)
@@ -69,8 +58,9 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     work.mkdir(parents=True, exist_ok=True)
     shutil.rmtree(work / "verilator", ignore_errors=True)
-    params = work / "cosqef_params.txt"
-    model_parameters(STAND_IN, params)
+    if not STAND_IN.is_file():
+        raise BenchError(f"no model parameters at {STAND_IN}")
+    params = STAND_IN
     total = 0
 
     # self-checking bench with the model, in Icarus

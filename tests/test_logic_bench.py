@@ -1,4 +1,4 @@
-"""Failure counts and parameter copies of tb/run_logic.py"""
+"""Failure counts and the parameter stand-in of tb/run_logic.py"""
 
 import importlib.util
 import sys
@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("run_logic", ROOT / "tb" / "run_logic.py")
 run_logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_logic)
+sys.path.insert(0, str(ROOT / "model"))
+import parameters  # noqa: E402
 
 
 def test_count_read_from_a_log():
@@ -28,30 +30,11 @@ def test_missing_doubled_or_garbled_count_fails(text):
         run_logic.failures_in(text, "bench")
 
 
-def test_note_line_dropped(tmp_path):
-    source = tmp_path / "params.txt"
-    source.write_text("Hand-written stand-in, not an extraction\ncarrier_hz 2.44e9\ngm_re 0.03\n")
-    run_logic.model_parameters(source, tmp_path / "out.txt")
-    assert (tmp_path / "out.txt").read_text() == "carrier_hz 2.44e9\ngm_re 0.03\n"
-
-
-def test_file_without_note_line_fails(tmp_path):
-    source = tmp_path / "params.txt"
-    source.write_text("carrier_hz 2.44e9\ngm_re 0.03\n")
-    with pytest.raises(run_logic.BenchError):
-        run_logic.model_parameters(source, tmp_path / "out.txt")
-
-
-def test_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(run_logic.BenchError):
-        run_logic.model_parameters(tmp_path / "absent.txt", tmp_path / "out.txt")
-
-
 def test_stand_in_keeps_the_model_order():
     lines = run_logic.STAND_IN.read_text().splitlines()
+    assert lines[0].startswith("# ")
     keys = [line.split()[0] for line in lines[1:]]
-    assert keys[:4] == ["carrier_hz", "gm_re", "gm_im", "inductance"]
-    assert len(keys) == 4 + 2 * 16 + 2 * 32 + 2 * 13 + 3
+    assert keys == parameters.ORDER
     assert all(len(line.split()) == 2 for line in lines[1:])
 
 

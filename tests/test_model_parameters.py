@@ -127,6 +127,8 @@ def test_written_order(tmp_path):
     params = parameters.build(parameters.read_records(record_text()))
     path = tmp_path / "params.txt"
     parameters.write(params, path)
-    keys = [line.split()[0] for line in path.read_text().splitlines()]
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# ")
+    keys = [line.split()[0] for line in lines[1:]]
     assert keys == parameters.ORDER
     assert len(keys) == 5 + 32 + 64 + 26 + 3
