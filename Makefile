@@ -7,9 +7,10 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac noise p1db stability reach tone power startup
 CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+COSIM := build/cosqef_ctrl_cosim.vvp
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist check-generated typical unit test clean layout core-netlist core-extracted plot
+.PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot
 
 all: typical
 
@@ -19,6 +20,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "netlisting $< failed"; cat build/xschem/$*.log; exit 1; }
+
+# control logic for the tone bench's d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/cosqef_ctrl_cosim.sv rtl/cosqef_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s cosqef_ctrl_cosim $^
 
 # core netlist for LVS: the hand-written core and its four leaves
 core-netlist: build/cosqef_core.spice
@@ -44,7 +52,7 @@ check-generated:
 	$(PYTHON) model/inductor.py --check
 
 # trim at typical and print the results
-typical: netlist check-generated core-extracted
+typical: netlist cosim check-generated core-extracted
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
 	  signoff sim signoff/cosqef.toml $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
@@ -53,7 +61,7 @@ typical: netlist check-generated core-extracted
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/cosqef.sim.$$bench/spec/table.md; done
 
-unit: netlist check-generated
+unit: netlist cosim check-generated
 	$(PYTHON) -m pytest -v tests
 
 test: unit core-extracted
