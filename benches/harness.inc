@@ -18,7 +18,12 @@ Btemp temp_sense 0 v = temper
 Rtemp temp_sense 0 1k
 
 * code bits at 0 or vdd, 1 kOhm source resistance
+* A bench that sets code_logic to 1 drops these sources and drives q0_drive to
+* f3_drive from the control logic's bridges, through the same resistors.
+.param code_logic=0
+.if (code_logic == 0)
 .include code_bits.inc
+.endif
 Rq0 q0_drive q0 1k
 Rq1 q1_drive q1 1k
 Rq2 q2_drive q2 1k
