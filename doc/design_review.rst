@@ -199,5 +199,6 @@ netlists and from small test cells.
    * - M6
      - Verilator does not fire on a reset that is low from time zero
      - risks the function rows
-     - benches are to start rst_n high and pulse it low
-     - not built yet; listed under logic in signoff/pending
+     - benches start rst_n high and pulse it low
+     - the tone bench, which stops unless the code pins read q 0 f 8 after the pulse; the
+       logic bench's reset test is not built yet (listed under logic in signoff/pending)
