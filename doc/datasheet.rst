@@ -91,8 +91,9 @@ together on that edge, so the filter never sees half a word. The typical trim (q
 f = 7) is the word 00101 0111. While rst_n is low the register holds q = 0 and f = 8,
 the least negative conductance and the middle of the frequency range.
 
-The figures below were simulated with the codes applied to the code pins at vss or vdd
-through 1 kOhm, without ``cosqef_ctrl`` in the circuit.
+In the tone bench the trimmed word is loaded through ``cosqef_ctrl``, running in ngspice's
+d_cosim, with its outputs reaching the code pins through 1 kOhm. The other benches drive
+the code pins at vss or vdd through the same 1 kOhm.
 
 Trimming
 --------
@@ -167,13 +168,13 @@ stability margin, mismatch (codes)     at least 2   10                          
 input 1 dB compression (dBm)           at least -34 -26.2      -24.9     -20.5    -27.8     -25.7    p1db      extracted core, buffer schematic
 supply power (mW)                      at most 16   14.7                                             power     extracted core, buffer schematic
 loaded Q reach, tank's Q at 6          at least 30  278        41.0      41.0     1910      1910     reach     extracted core, buffer schematic
-gain of a -50 dBm tone (dB)            at least 10  14.45      12.97     12.13    14.99     14.75    tone      extracted core, buffer schematic
-model less transistors, Icarus (dB)    -1 to 1      not yet in                                       model     model, extracted core
-model less transistors, Verilator (dB) -1 to 1      not yet in                                       model     model, extracted core
-control logic testbench failures       0            not yet in                                       logic     RTL
-setup slack (ns)                       at least 0   not yet in                                       flow      routed control logic
-hold slack (ns)                        at least 0   not yet in                                       flow      routed control logic
-routed design's violations             0            not yet in                                       flow      routed control logic
+gain of a -50 dBm tone (dB)            at least 10  14.47      12.99     12.12    15.02     14.74    tone      extracted core, buffer schematic
+model less transistors, Icarus (dB)    -1 to 1      0.04       0.02      0.05     0.03      0.05     model     model, extracted core
+model less transistors, Verilator (dB) -1 to 1      0.04       0.02      0.05     0.03      0.05     model     model, extracted core
+control logic testbench failures       0            0                                                logic     RTL
+setup slack (ns)                       at least 0   5.960                                            flow      routed control logic
+hold slack (ns)                        at least 0   0.119                                            flow      routed control logic
+routed design's violations             0            0                                                flow      routed control logic
 ====================================== ============ ========== ========= ======== ========= ======== ========= ================================
 
 Every row with figures is met at every corner.
@@ -189,11 +190,15 @@ Every row with figures is met at every corner.
 - Power is specified at tt only.
 - The reach row is measured at 1.2 V and 27 C, the trim condition, so both corners of a
   process read the same.
+- The tone row loads the trimmed word through cosqef_ctrl in d_cosim during the transient
+  (``signoff sim signoff/cosqef.toml tone --samples 0 -j 3``, 2026-12-23).
 - The tone row is held at tt on its own as well as at every corner, and both read the
   same figure.
-- The model is compared with the transistors in Icarus Verilog and in Verilator. The
-  slack is the worse of the flow's slow and fast corners with a 5 % derate. These
-  figures are not yet in (see the sections below).
+- The model is compared with the transistors in Icarus Verilog and in Verilator
+  (``signoff sim signoff/cosqef.toml model --samples 0 -j 3``). The logic and flow rows
+  have no corner, and the slack is the worse of the flow's slow and fast corners with a
+  5 % derate (``signoff sim signoff/cosqef.toml logic`` and ``... flow``). See the
+  sections on the model and the control logic.
 
 Own rows
 ~~~~~~~~
@@ -279,20 +284,106 @@ The core's layout (``make plot``, 2026-12-23). The capacitor bank is at the top 
 the spiral's feeds, then the negative-gm pair and the input pair, with the Q DAC and the
 slope stage at the bottom. The core is symmetric about its vertical axis.
 
-Agreement of the real-number model
-----------------------------------
+Real-number model
+-----------------
 
-The model and its comparison with the transistors are not built yet, so the figures are
-not yet in.
+``model/cosqef_model.sv`` is a complex-envelope model of the filter around 2.44 GHz for
+system simulation. It runs in Icarus Verilog and in Verilator. Its input is the
+differential gate voltage's envelope relative to the carrier (``vin_re``, ``vin_im``, V
+peak), its outputs the differential output's envelope, and it takes q[4:0] and f[3:0].
+The tank envelope V obeys
+
+    (2C - j dG/dw) dV/dt = Gm Vin - (Gp - Gneg(|V|)) V + j 2C (w0 - wc) V
+
+at a fixed step of 2 ps, with w0 = 1/sqrt(LC) and the buffer's gain at the output. C and
+Gp are taken at every f code, Gneg and its capacitance at every q code, and Gneg falls
+with the tank amplitude as the negative-gm pair compresses. The spiral's loss falls with
+frequency, and dG/dw places the peak about 5 MHz above w0, as on the transistors. The
+model reads one corner's parameters from a text file named by the plusarg
+``+cosqef_params=``.
+
+The model bench (``python3 model/bench.py``, run by signoff at each corner) trims the
+whole filter, simulates the extracted core and the parts outside it (spiral, buffer
+schematic and wiring) as blocks at the same corner, writes the parameter file, and runs
+the model at the trimmed codes in both simulators. The table compares it with the whole
+filter's AC on the transistors (``signoff sim signoff/cosqef.toml model --samples 0
+-j 3``, 2026-12-23).
+
+================================ ============ ===== ========= ======== ========= ========
+row                              limit        tt    slow_cold slow_hot fast_cold fast_hot
+================================ ============ ===== ========= ======== ========= ========
+gain error, Icarus (dB)          -1 to 1      0.04  0.02      0.05     0.03      0.05
+gain error, Verilator (dB)       -1 to 1      0.04  0.02      0.05     0.03      0.05
+f0 error (MHz)                   -5 to 5      0.12  0.11      -0.06    0.13      0.00
+least f0 step (MHz)              at least 10  15.8  15.4      15.4     16.2      16.2
+largest f0 step (MHz)            at most 30   23.7  23.1      23.2     24.2      24.4
+least Gneg step (uS)             at least 25  118   100       54       139       99
+================================ ============ ===== ========= ======== ========= ========
+
+The errors are the model's figure less the transistors'. The f0 steps are those between
+neighbouring f codes over the whole bank, and the Gneg step that from one q code to the
+next over the whole DAC, both at the trimmed codes of the other word. The gain rows are
+the specification's, the others the project's own. The f0 and step rows read the bank's
+and the DAC's extracted admittance per code, so they see an error in a bit's weight that
+peak gain alone would not. The model's input P1dB at typical is -26.5 dBm against
+-26.2 dBm from the p1db bench.
 
 Two-tone and adjacent-channel records
 -------------------------------------
 
-These records are run on the real-number model, which is not built yet, so the figures
-are not yet in.
+``make records`` runs the model bench at every corner and the p1db bench at typical, and
+then the model's two-tone and blocker testbenches (``model/cosqef_two_tone.sv``,
+``model/cosqef_blocker.sv``) in Verilator. It writes doc/records.rst with the command,
+the date and any failure. The run of 2026-12-23 gave, at typical:
 
-Control logic flow
-------------------
+============================================================ ==========
+record (model, tt)                                           value
+============================================================ ==========
+IIP3, tones 5 and 10 MHz above f0, -45 dBm each              -18.0 dBm
+IIP3, tones 5 and 10 MHz below f0, -45 dBm each              -18.0 dBm
+rejection 20 MHz from f0                                     0.9 dB
+rejection 50 MHz from f0                                     4.0 dB
+rejection 100 MHz from f0                                    8.5 dB
+rejection 200 MHz from f0                                    14.0 dB
+wanted-signal loss beside a -30 dBm blocker 100 MHz away     0.16 dB
+============================================================ ==========
 
-The control logic's testbench and its OpenROAD flow have not been run yet, so the figures
-are not yet in.
+The least IIP3 over the corners is -19.6 dBm, at fast_cold. The transistors' AC gives a
+rejection within 0.35 dB of the model's at every offset and corner, reading 14.3 dB below
+and 13.7 dB above f0 at 200 MHz at typical. doc/records.rst holds every corner.
+
+Control logic
+-------------
+
+``rtl/cosqef_ctrl.sv`` is synthesisable SystemVerilog. Its self-checking testbench
+(``tb/cosqef_ctrl_tb.sv``) loads words written as literal bit strings (for example
+9'b01011_1000 for q = 11, f = 8) through the model, checks every code and that the
+model's response moves with them, and checks that the codes change only on sle. The reset
+test (``tb/cosqef_ctrl_reset_tb.sv``) starts rst_n high, pulses it low, and fails on any
+unknown output; it runs in Icarus and in Verilator. The testbench drives the model from
+a hand-written parameter file (tests/cases/cosqef_params_stand_in.txt), not an
+extraction. ``signoff sim signoff/cosqef.toml logic`` (2026-12-23) reported 0 failures.
+
+The function rows (tone bench) load the trimmed word through cosqef_ctrl running in
+ngspice's d_cosim during the transient. After a load the filter needs about 100 ns to
+settle within 0.01 dB, because the Q DAC's tail node settles more slowly than the tank's
+envelope.
+
+``flow/run.py`` takes cosqef_ctrl through the kit's stock OpenROAD flow at a 50 MHz sck
+with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % derate on
+cell and net delays (``signoff sim signoff/cosqef.toml flow``, 2026-12-23):
+
+============================ ============ ======== ======== ======
+figure                       limit        slow     fast     result
+============================ ============ ======== ======== ======
+setup slack (ns)             at least 0   5.960    5.987    5.960
+hold slack (ns)              at least 0   0.284    0.119    0.119
+violations                   0                              0
+============================ ============ ======== ======== ======
+
+The violations are those of detailed routing, the kit's KLayout DRC and the antenna
+check together.
+
+The block's die is 95 um by 95 um. The kit's KLayout DRC also runs 15 density and
+coverage rules that judge a whole filled chip; a 95 um block without fill fails them, so
+the flow script leaves them out of the violation count and prints how many it left out.

@@ -261,3 +261,49 @@ now probes ``xdut.xcore.xbank_sp3``, as the ac bench already probed
 corners (``signoff sim signoff/cosqef.toml startup --samples 0 -j 5``, merged
 extraction).
 
+
+Model's f0 above the tank's resonance
+-------------------------------------
+
+The first model took one conductance per code at the carrier and read f0 5.5 MHz below
+the transistors at typical (2440.0 against 2445.5 MHz), with the gain within 0.04 dB. The
+spiral's loss conductance falls by about 0.35 mS over 49 MHz, so the response peaks above
+the frequency where the susceptance crosses zero. The model now takes the slope of the
+outer block's conductance from its three AC points and integrates
+(2C - j dG/dw) dV/dt, which lifts its f0 to within 0.14 MHz of the transistors at every
+corner (``signoff sim signoff/cosqef.toml model --samples 0 -j 3``, 2026-12-23). A
+known-answer test of a tank with a falling conductance (tests/test_model.py) holds the
+peak's shift.
+
+Model held at rest in Icarus
+----------------------------
+
+Two Icarus Verilog 13 behaviours kept the first model at rest, so that it printed a gain
+of zero. ``$isunknown({q, f})`` on a concatenation returned true for known codes, and a
+``bit`` given a value in its declaration was initialised after the initial block that
+set it, which cleared the flag saying that the parameters were read. The model now
+calls ``$isunknown`` on each code, and sets every such value inside its initial block.
+Verilator was not affected.
+
+Tone measured before the Q DAC settled
+--------------------------------------
+
+With the trimmed word loaded through cosqef_ctrl during the tone transient, a window
+starting five envelope time constants (19.5 ns) after the load read 14.85 dB at typical,
+0.4 dB above the 14.47 dB of the same codes held from time zero. The Q DAC's tail node
+settles with a time constant of about 17 ns, four times the envelope's. The window now
+starts 100 ns after the load, or five envelope time constants if that is longer, and the
+bench stops if the two halves of the window differ by more than 0.01 dB (largest seen
+0.0036 dB, at slow_cold). The figures come from modified copies of the tone bench's run
+deck at typical, not kept in the project.
+
+Control logic dead after the trim's first reset
+-----------------------------------------------
+
+The first plan kept cosqef_ctrl in the circuit through the whole tone bench, with the
+trim's codes added in series. The Icarus engine behind d_cosim runs once per ngspice
+process, and every ``reset`` of the trim reloads the circuit, after which ngspice reports
+that the VVP simulation has already run and cannot be reused. The harness now leaves
+the logic out while the trim runs (``code_logic = 0``), and the tone bench brings it in
+with one last ``reset`` before the transient, with the bridges driving the code pins
+through the 1 kOhm source resistance.

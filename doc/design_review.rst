@@ -107,8 +107,8 @@ A second reading of the plan found three more faults. Each held for the plan.
      - blocks the trim word
      - the word is q[4:0] then f[3:0], MSB first, sdi sampled on the rising edge of sck, and
        the shadow register loads on the rising edge of sle while sck is idle
-     - not built yet; the control logic's bench must check it with asymmetric literal bit
-       strings (listed under logic in signoff/pending)
+     - the logic bench (tb/cosqef_ctrl_tb.sv) loads literal words such as 9'b01011_1000 and
+       checks every code; the planted fault ctrl_word_swapped, which unpacks {f, q}, fails it
 
 Review of the remaining work
 ----------------------------
@@ -162,8 +162,12 @@ netlists and from small test cells.
      - one tank loss per corner in the model reads 0.6 to 0.9 dB high where the trim sits
        at an end of the bank
      - risks the model rows
-     - the model is to take the tank admittance at every f code
-     - not built yet; listed under model in signoff/pending
+     - the model takes the tank's conductance and capacitance at every f code, Gneg and
+       its capacitance at every q code, and the slope of the spiral's conductance with
+       frequency
+     - the model bench at every corner, with the rows model_icarus, model_verilator and
+       model_f0 (gain within 0.06 dB, f0 within 0.14 MHz); P1dB against the p1db bench at
+       typical in records.rst
    * - M1
      - the slope stage's remainder was a small difference of two currents, so the rppd
        corner moved the tail's temperature ratio; ss with best-case passives at 1.14 V
@@ -200,5 +204,5 @@ netlists and from small test cells.
      - Verilator does not fire on a reset that is low from time zero
      - risks the function rows
      - benches start rst_n high and pulse it low
-     - the tone bench, which stops unless the code pins read q 0 f 8 after the pulse; the
-       logic bench's reset test is not built yet (listed under logic in signoff/pending)
+     - the tone bench, which stops unless the code pins read q 0 f 8 after the pulse, and
+       the logic bench's reset test in Icarus and in Verilator (tb/cosqef_ctrl_reset_tb.sv)

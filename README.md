@@ -52,17 +52,30 @@ schematic" for them, because the buffer is a schematic cell.
 | f0 step to the neighbouring f codes (own row) | at most 22 MHz | 18.5 and 20.5 MHz | 21.5 MHz (slow_cold) |
 | trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 2 (slow) and 14 (fast) |
 | loaded Q at q = 0 (stretch) | at most 15 | 18.4 | 21.8 (fast_cold) |
-| gain of a -50 dBm tone, transient | at least 10 dB | 14.5 dB | 12.1 dB (slow_hot) |
+| gain of a -50 dBm tone, transient, word loaded through cosqef_ctrl | at least 10 dB | 14.5 dB | 12.1 dB (slow_hot) |
 | input 1 dB compression, available source power | at least -34 dBm | -26.2 dBm | -27.8 dBm (fast_cold) |
 | supply power | at most 16 mW | 14.7 mW | (typical only) |
 | f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.14 MHz | 0.51 MHz (slow_cold) |
+| model's peak gain less the transistors', Icarus and Verilator | -1 to 1 dB | 0.04 dB | 0.05 dB (slow_hot) |
+| model's f0 less the transistors' (own row) | -5 to 5 MHz | 0.12 MHz | 0.13 MHz (fast_cold) |
+| least and largest f0 step over the bank (own rows) | at least 10, at most 30 MHz | 15.8 and 23.7 MHz | 15.4 (slow_hot) and 24.4 MHz (fast_hot) |
+| least Gneg step over the Q DAC (own row) | at least 25 uS | 118 uS | 54 uS (slow_hot) |
 
 The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
 both ends of the bank, and show that the capacitor bank's switches conduct after
-power-up (bank_startup). The crossings of the specification's ranges and the mismatch
+power-up (bank_startup). The model rows come from the real-number model with its
+parameters from block simulations of the extracted core and the buffer schematic at the
+same corner (`signoff sim signoff/cosqef.toml model --samples 0 -j 3`, 2026-12-23); the
+step rows read the bank's and the DAC's extracted admittance at every code. The control
+logic's testbench reported 0 failures, and its OpenROAD flow gave 5.960 ns of setup slack,
+0.119 ns of hold slack and no violation (`signoff sim signoff/cosqef.toml logic` and
+`... flow`, 2026-12-23). The tone row was run again with the word loaded through
+cosqef_ctrl (`signoff sim signoff/cosqef.toml tone --samples 0 -j 3`, 2026-12-23).
+
+The datasheet is doc/datasheet.rst, and the model's two-tone and adjacent-channel records
+are in doc/records.rst. The crossings of the specification's ranges and the mismatch
 spread are in doc/corners.rst, and the drawn core and its simulated netlist in
-doc/layout.rst. The Q step row and the parts not built yet (the real-number model, the
-control logic and its flow, the datasheet) are listed in `signoff/pending`.
+doc/layout.rst. The Q step row, out of reach, is listed in `signoff/pending`.
 
 ## Ports
 
@@ -77,14 +90,15 @@ control logic and its flow, the datasheet) are listed in `signoff/pending`.
 
 ## Building and testing
 
-You need ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with
-NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`,
-which is the project's sign-off tool.
+You need ngspice 45, xschem, KLayout with its Python module (`$PYTHON_EXE`), Icarus
+Verilog 13, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2 kit under
+`$PDK_ROOT`, and the sign-off command `signoff`, which is the project's sign-off tool.
 
 | configuration | what it judges |
 |---|---|
 | `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
-| `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples |
+| `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples; the model against the transistors; the control logic's testbench and flow; four planted faults |
 | `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
 
 | command | what it does |
@@ -93,6 +107,10 @@ which is the project's sign-off tool.
 | `make unit` | the unit tests |
 | `make layout` | draws the core's layout into build/gds/cosqef_core.gds and prints its area and tank paths |
 | `make core-extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers into build/cosqef_core_merged.spice |
+| `make logic` | the control logic's testbench and reset test in Icarus and Verilator |
+| `make flow` | the control logic through the OpenROAD flow, with its slack and violations |
+| `make records` | the model bench at every corner, then the two-tone and adjacent-channel records into doc/records.rst |
+| `make plots` | the datasheet's plots from signoff's folders (`PLOT_RUNS=build/signoff/cosqef` after `signoff run`) |
 | `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the build uses and calls `make test` |
 
@@ -106,8 +124,10 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | xschem/ | leaf schematics and symbols, edited in xschem |
 | spice/ | hand-written core and top level, generated inductor model |
 | benches/ | ngspice testbenches and the trim script |
-| model/ | inductor equations |
+| model/ | inductor equations, the real-number model with its testbenches, its parameter extraction and its bench, and the records |
+| rtl/, tb/ | the serial trim register, its d_cosim wrapper, and its testbench and reset test |
+| flow/ | the trim register's OpenROAD flow configuration and script |
 | layout/ | the core's layout script (`core.py`, with the capacitor bank in `bank.py`), its plot script, and the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`) |
 | signoff/ | sign-off configurations, copies of the limits, pending list |
 | tests/ | unit tests and their inputs |
-| doc/ | design review, design notes and failures |
+| doc/ | datasheet, records, design review, design notes and failures, plots and their script |
