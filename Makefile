@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank cosqef_buffer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := ac noise p1db stability reach tone power startup
+BENCHES := ac noise p1db stability reach tone power startup model
 CORE_LEAVES := cosqef_transconductor cosqef_negative_gm cosqef_q_dac cosqef_cap_bank
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 COSIM := build/cosqef_ctrl_cosim.vvp

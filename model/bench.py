@@ -74,8 +74,8 @@ def main():
     records.update(parameters.read_records(block_text))
     params = parameters.build(records)
     params_file = work / "cosqef_params.txt"
-    parameters.write(params, params_file, f"COSQEF model parameters at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, "
-                     "from block simulations by model/bench.py")
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    parameters.write(params, params_file, f"COSQEF model parameters at {corner}, from block simulations by model/bench.py")
 
     # per-code figures of the bank and the DAC
     f0_codes, bank_steps, dac_steps = parameters.per_code(params, q_code)
@@ -88,10 +88,11 @@ def main():
 
     # the model at the trimmed codes in both simulators
     arguments = [f"+cosqef_params={params_file}", f"+q={q_code}", f"+f={f_code}"]
-    run(["iverilog", "-g2012", "-o", work / "response.vvp", "-s", "cosqef_response", *SOURCES],
-        work / "iverilog.log", work)
+    run(["iverilog", "-g2012", "-I", ROOT / "model", "-o", work / "response.vvp", "-s", "cosqef_response",
+         *SOURCES], work / "iverilog.log", work)
     icarus = model_figures(run(["vvp", "-n", work / "response.vvp", *arguments], work / "icarus.log", work), "Icarus")
-    run(["verilator", "--binary", "-j", "1", "--Mdir", work / "verilator", "--top-module", "cosqef_response",
+    run(["verilator", "--binary", "-j", "1", "-I" + str(ROOT / "model"), "--Mdir", work / "verilator",
+         "--top-module", "cosqef_response",
          "-o", "response", *SOURCES], work / "verilator_build.log", work)
     verilator = model_figures(run([work / "verilator" / "response", *arguments], work / "verilator.log", work),
                               "Verilator")

@@ -5,8 +5,6 @@
 module cosqef_response;
 
   localparam int STEP_PS = 2;
-  localparam real STEP = STEP_PS * 1.0e-12;
-  localparam real TWO_PI = 6.283185307179586;
   localparam real SMALL_V = 1.0e-4;
   localparam int SETTLE_STEPS = 20000;
   localparam int COARSE_POINTS = 21;
@@ -18,41 +16,10 @@ module cosqef_response;
   localparam real LEVEL_DB = 0.5;
   localparam int LEVEL_STEPS = 20000;
 
-  real vin_re = 0.0, vin_im = 0.0;
-  real vout_re, vout_im;
   logic [4:0] q;
   logic [3:0] f;
 
-  cosqef_model #(.STEP_PS(STEP_PS)) dut (
-      .vin_re(vin_re),
-      .vin_im(vin_im),
-      .q(q),
-      .f(f),
-      .vout_re(vout_re),
-      .vout_im(vout_im)
-  );
-
-  // tone at an offset from the carrier, phase carried on from step to step
-  real offset_hz = 0.0;
-  real amplitude = SMALL_V;
-  real phase = 0.0;
-
-  always #(STEP_PS) begin
-    phase = phase + TWO_PI * offset_hz * STEP;
-    if (phase > TWO_PI) phase = phase - TWO_PI;
-    if (phase < -TWO_PI) phase = phase + TWO_PI;
-    vin_re = amplitude * $cos(phase);
-    vin_im = amplitude * $sin(phase);
-  end
-
-  // gain of the settled tone, output over input
-  task settled_gain(input real at_hz, input real volts, input int steps,
-                              output real gain);
-    offset_hz = at_hz;
-    amplitude = volts;
-    repeat (steps) #(STEP_PS);
-    gain = $sqrt(vout_re * vout_re + vout_im * vout_im) / volts;
-  endtask
+  `include "cosqef_tone.svh"
 
   integer q_code, f_code;
   real gains[COARSE_POINTS];

@@ -68,7 +68,7 @@ def build(work):
         print(f"building {top} with Verilator", flush=True)
         folder = work / top
         result = subprocess.run(["verilator", "--binary", "-j", "1", "--Mdir", str(folder), "--top-module", top,
-                                 "-o", top, str(ROOT / "model" / "cosqef_model.sv"),
+                                 "-I" + str(ROOT / "model"), "-o", top, str(ROOT / "model" / "cosqef_model.sv"),
                                  str(ROOT / "model" / f"{top}.sv")], capture_output=True, text=True)
         if result.returncode != 0:
             raise RecordError(f"Verilator could not build {top}: {result.stderr[-2000:]}")

@@ -4,34 +4,9 @@
 
 module cosqef_ctrl_reset_tb;
 
-  localparam int HALF_PS = 10000;
+  `include "cosqef_ctrl_checks.svh"
 
-  logic sck, sdi, sle, rst_n;
-  logic [4:0] q;
-  logic [3:0] f;
-
-  cosqef_ctrl ctrl (
-      .sck(sck),
-      .sdi(sdi),
-      .sle(sle),
-      .rst_n(rst_n),
-      .q(q),
-      .f(f)
-  );
-
-  int failures;
   bit armed;
-
-  task fail(input string message);
-    failures++;
-    $display("FAIL at %0t ps: %s", $time, message);
-  endtask
-
-  task check_codes(input logic [4:0] want_q, input logic [3:0] want_f, input string where);
-    if ($isunknown(q) || $isunknown(f) || q !== want_q || f !== want_f) begin
-      fail($sformatf("%s: read q %b, f %b, expected q %0d, f %0d", where, q, f, want_q, want_f));
-    end
-  endtask
 
   // flag an unknown output at any time after the first reset
   // $isunknown is called on each bus alone because Icarus 13 misreads it on a concatenation.

@@ -7,69 +7,21 @@ module cosqef_ctrl_tb;
   // The model steps at 4 ps, twice its default, to halve the run time. Against 2 ps
   // the printed gains agree to 0.01 dB and the peaks to 0.1 MHz.
   localparam int STEP_PS = 4;
-  localparam real STEP = STEP_PS * 1.0e-12;
-  localparam real TWO_PI = 6.283185307179586;
-  localparam int HALF_PS = 10000;
   localparam real TONE_V = 1.0e-4;
   localparam int SWEEP_POINTS = 21;
   localparam real SWEEP_HZ = 20.0e6;
 
-  logic sck, sdi, sle, rst_n;
-  logic [4:0] q;
-  logic [3:0] f;
-  real vin_re, vin_im, vout_re, vout_im;
+  `include "cosqef_ctrl_checks.svh"
 
-  cosqef_ctrl ctrl (
-      .sck(sck),
-      .sdi(sdi),
-      .sle(sle),
-      .rst_n(rst_n),
-      .q(q),
-      .f(f)
-  );
+  `include "cosqef_tone.svh"
 
-  cosqef_model #(.STEP_PS(STEP_PS)) filter (
-      .vin_re(vin_re),
-      .vin_im(vin_im),
-      .q(q),
-      .f(f),
-      .vout_re(vout_re),
-      .vout_im(vout_im)
-  );
-
-  int failures;
   logic [4:0] held_q;
   logic [3:0] held_f;
 
-  // Every task is static. vvp 13 crashed when an automatic task passed an element of
-  // its own array as an output to another automatic task.
-  task fail(input string message);
-    failures++;
-    $display("FAIL at %0t ps: %s", $time, message);
-  endtask
-
-  task check_codes(input logic [4:0] want_q, input logic [3:0] want_f, input string where);
-    if ($isunknown(q) || $isunknown(f) || q !== want_q || f !== want_f) begin
-      fail($sformatf("%s: read q %b, f %b, expected q %0d, f %0d", where, q, f, want_q, want_f));
-    end
-  endtask
-
-  // tone at an offset from the carrier
-  real offset_hz;
-  real phase;
-
-  always #(STEP_PS) begin
-    phase = phase + TWO_PI * offset_hz * STEP;
-    if (phase > TWO_PI) phase = phase - TWO_PI;
-    if (phase < -TWO_PI) phase = phase + TWO_PI;
-    vin_re = TONE_V * $cos(phase);
-    vin_im = TONE_V * $sin(phase);
-  end
-
   task settled_gain_db(input real at_hz, input int settle_ns, output real gain_db);
-    offset_hz = at_hz;
-    #(settle_ns * 1000);
-    gain_db = 20.0 * $log10($sqrt(vout_re * vout_re + vout_im * vout_im) / TONE_V);
+    real gain;
+    settled_gain(at_hz, TONE_V, settle_ns * 1000 / STEP_PS, gain);
+    gain_db = 20.0 * $log10(gain);
   endtask
 
   // sweep the tone and fit a parabola in dB to the best three points
@@ -119,9 +71,7 @@ module cosqef_ctrl_tb;
   initial begin
     failures = 0;
     offset_hz = 0.0;
-    phase = 0.0;
-    vin_re = 0.0;
-    vin_im = 0.0;
+    amplitude = TONE_V;
     sck = 0;
     sdi = 0;
     sle = 0;

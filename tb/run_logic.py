@@ -65,7 +65,8 @@ def main():
 
     # self-checking bench with the model, in Icarus
     run_step("the Icarus build of the testbench",
-             ["iverilog", "-g2012", "-o", str(work / "ctrl_tb.vvp"), "-s", "cosqef_ctrl_tb",
+             ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-I", str(ROOT / "model"),
+              "-o", str(work / "ctrl_tb.vvp"), "-s", "cosqef_ctrl_tb",
               str(RTL), str(MODEL), str(BENCH)], work / "ctrl_tb_build.log")
     total += simulate("the testbench in Icarus",
                       ["vvp", "-n", str(work / "ctrl_tb.vvp"), f"+cosqef_params={params}"],
@@ -73,14 +74,15 @@ def main():
 
     # reset test in Icarus, where an unknown output shows
     run_step("the Icarus build of the reset test",
-             ["iverilog", "-g2012", "-o", str(work / "reset_tb.vvp"), "-s", "cosqef_ctrl_reset_tb",
+             ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(work / "reset_tb.vvp"),
+              "-s", "cosqef_ctrl_reset_tb",
               str(RTL), str(RESET_BENCH)], work / "reset_tb_build.log")
     total += simulate("the reset test in Icarus", ["vvp", "-n", str(work / "reset_tb.vvp")],
                       work / "reset_tb.log")
 
     # reset test in Verilator, which needs an edge on rst_n to fire
     run_step("the Verilator build of the reset test",
-             ["verilator", "--binary", "-j", "2", "--top-module", "cosqef_ctrl_reset_tb",
+             ["verilator", "--binary", "-j", "1", "-I" + str(ROOT / "tb"), "--top-module", "cosqef_ctrl_reset_tb",
               "-Mdir", str(work / "verilator"), str(RTL), str(RESET_BENCH)],
              work / "reset_verilator_build.log")
     total += simulate("the reset test in Verilator",

@@ -43,7 +43,8 @@ def tank_params(slope=0.0, k3=K3):
 @pytest.fixture(scope="module")
 def icarus(tmp_path_factory):
     build = tmp_path_factory.mktemp("icarus")
-    subprocess.run(["iverilog", "-g2012", "-o", str(build / "response.vvp"), "-s", "cosqef_response",
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(build / "response.vvp"),
+                    "-s", "cosqef_response",
                     *map(str, SOURCES)], check=True)
     return build / "response.vvp"
 
