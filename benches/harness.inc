@@ -56,7 +56,4 @@ Cin_n drive_n inn 20p
 Xdut vdd 0 inp inn outp outn iref q0 q1 q2 q3 q4 f0 f1 f2 f3 cosqef
 
 * mixer switching quad as the load
-XMquad1 0 outp 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-XMquad2 0 outp 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-XMquad3 0 outn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-XMquad4 0 outn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+.include mixer_quad.inc

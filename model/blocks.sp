@@ -32,10 +32,7 @@ Von outer_n vdd dc 0 ac {-outer_ac/2}
 Xouter vdd 0 outer_p outer_n nbiasb outp outn cosqef_outer
 
 * mixer switching quad as the buffer's load
-XMquad1 0 outp 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-XMquad2 0 outp 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-XMquad3 0 outn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-XMquad4 0 outn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+.include ../benches/mixer_quad.inc
 
 .control
 setplot const
