@@ -307,3 +307,16 @@ that the VVP simulation has already run and cannot be reused. The harness now le
 the logic out while the trim runs (``code_logic = 0``), and the tone bench brings it in
 with one last ``reset`` before the transient, with the bridges driving the code pins
 through the 1 kOhm source resistance.
+
+Planted DAC slip that stopped the trim
+--------------------------------------
+
+The first planted fault for the model bench drew the Q DAC's bit 3 with four units in
+place of eight. The slow corners trim at q = 8, so their trim stopped on the loaded Q
+falling from q = 7 to q = 8, and two of the five model runs gave no value. signoff does
+not count a row without a value as caught, and the clean-clone CI run of that commit
+ended SIGNOFF FAIL on faults. The slip now sits on bit 4 (eight units in place of
+sixteen), which no corner's trim reaches. The model bench then measures every row at
+every corner, and the DAC row reads -1464 to -1003 uS against its 25 uS floor
+(``signoff sim signoff/cosqef.toml model --samples 0 -j 5`` on a patched copy,
+2026-12-23).
