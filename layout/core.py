@@ -1,5 +1,6 @@
 # COSQEF core layout
 
+import math
 import os
 import sys
 
@@ -11,7 +12,6 @@ import bank  # noqa: E402
 # Slope stage and Q DAC, from xschem/cosqef_q_dac.sch (um)
 # name, w, l, ng, drain, gate, source
 SLOPE_NMOS = [
-    ("M1", 2, 0.3, 1, "nbias", "nbias", "vss"),
     ("MA", 1, 0.3, 1, "sinka", "nbias", "vss"),
     ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
     ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss"),
@@ -51,10 +51,23 @@ INPUT_UNIT = (16, 0.13, 2)      # M1 and M2 are 8 units each
 INPUT_UNITS = 8
 INPUT_TAIL = (88, 0.3, 11)      # M3 in two halves beside the pair
 GATE_BIAS = (1, 0.3, 1)         # M4
+NBIAS_DIODE = (2, 0.3, 1)       # the slope stage's M1, beside the tail it mirrors
 # name, w, l, nets from left to right as drawn
 INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 19, "gatebias", "inp"), "R3": (0.5, 19, "inn", "gatebias")}
-NEGATIVE_UNIT = (10, 0.13, 2)   # M1 and M2 are 4 units each
+NEGATIVE_UNIT = (10, 0.13, 4)   # M1 and M2 are 4 units each
 NEGATIVE_UNITS = 4
+
+# DC currents of the schematic core at tt (1.2 V, 27 C, f = 7), from an operating point of
+# build/cosqef_core.spice with both tank nodes at vdd and 50 uA into iref (mA)
+INPUT_TAIL_MA = 5.43        # xgm.xm3, the same at every Q code
+NEGATIVE_TAIL_MA = 10.77    # xneg.xm1 and xm2 together at q = 31, the largest tail
+UNIT_MA = 0.263             # one DAC unit at q = 0, where the tail node sits highest
+BIAS_MA = 0.13              # slope stage, gate bias divider and nbias diode together
+# Straps are drawn for at most this density, against 2 mA/um for Metal2 to Metal5 and
+# 0.4 mA per Via1 to Via4 cut in the kit's technology LEF
+DENSITY_MAX = 1.5           # mA/um
+CUT_MAX = 0.3               # mA per cut
+DENSITY_DRAWN = 1.3         # mA/um, the target that sets a strap's width
 
 # Floorplan (um); the core spans x = -CORE_HALF to CORE_HALF with its axis at x = 0
 CORE_HALF = 97.0
@@ -66,6 +79,7 @@ LAYERS = {
     "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
     "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 # Typical sheet resistance (mOhm per square) and resistance per via (Ohm), from the
@@ -137,21 +151,29 @@ def rect(name, x0, y0, x1, y1, trans=pya.DTrans()):
 
 
 def cuts(name, x0, y0, x1, y1, size=0.19, space=0.22, trans=pya.DTrans()):
-    # fill a box with square cuts, centred
-    count_x = max(1, int((abs(x1 - x0) - size) / (size + space)) + 1)
-    count_y = max(1, int((abs(y1 - y0) - size) / (size + space)) + 1)
+    # fill a box with square cuts, centred on the 5 nm grid; returns the count
+    def fit(space):
+        return (max(1, int((abs(x1 - x0) - size) / (size + space) + 1e-9) + 1),
+                max(1, int((abs(y1 - y0) - size) / (size + space) + 1e-9) + 1))
+
+    count_x, count_y = fit(space)
+    if name in ARRAY_SPACE and count_x > 3 and count_y > 3:
+        # a cut array of more than three rows and columns needs the wider space
+        space = max(space, ARRAY_SPACE[name])
+        count_x, count_y = fit(space)
     start_x = (x0 + x1) / 2 - (count_x - 1) * (size + space) / 2
     start_y = (y0 + y1) / 2 - (count_y - 1) * (size + space) / 2
     for i in range(count_x):
         for j in range(count_y):
-            x = start_x + i * (size + space)
-            y = start_y + j * (size + space)
-            rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, trans)
+            x = round((start_x + i * (size + space) - size / 2) / 0.005) * 0.005
+            y = round((start_y + j * (size + space) - size / 2) / 0.005) * 0.005
+            rect(name, x, y, x + size, y + size, trans)
+    return count_x * count_y
 
 
 def via(lower, x0, y0, x1, y1, trans=pya.DTrans()):
     # one metal step up over a box that both metals already cover
-    cuts(VIA_ABOVE[lower], x0, y0, x1, y1, trans=trans)
+    return cuts(VIA_ABOVE[lower], x0, y0, x1, y1, trans=trans)
 
 
 def label(metal, text, x, y):
@@ -166,8 +188,13 @@ class Row:
     joined by a Metal1 line doubled in Metal2.
     """
 
-    def __init__(self, sides=None, riser_left=False, riser_offset=0.55):
+    def __init__(self, sides=None, riser_left=False, riser_offset=0.55, up=(), strip_width=0.21):
         self.sides = sides or {}
+        self.up = set(up)
+        self.strip_width = strip_width
+        self.rises = {}
+        self.rise_points = []
+        self.risen = []
         self.riser_left = riser_left
         self.riser_offset = riser_offset
         self.devices = []
@@ -266,8 +293,10 @@ class Row:
                 y0, y1 = min(y0, ty - tw / 2), max(y1, ty + tw / 2)
                 via("Metal2", sx, max(ty - tw / 2, y0) + 0.06, sx, min(ty + tw / 2, y1) - 0.06, t)
                 reach.setdefault(net, []).append(sx)
-            rect("Metal2", sx - 0.105, y0, sx + 0.105, y1, t)
+            rect("Metal2", sx - self.strip_width / 2, y0, sx + self.strip_width / 2, y1, t)
             strip_spans.append((sx, y0, y1, net, chain, finger))
+            if net in self.up:
+                self.rise_points.append((sx, net, finger))
 
         # resistor contacts, tap ends and other risers up to their tracks
         self.pads = {}
@@ -373,6 +402,33 @@ class Row:
                 rect("Metal3", min(xs) - 0.3, ty - tw / 2, max(xs) + 0.3, ty + tw / 2, t)
                 self.track_ends[net] = (min(xs) - 0.3, max(xs) + 0.3)
 
+    def rise_all(self, keepout=()):
+        """Stack the strips of the up nets to Metal5, except under Metal4 lines at keepout."""
+        for sx, net, finger in self.rise_points:
+            x = self.at(sx, 0)[0]
+            if not any(x0 - 0.45 < x < x1 + 0.45 for x0, x1 in keepout):
+                self.rise(sx, net, finger)
+                self.risen.append(x)
+        return self.rises
+
+    def rise(self, sx, net, finger):
+        """Stack a source strip up to Metal5, on its track or straight over the active."""
+        t = self.trans
+        if net in self.tracks:
+            ty, tw = self.tracks[net]
+            y0, y1 = ty - tw / 2 + 0.06, ty + tw / 2 - 0.06
+            levels = ("Metal3", "Metal4")
+        else:
+            y0, y1 = 0.1, finger - 0.1
+            levels = ("Metal2", "Metal3", "Metal4")
+        for metal in levels:
+            count = via(metal, sx, y0, sx, y1, t)
+            self.rises[VIA_ABOVE[metal]] = self.rises.get(VIA_ABOVE[metal], 0) + count
+            if metal != "Metal4":
+                above = "Metal3" if metal == "Metal2" else "Metal4"
+                half = max(0.105, 0.08 / (y1 - y0 + 0.12))
+                rect(above, sx - half, y0 - 0.06, sx + half, y1 + 0.06, t)
+
     def at(self, x, y):
         point = self.trans * pya.DPoint(x, y)
         return point.x, point.y
@@ -382,8 +438,9 @@ class Row:
 
 
 def link(net, x, rows, bottom=None, width=0.6):
-    """Join a net's tracks in several rows with a Metal4 line at x."""
+    """Join a net's tracks in several rows with a Metal4 line at x; returns the Via3 counts."""
     ys = []
+    counts = []
     for row in rows:
         if net not in row.track_ends:
             continue
@@ -395,13 +452,15 @@ def link(net, x, rows, bottom=None, width=0.6):
         lo, hi = min(lx, rx), max(lx, rx)
         if x - width / 2 < lo or x + width / 2 > hi:
             rect("Metal3", min(lo, x - width / 2), y - tw / 2, max(hi, x + width / 2), y + tw / 2)
-        via("Metal3", x, y - tw / 2 + 0.06, x, y + tw / 2 - 0.06)
+        inset = min(0.1, width / 2 - 0.095)
+        counts.append(via("Metal3", x - width / 2 + inset, y - tw / 2 + 0.06, x + width / 2 - inset, y + tw / 2 - 0.06))
         ys.append((y, tw))
     y0 = min(y - tw / 2 for y, tw in ys)
     y1 = max(y + tw / 2 for y, tw in ys)
     if bottom is not None:
         y0 = min(y0, bottom)
     rect("Metal4", x - width / 2, y0, x + width / 2, y1)
+    return counts
 
 
 def rail_x(net):
@@ -409,10 +468,10 @@ def rail_x(net):
     return -offset if net == "tankp" else offset
 
 
-def pair_row(unit, units, first, second, tracks, sides, left=(), right=()):
+def pair_row(unit, units, first, second, tracks, sides, left=(), right=(), **options):
     """A common-centroid pair: units ABBA ABBA ... between two dummy fingers."""
     w, l, ng = unit
-    row = Row(sides)
+    row = Row(sides, **options)
     for item in left:
         item(row)
     finger = w / ng
@@ -432,22 +491,30 @@ def pair_row(unit, units, first, second, tracks, sides, left=(), right=()):
     return row, (start + end) / 2
 
 
-def farm(x0, y0, x1, y1, track):
-    """Metal4 to TopMetal1 plates under a rail, tied down to one Metal3 track; returns the cuts."""
-    for name in ("Metal4", "Metal5", "TopMetal1"):
+def farm(x0, y0, x1, y1, track, band=None):
+    """Metal4 to TopMetal1 plates under a rail, tied down to one Metal3 track; returns the cuts.
+
+    The Metal4 plate covers band alone where a row needs Metal4 for another net beside it."""
+    band = band or (y0, y1)
+    rect("Metal4", x0, band[0], x1, band[1])
+    for name in ("Metal5", "TopMetal1"):
         rect(name, x0, y0, x1, y1)
     counts = {}
-    for name, lower, size, space, inset in (("Via3", "Metal3", 0.19, 0.22, 0.06), ("Via4", "Metal4", 0.19, 0.29, 0.06),
+    for name, lower, size, space, inset in (("Via3", "Metal3", 0.19, 0.29, 0.06), ("Via4", "Metal4", 0.19, 0.29, 0.06),
                                             ("TopVia1", "Metal5", 0.42, 0.42, 0.42), ("TopVia2", "TopMetal1", 0.9, 1.06, 0.5)):
-        box_y = track if name == "Via3" else (y0, y1)
+        box_y = track if name == "Via3" else band if name == "Via4" else (y0, y1)
         before = top.shapes(layer(name)).size()
         cuts(name, x0 + inset, box_y[0] + inset, x1 - inset, box_y[1] - inset, size, space)
         counts[name] = top.shapes(layer(name)).size() - before
     return counts
 
 
-def centroid_rows(counts):
-    """Two rows of unit nets in which each net's units pair up point-symmetrically."""
+def centroid_grid(counts, rows=4):
+    """Rows of unit nets in which every unit has a partner point-symmetric about the centre.
+
+    The odd units of two nets pair with each other in the middle columns of the two inner
+    rows; the other nets' pairs spread evenly along the columns.
+    """
     pairs = []
     singles = []
     for net, count in counts:
@@ -456,23 +523,28 @@ def centroid_rows(counts):
             singles.append(net)
     if len(singles) % 2:
         singles.append("dummy")
-    mixed = list(zip(singles[0::2], singles[1::2]))
-    columns = len(pairs) + len(mixed)
-    slots = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
-    first, second = [None] * columns, [None] * columns
+    columns = -(-(2 * len(pairs) + len(singles)) // rows)
+    grid = [[None] * columns for _ in range(rows)]
+    inner = rows // 2 - 1
+    middle = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
+    for column, one, other in zip(middle, singles[0::2], singles[1::2]):
+        grid[inner][column] = one
+        grid[rows - 1 - inner][columns - 1 - column] = other
 
-    # the odd units pair up at the centre, the rest spread evenly
-    for column, (one, other) in zip(slots, mixed):
-        first[column], second[columns - 1 - column] = one, other
-    for column, (_, net) in zip(sorted(slots[len(mixed):]), sorted(pairs)):
-        first[column], second[columns - 1 - column] = net, net
-    return first, second
+    # fill the lower half column by column, each unit's partner in the upper half
+    slots = [(row, column) for column in range(columns) for row in range(rows // 2) if grid[row][column] is None]
+    pairs += [(2.0, "dummy")] * (len(slots) - len(pairs))
+    for (row, column), (_, net) in zip(slots, sorted(pairs)):
+        grid[row][column] = net
+        grid[rows - 1 - row][columns - 1 - column] = net
+    return grid
 
 
 def array_row(nets, dummy=False, riser_left=False):
     w, l, ng = DAC_UNIT
     # the gate riser clears the other row's strips, which sit half a strip pitch over
-    row = Row({"ndac": "bottom", "vss": "bottom"}, riser_left, riser_offset=1.0)
+    row = Row({"ndac": "bottom", "vss": "bottom"}, riser_left, riser_offset=1.0, up=() if dummy else ("vss",))
+    row.units = []
     row.device("nmos", w, l, ng, "vss", "vss", "vss")
     for index, net in enumerate(nets):
         gap = 1.6 if index == 0 else 0.6
@@ -482,53 +554,118 @@ def array_row(nets, dummy=False, riser_left=False):
             # a filler for an odd unit count: every terminal on ndac, so the gate line runs on
             row.device("nmos", w, l, ng, "ndac", "ndac", "ndac", gap=gap)
         else:
-            row.device("nmos", w, l, ng, net, "ndac", "vss", gap=gap)
+            x = row.device("nmos", w, l, ng, net, "ndac", "vss", gap=gap)
+            row.units.append((net, x + ng * (l + 0.38) / 2))
     row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=1.6)
     return row
 
 
+def width_for(current):
+    """Strap width in um for a current in mA, on a 0.1 um grid and at least 0.5 um."""
+    return max(0.5, math.ceil(current / DENSITY_DRAWN * 10 - 1e-9) / 10)
+
+
+STRAPS = []
+VIAS = []
+
+
+def strap(name, current, widths):
+    """Record a DC strap: its current in mA and the width of each metal in parallel."""
+    STRAPS.append((name, current, widths))
+
+
+def via_array(name, current, counts):
+    """Record the cuts at a change of layer: its current in mA and the cuts of each via layer."""
+    VIAS.append((name, current, counts))
+
+
+def report_straps():
+    """Print every DC strap and via array with its density; return the number over the limit."""
+    over = 0
+    print(f"DC straps (currents from the schematic's operating point at tt), at most {DENSITY_MAX} mA/um:")
+    print(f"  {'strap':52s} {'metal, width um':34s} {'mA':>6s} {'mA/um':>6s}")
+    for name, current, widths in STRAPS:
+        density = current / sum(widths.values())
+        flag = "" if density <= DENSITY_MAX else "  over"
+        over += density > DENSITY_MAX
+        text = ", ".join(f"{metal} {width:.2f}" for metal, width in widths.items())
+        print(f"  {name:52s} {text:34s} {current:6.2f} {density:6.2f}{flag}")
+    print(f"via arrays, at most {CUT_MAX} mA per cut:")
+    print(f"  {'array':52s} {'cuts':34s} {'mA':>6s} {'mA/cut':>6s}")
+    for name, current, counts in VIAS:
+        worst = current / min(counts.values())
+        flag = "" if worst <= CUT_MAX else "  over"
+        over += worst > CUT_MAX
+        text = ", ".join(f"{layer_name} {count}" for layer_name, count in counts.items())
+        print(f"  {name:52s} {text:34s} {current:6.2f} {worst:6.3f}{flag}")
+    return over
+
+
+SLIT = 0.22
+
+
+def merged(intervals):
+    """Overlapping x intervals joined, in order."""
+    out = []
+    for x0, x1 in sorted(intervals):
+        if out and x0 <= out[-1][1]:
+            out[-1] = (out[-1][0], max(out[-1][1], x1))
+        else:
+            out.append((x0, x1))
+    return out
+
+
+def slit_places(x0, x1, y_top, pitch=27.0):
+    """Slit positions in a Metal5 plate, about pitch apart and clear of every Via4 below y_top.
+
+    The kit asks for a slit in Metal5 wider than 30 um, so the vss plane is cut into strips
+    that join above y_top."""
+    busy = []
+    for shape in top.shapes(layer("Via4")).each():
+        box = shape.dbbox()
+        if box.bottom < y_top and box.right > x0 and box.left < x1:
+            busy.append((box.left - 0.005 - SLIT / 2, box.right + 0.005 + SLIT / 2))
+    busy = merged(busy)
+    places = []
+    target = x0 + pitch
+    while target < x1 - 3.0:
+        for step in range(2001):
+            x = round((target + (step // 2 + 1) * 0.005 * (1 if step % 2 else -1)) / 0.005) * 0.005
+            if not any(low < x < high for low, high in busy):
+                places.append(x)
+                break
+        else:
+            raise RuntimeError(f"no room for a Metal5 slit near x = {target:.2f}")
+        target = places[-1] + pitch
+    return places
+
+
+def interval(row, x0, x1):
+    a, b = row.at(x0, 0)[0], row.at(x1, 0)[0]
+    return min(a, b), max(a, b)
+
+
 def run():
     out = os.environ.get("out") or (len(sys.argv) > 1 and sys.argv[1]) or "build/gds/cosqef_core.gds"
+    unit_finger = DAC_UNIT[0] / DAC_UNIT[2]
+    unit_pitch = DAC_UNIT[1] + 0.38
 
-    # transconductor: tail halves, resistors and the input pair
-    tail_w, tail_l, tail_ng = INPUT_TAIL
-    gm_tracks = {"tankp": (0.9, 1.2), "tankn": (2.4, 1.2), "common": (3.9, 1.0), "vss": (5.2, 0.8),
-                 "gatebias": (6.3, 0.5), "vdd": (7.1, 0.5), "nbias": (8.33, 0.3)}
-    left = [
-        lambda r: r.resistor(*INPUT_RPPD["R1"], 4.0),
-        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "common", "nbias", "vss"),
-        lambda r: r.resistor(*INPUT_RPPD["R2"], 4.0),
-    ]
-    right = [
-        lambda r: r.resistor(*INPUT_RPPD["R3"], 4.0),
-        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "vss", "nbias", "common"),
-        lambda r: r.device("nmos", *GATE_BIAS, "gatebias", "nbias", "vss"),
-    ]
-    gm, centre = pair_row(INPUT_UNIT, INPUT_UNITS, ("tankn", "inp", "common"), ("tankp", "inn", "common"),
-                          gm_tracks, {"inp": "top", "inn": "bottom", "common": "bottom"}, left, right)
-    gm.tap(-1.4)
-    gm_y = 71.3
-    gm.draw(-centre, gm_y)
-
-    # input gates to their bias resistors
-    for net in ("inp", "inn"):
-        px, py = gm.pads[net]
-        x0, x1, yc = gm.gates[net][0]
-        end = x0 if px < x0 else x1
-        rect("Metal2", px - 0.15, py, px + 0.15, yc + (0.11 if yc > py else -0.11), gm.trans)
-        rect("Metal2", min(px - 0.15, end), yc - 0.11, max(px + 0.15, end), yc + 0.11, gm.trans)
-        label("Metal2", net, *gm.at(px, py))
-
-    # negative-gm pair above it
-    neg_tracks = {"tankp": (-0.43, 0.8), "tail": (2.5, 2.0), "tankn": (5.43, 0.8)}
-    neg, centre = pair_row(NEGATIVE_UNIT, NEGATIVE_UNITS, ("tankp", "tankn", "tail"), ("tankn", "tankp", "tail"),
-                           neg_tracks, {"tankn": "top", "tankp": "bottom", "tail": "bottom"})
-    neg.tap(-1.8)
-    neg_y = gm_y + 14.0
-    neg.draw(-centre, neg_y)
+    # Q DAC placement and the currents of its channel tracks
+    counts = [("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
+    grid = centroid_grid(counts)
+    channel = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
+    channel_units = [grid[0] + grid[1], grid[2] + grid[3]]
+    channel_width = {net: 0.5 if net == "ndac" else width_for(max(units.count(net) for units in channel_units) * UNIT_MA)
+                     for net in channel}
+    offsets = {}
+    edge = unit_finger + 0.55
+    for net in channel:
+        offsets[net] = edge + channel_width[net] / 2
+        edge += channel_width[net] + 0.3
+    pitch = edge - 0.3 + 0.55 + unit_finger
 
     # slope stage: PMOS loop in three wells, RF beside it
-    pmos = Row()
+    pmos = Row(up=("vss",))
     wells = {}
     previous = None
     for name, w, l, ng, drain, gate, source, well in SLOPE_PMOS:
@@ -550,64 +687,93 @@ def run():
         left, right = pmos.tap(-1.5, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
         pmos.well(left - 0.3, -1.8, right + 0.3, finger + 2.0)
     pmos_y = 1.8
+    pmos_top = pmos_y + finger + 2.0
     low, high = pmos.span()
     pmos.draw(-(low + high) / 2, pmos_y)
 
-    # Q DAC array: base and binary units, point-symmetric over four rows in a ring of dummies
-    counts = [("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
-    first, second = centroid_rows(counts)
-    half = len(first) // 2
-    layout_rows = [first[:half], first[half:], second[:half], second[half:]]
-    channel = ["vss", "base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
-    unit_finger = DAC_UNIT[0] / DAC_UNIT[2]
+    # Q DAC array: four rows in a ring of dummies, each pair of rows sharing one channel
     rows = []
-    for index, nets in enumerate(layout_rows):
+    for index, nets in enumerate(grid):
         lower = index % 2 == 0
         row = array_row(nets, riser_left=not lower)
-        for position, net in enumerate(channel if lower else channel[::-1]):
-            row.track(net, unit_finger + 0.8 + position * 0.8)
+        for net in channel:
+            row.track(net, offsets[net] if lower else pitch - offsets[net], channel_width[net])
         rows.append(row)
-    ring = [array_row(first[:half], dummy=True), array_row(first[:half], dummy=True)]
+    ring = [array_row(grid[0], dummy=True), array_row(grid[0], dummy=True)]
     for row in ring:
         row.tap(-1.4)
     low, high = rows[0].span()
     array_x = -(low + high) / 2
-    array_y = 31.2
-    pitch = 2 * (unit_finger + 0.8) + (len(channel) - 1) * 0.8
+    array_y = pmos_top + 7.4
 
     # The rows of a pair sit half a strip pitch apart, so that their strips pass each other
     # in the channel; shifting each by a quarter keeps every pair point-symmetric.
-    shift = (DAC_UNIT[1] + 0.38) / 4
+    shift = unit_pitch / 4
     bases = [array_y, array_y + pitch, array_y + pitch + 1.4, array_y + 2 * pitch + 1.4]
     ring[0].draw(array_x - shift, bases[0] - unit_finger - 1.0)
     for index, row in enumerate(rows):
         lower = index % 2 == 0
         row.draw(array_x - shift if lower else array_x + shift, bases[index], mirror=not lower)
+        row.rise_all()
     ring[1].draw(array_x + shift, bases[3] + unit_finger + 1.0, mirror=True)
     array_left, array_right = low + array_x - shift, high + array_x + shift
+    array_top = bases[3] + unit_finger + 2.4
+    array_bottom = bases[0] - unit_finger - 2.4
 
-    # switches left of the array, one row in each band free of the array's channels
+    # each bit's centroid against the array's centre
+    centre_x = (array_left + array_right) / 2
+    centre_y = (bases[1] + bases[2]) / 2
+    print("Q DAC units, centroid offset from the array's centre (um):")
+    for net, count in counts:
+        points = [(row.at(x, 0)[0], row.at(0, unit_finger / 2)[1]) for row in rows for name, x in row.units if name == net]
+        dx = sum(x for x, _ in points) / len(points) - centre_x
+        dy = sum(y for _, y in points) / len(points) - centre_y
+        print(f"  {net:5s} {len(points):3d} units  dx {dx:6.2f}  dy {dy:6.2f}")
+        if len(points) != count:
+            print(f"{net} has {len(points)} units in the array, not {count}")
+            sys.exit(1)
+
+    # left links, the base nearest the array, and the switch rows beyond them
+    left_links = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["vdd"]
+    link_width = {"base": DAC_BASE_UNITS * UNIT_MA, "vdd": BIAS_MA}
+    link_width.update({f"bit{bit}": units * UNIT_MA for bit, units in enumerate(DAC_BITS)})
+    link_current = dict(link_width)
+    link_width = {net: max(0.6, width_for(current)) for net, current in link_width.items()}
+    link_x = {}
+    edge = array_left - 0.8
+    for net in left_links:
+        link_x[net] = edge - link_width[net] / 2
+        edge -= link_width[net] + 0.4
+    switch_right = edge - 0.6
+
+    # switches, one row for each band free of the array's channels
     switch_rows = []
-    bands = [24.6, bases[0] + pitch / 2 + 2.0, bases[2] + pitch / 2 + 2.0]
+    bands = [pmos_top + 5.6, bases[0] + pitch / 2 + 5.0, bases[2] + pitch / 2 + 5.0]
     for index in range(3):
         members = [entry for entry in DAC_SWITCHES if entry[7] == index]
         row = Row()
         for name, w, l, ng, drain, gate, source, _ in members:
             row.device("nmos", w, l, ng, drain, gate, source, share=True)
         finger = max(w / ng for _, w, _, ng, *_ in members)
-        row.track("tail", -1.1, 1.2)
         sources = [net for entry in members for net in (entry[4], entry[6]) if net != "tail"]
-        for position, net in enumerate(sources):
-            row.track(net, 0.45 + position * 0.55, 0.3)
+        currents = {net: link_current[net] for net in sources}
+        row.current = sum(currents.values())
+        row.track("tail", -0.5 - width_for(row.current) / 2, width_for(row.current))
+        edge = -0.2
+        for net in sources:
+            width = width_for(currents[net])
+            row.track(net, edge + width / 2, width)
+            edge += width + 0.25
+        gate_start = max(finger + 1.0, edge + 0.4)
         for position, net in enumerate(entry[5] for entry in members):
-            row.track(net, finger + 1.0 + position * 0.6, 0.35)
-        row.tap(-2.6)
+            row.track(net, gate_start + position * 0.6, 0.35)
+        row.tap(-0.5 - width_for(row.current) - 0.9)
         low, high = row.span()
-        row.draw(array_left - 9.0 - high, bands[index] + 3.1)
+        row.draw(switch_right - high, bands[index] + 3.1)
         switch_rows.append(row)
 
     # reference devices right of the array, below its first channel
-    smalls = Row()
+    smalls = Row(up=("vss",))
     for name, w, l, ng, drain, gate, source in SLOPE_NMOS:
         smalls.device("nmos", w, l, ng, drain, gate, source)
     for name, w, l, first_net, second_net in SLOPE_RPPD:
@@ -617,55 +783,218 @@ def run():
         smalls.track(net, 0.4 + index * 0.62, 0.4)
     smalls.tap(-1.4)
     low, high = smalls.span()
-    smalls.draw(array_right + 8.0 - low, 26.0)
+    smalls.draw(array_right + 8.0 - low, array_bottom + 1.2)
 
-    # Metal4 links between the rows, and the pins along the bottom edge
-    left_links = ["tail", "vdd"] + [f"bit{bit}" for bit in reversed(range(len(DAC_BITS)))] + ["base"]
-    for index, net in enumerate(left_links):
-        x = array_left - 8.4 + index * 0.9
-        if net == "tail":
-            link(net, x, switch_rows + [neg])
-        elif net == "vdd":
-            link(net, x, [pmos] + switch_rows)
+    # transconductor: tail halves, resistors and the input pair
+    tail_w, tail_l, tail_ng = INPUT_TAIL
+    gm_tracks = {"tankp": (0.9, 1.2), "tankn": (2.4, 1.2), "common": (4.3, 2.0), "vss": (6.25, 1.3),
+                 "gatebias": (7.45, 0.4), "vdd": (7.45, 0.4), "nbias": (8.33, 0.3)}
+    left = [
+        lambda r: r.resistor(*INPUT_RPPD["R1"], 4.0),
+        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "common", "nbias", "vss"),
+        lambda r: r.resistor(*INPUT_RPPD["R2"], 4.0),
+    ]
+    right = [
+        lambda r: r.resistor(*INPUT_RPPD["R3"], 4.0),
+        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "vss", "nbias", "common"),
+        lambda r: r.device("nmos", *GATE_BIAS, "gatebias", "nbias", "vss"),
+        lambda r: r.device("nmos", *NBIAS_DIODE, "nbias", "nbias", "vss"),
+    ]
+    gm, centre = pair_row(INPUT_UNIT, INPUT_UNITS, ("tankn", "inp", "common"), ("tankp", "inn", "common"),
+                          gm_tracks, {"inp": "top", "inn": "bottom", "common": "bottom"}, left, right, up=("vss",))
+    gm.tap(-1.4)
+    gm_y = bases[3] + unit_finger + 1.0 + 3.3
+    gm.draw(-centre, gm_y)
+    gm_top = 8.7
+
+    # input gates to their bias resistors
+    for net in ("inp", "inn"):
+        px, py = gm.pads[net]
+        x0, x1, yc = gm.gates[net][0]
+        end = x0 if px < x0 else x1
+        rect("Metal2", px - 0.15, py, px + 0.15, yc + (0.11 if yc > py else -0.11), gm.trans)
+        rect("Metal2", min(px - 0.15, end), yc - 0.11, max(px + 0.15, end), yc + 0.11, gm.trans)
+        label("Metal2", net, *gm.at(px, py))
+
+    # negative-gm pair above it, with a strap for its tail in the gap between the pairs
+    neg_tracks = {"tankp": (-1.2, 2.0), "tail": (1.25, 2.0), "tankn": (3.6, 2.0)}
+    neg, centre = pair_row(NEGATIVE_UNIT, NEGATIVE_UNITS, ("tankp", "tankn", "tail"), ("tankn", "tankp", "tail"),
+                           neg_tracks, {"tankn": "top", "tankp": "bottom", "tail": "bottom"}, strip_width=0.28)
+    neg.tap(-1.8)
+    neg_low, neg_top = -2.45, 4.85
+    strap_y0 = gm_y + gm_top + 0.5
+    strap_y1 = strap_y0 + 2.6
+    neg_y = strap_y1 + 0.5 - neg_low
+    neg.draw(-centre, neg_y)
+
+    # Metal4 lines joining the rows
+    keepout = []
+    for net in left_links:
+        joined = switch_rows + rows if net.startswith("b") else [pmos] + switch_rows + [gm]
+        x = link_x[net]
+        counts_left = link(net, x, joined, bottom=0.0 if net == "vdd" else None, width=link_width[net])
+        keepout.append((x - link_width[net] / 2, x + link_width[net] / 2))
+        strap(f"{net} link to the switches (Metal4)", link_current[net], {"Metal4": link_width[net]})
+        if net != "vdd":
+            via_array(f"{net} link at each track", link_current[net] / 2, {"Via3": min(counts_left)})
         else:
-            link(net, x, switch_rows + rows)
-    right_links = [("ndac", [pmos, smalls] + rows), ("vss", [pmos, smalls, gm] + rows), ("x", [pmos, smalls]),
-                   ("z", [pmos, smalls]), ("vdd", [pmos, gm]), ("nbias", [smalls, gm]), ("iref", [smalls])]
+            label("Metal4", net, x, 0.3)
+    right_links = [("ndac", [pmos, smalls] + rows), ("x", [pmos, smalls]), ("z", [pmos, smalls]), ("vdd", [pmos]),
+                   ("nbias", [smalls, gm]), ("iref", [smalls])]
     for index, (net, joined) in enumerate(right_links):
         x = array_right + 0.9 + index * 0.9
-        pin = net in ("vss", "vdd", "nbias", "iref")
+        pin = net in ("vdd", "nbias", "iref")
         link(net, x, joined, bottom=0.0 if pin else None)
+        keepout.append((x - 0.3, x + 0.3))
         if pin:
             label("Metal4", net, x, 0.3)
     for row in switch_rows:
         for net in [net for net in row.tracks if net.startswith("q")]:
             x = sum(row.at(end, 0)[0] for end in row.track_ends[net]) / 2
             link(net, x, [row], bottom=0.0, width=0.3)
+            keepout.append((x - 0.15, x + 0.15))
             label("Metal4", net, x, 0.3)
+    vss_x = array_right + 0.9 + len(right_links) * 0.9
+    keepout.append((vss_x - 0.3, vss_x + 0.3))
+
+    # vss plane in Metal5 over the array, the smalls and the bottom edge, with ears up to the
+    # input tail's halves; every unit's sources rise to it straight from their strips
+    keepout = merged(keepout)
+    for row in (pmos, smalls, gm):
+        row.rise_all(keepout)
+    plane_left = array_left - 0.4
+    plane_right = max(smalls.at(smalls.span()[1], 0)[0], vss_x) + 1.0
+    bar = array_top - 2.5
+    slits = slit_places(plane_left, plane_right, bar)
+    edges = [plane_left] + [x for slit in slits for x in (slit - SLIT / 2, slit + SLIT / 2)] + [plane_right]
+    for x0, x1 in zip(edges[0::2], edges[1::2]):
+        rect("Metal5", x0, 0.0, x1, array_top)
+    rect("Metal5", plane_left, bar, plane_right, array_top)
+    ears = []
+    for side in (-1, 1):
+        xs = [x for x in gm.risen if x * side > 0]
+        x0, x1 = min(xs) - 0.6, max(xs) + 0.6
+        rect("Metal5", x0, array_top - 1.0, x1, gm.track_y("vss") + gm.tracks["vss"][1] / 2)
+        ears.append((x0, x1))
+    rect("Metal4", vss_x - 0.3, array_top - 8.0, vss_x + 0.3, neg_y + neg_top + 3.3)
+    cuts("Via4", vss_x - 0.2, array_top - 7.8, vss_x + 0.2, array_top - 1.5)
+    for x in (plane_left + 12.0, (plane_left + plane_right) / 2, plane_right - 12.0):
+        label("Metal5", "vss", x, 0.3)
+    unit_rises = sum(row.rises.get("Via4", 0) for row in rows)
+    tail_rises = gm.rises
+    strap("input tail, each half to the vss plane (Metal5 ear)", INPUT_TAIL_MA / 2, {"Metal5": ears[0][1] - ears[0][0]})
+    via_array("input tail, each half's vss track to its ear", INPUT_TAIL_MA / 2,
+              {name: count // 2 for name, count in tail_rises.items()})
+    via_array("DAC unit sources to the vss plane", DAC_BASE_UNITS * UNIT_MA + sum(DAC_BITS) * UNIT_MA,
+              {"Via2": sum(row.rises["Via2"] for row in rows), "Via3": sum(row.rises["Via3"] for row in rows),
+               "Via4": unit_rises})
+    strap("vss plane, array to the bottom edge (Metal5)", INPUT_TAIL_MA + NEGATIVE_TAIL_MA + BIAS_MA,
+          {"Metal5": plane_right - plane_left})
+
+    # negative-gm tail: the track over the pair doubled in Metal4, down both ends to the strap
+    # between the pairs, and along it to a Metal5 column over the switches
+    tail_y = neg.track_y("tail")
+    tail_half = neg.tracks["tail"][1] / 2
+    pair_x0, pair_x1 = interval(neg, *neg.track_ends["tail"])
+    jog = (RAIL_GAP / 2 + RAIL_WIDTH + 0.5, RAIL_GAP / 2 + RAIL_WIDTH + 3.0)
+    rect("Metal3", -jog[1], tail_y - tail_half, jog[1], tail_y + tail_half)
+    rect("Metal4", -jog[1], tail_y - tail_half, jog[1], tail_y + tail_half)
+    along = via("Metal3", pair_x0 + 0.2, tail_y - tail_half + 0.1, pair_x1 - 0.2, tail_y + tail_half - 0.1)
+    strap("negative-gm tail track over the pair, each end", NEGATIVE_TAIL_MA / 2, {"Metal3": 2 * tail_half, "Metal4": 2 * tail_half})
+    via_array("negative-gm tail track to its Metal4, each half", NEGATIVE_TAIL_MA / 2, {"Via3": along // 2})
+    tail_x0 = -CORE_HALF + 1.5
+    jog_cuts = {}
+    for side in (-1, 1):
+        x0, x1 = sorted((side * jog[0], side * jog[1]))
+        for name in ("Metal3", "Metal4", "Metal5"):
+            rect(name, x0, strap_y0, x1, tail_y + tail_half)
+        for lower in ("Metal3", "Metal4"):
+            jog_cuts[VIA_ABOVE[lower]] = via(lower, x0 + 0.2, strap_y0 + 0.2, x1 - 0.2, tail_y + tail_half - 0.2)
+    strap("negative-gm tail, each end down to the strap", NEGATIVE_TAIL_MA / 2,
+          {"Metal3": jog[1] - jog[0], "Metal4": jog[1] - jog[0], "Metal5": jog[1] - jog[0]})
+    via_array("negative-gm tail, each end's Metal3 to Metal5", NEGATIVE_TAIL_MA / 2, jog_cuts)
+    strap_cuts = {}
+    for name in ("Metal3", "Metal4", "Metal5"):
+        rect(name, tail_x0, strap_y0, jog[1], strap_y1)
+        if name != "Metal5":
+            strap_cuts[VIA_ABOVE[name]] = via(name, tail_x0 + 0.2, strap_y0 + 0.2, -jog[1] - 0.2, strap_y1 - 0.2)
+    strap("negative-gm tail strap, left of the pair", NEGATIVE_TAIL_MA,
+          {"Metal3": strap_y1 - strap_y0, "Metal4": strap_y1 - strap_y0, "Metal5": strap_y1 - strap_y0})
+    via_array("negative-gm tail strap, Metal3 to Metal5", NEGATIVE_TAIL_MA, strap_cuts)
+    tail_y1 = strap_y1
+    column_x1 = switch_right + 0.5
+    column_y0 = min(row.track_y("tail") - row.tracks["tail"][1] / 2 for row in switch_rows)
+    rect("Metal5", tail_x0, column_y0, column_x1, tail_y1)
+    strap("negative-gm tail, column over the switches (Metal5)", NEGATIVE_TAIL_MA, {"Metal5": column_x1 - tail_x0})
+    for row in switch_rows:
+        y = row.track_y("tail")
+        half = row.tracks["tail"][1] / 2
+        x0, x1 = interval(row, *row.track_ends["tail"])
+        stacks = {"Via3": 0, "Via4": 0}
+        free = [x0 + 0.3]
+        for k0, k1 in sorted(keepout):
+            if k1 < x0 or k0 > x1:
+                continue
+            free += [k0 - 0.5, k1 + 0.5]
+        free.append(x1 - 0.3)
+        for start, stop in zip(free[0::2], free[1::2]):
+            if stop - start < 0.6:
+                continue
+            rect("Metal4", start, y - half, stop, y + half)
+            stacks["Via3"] += via("Metal3", start + 0.15, y - half + 0.1, stop - 0.15, y + half - 0.1)
+            stacks["Via4"] += via("Metal4", start + 0.15, y - half + 0.1, stop - 0.15, y + half - 0.1)
+        name = "+".join(entry[0] for entry in DAC_SWITCHES if entry[7] == switch_rows.index(row))
+        strap(f"switch row {name}, tail track (Metal3)", row.current, {"Metal3": 2 * half})
+        via_array(f"switch row {name}, tail track to the column", row.current, stacks)
+        for net in row.tracks:
+            if net in link_current:
+                strap(f"switch row {name}, {net} track (Metal3)", link_current[net], {"Metal3": row.tracks[net][1]})
+
+    # DAC channel tracks, each channel carrying its own units' current to the left links
+    for index, units in enumerate(channel_units):
+        for net in channel[:-1]:
+            if units.count(net):
+                strap(f"DAC channel {index + 1}, {net} track (Metal3)", units.count(net) * UNIT_MA,
+                      {"Metal3": channel_width[net]})
+
+    # input pair's common node and tank tracks, and the negative-gm pair's tank tracks
+    strap("input pair common node, to each tail half (Metal3)", INPUT_TAIL_MA / 2, {"Metal3": gm.tracks["common"][1]})
+    strap("input tail finger strip, two fingers (Metal1, Metal2)", INPUT_TAIL_MA / tail_ng, {"Metal1": 0.21, "Metal2": 0.21})
+    neg_fingers = NEGATIVE_UNITS * NEGATIVE_UNIT[2]
+    strap("negative-gm drain strip, two fingers (Metal1, Metal2)", NEGATIVE_TAIL_MA / neg_fingers,
+          {"Metal1": 0.21, "Metal2": neg.strip_width})
 
     # capacitor bank at the top edge, its rails meeting the ones drawn here
-    bank_y = neg_y + 8.7
+    bank_y = neg_y + neg_top + 2.7
     bank_cell = bank.draw_bank(layout)
     top.insert(pya.DCellInstArray(bank_cell.cell_index(), pya.DTrans(pya.DVector(0, bank_y))))
 
-    # tank rails down the axis on TopMetal2, each over a via farm at both pairs
+    # tank rails down the axis on TopMetal2, each over a via farm at both pairs, and the
+    # pairs' tank tracks doubled in Metal4 from the farm across to the other rail's farm
     paths = []
     for net in ("tankp", "tankn"):
         x = rail_x(net)
         x0, x1 = x - RAIL_WIDTH / 2 + 0.5, x + RAIL_WIDTH / 2 - 0.5
         rect("TopMetal2", x - RAIL_WIDTH / 2, gm.at(0, -0.8)[1], x + RAIL_WIDTH / 2, bank_y + 1.0)
-        for name, row, low, high in (("input pair", gm, -0.8, 8.7), ("negative-gm pair", neg, -1.0, 6.0)):
+        for name, row, low, high, current in (("input pair", gm, -0.8, gm_top, INPUT_TAIL_MA / 2),
+                                              ("negative-gm pair", neg, neg_low, neg_top, NEGATIVE_TAIL_MA / 2)):
             left, right = (row.at(end, 0)[0] for end in row.track_ends[net])
             y = row.track_y(net)
             half = row.tracks[net][1] / 2
             rect("Metal3", min(left, right, x0), y - half, max(left, right, x1), y + half)
+            double = (x1, -x1 - 0.3) if net == "tankp" else (-x0 + 0.3, x0)
+            rect("Metal4", double[0], y - half, double[1], y + half)
+            doubled = via("Metal3", double[0] + 0.2, y - half + 0.1, double[1] - 0.2, y + half - 0.1)
             y0, y1 = row.at(0, low)[1], row.at(0, high)[1]
-            counts = farm(x0, min(y0, y1), x1, max(y0, y1), (y - half, y + half))
+            band = (y - half, y + half) if row is neg else None
+            counts = farm(x0, min(y0, y1), x1, max(y0, y1), (y - half, y + half), band)
+            strap(f"{name} {net} track, farm to the far drains", current, {"Metal3": 2 * half, "Metal4": 2 * half})
+            via_array(f"{name} {net} track to its farm", current, {"Via3": counts["Via3"] + doubled})
             if net == "tankp":
                 # the track's current reaches the farm from both ends of the row
                 track = (max(left, right) - min(left, right) - (x1 - x0)) / 4 / (2 * half)
                 paths.append((f"bank edge to {name} (tankp)",
-                              {"TopMetal2": (bank_y - (y0 + y1) / 2) / RAIL_WIDTH, "Metal3": max(track, 0.0)},
+                              {"TopMetal2": (bank_y - (y0 + y1) / 2) / RAIL_WIDTH, "Metal3": max(track, 0.0) / 2},
                               counts))
 
     # ports of the bank: tank feeds on the rails' top ends, code bits out to the sides on Metal3
@@ -685,9 +1014,7 @@ def run():
         rect("Metal3", min(fx - 0.25, edge), y - 0.25, max(fx + 0.25, edge), y + 0.25)
         label("Metal3", net, edge - side * 0.5, y)
 
-    # bank's vss ring to the vss pin line
-    vss_x = array_right + 1.8
-    rect("Metal4", vss_x - 0.3, gm.track_y("vss"), vss_x + 0.3, bank_y + 0.5)
+    # bank's vss ring down to the vss plane
     place(stack("Metal1", "Metal4", 3, 1), pya.DTrans(pya.DVector(vss_x, bank_y + 0.4)))
 
     # tank paths: the bank's own, then the rails drawn here
@@ -713,9 +1040,13 @@ def run():
 
     bbox = top.dbbox()
     print(f"core area {bbox.width():.1f} um x {bbox.height():.1f} um = {bbox.area() / 1e6:.4f} mm^2")
+    over = report_straps()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
     print(f"wrote {out}")
+    if over:
+        print(f"{over} straps or via arrays over their limit")
+        sys.exit(1)
 
 
 if __name__ == "__main__":
