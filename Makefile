@@ -87,6 +87,7 @@ unit: netlist cosim check-generated
 
 test: unit core-extracted
 	signoff run signoff/cosqef_core.toml
+	signoff run signoff/cosqef_core_rc.toml
 	signoff run signoff/cosqef.toml
 	signoff run signoff/cosqef_crossings.toml
 

@@ -98,6 +98,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | configuration | what it judges |
 |---|---|
 | `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
+| `signoff/cosqef_core_rc.toml` | the drawn core's operating point at tt on its resistance-and-capacitance extraction, where each tail's current must stay within 2% of the schematic's and no piece of vss may rise 5 mV above the pin (own rows) |
 | `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples; the model against the transistors; the control logic's testbench and flow; four planted faults |
 | `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
 
