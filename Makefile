@@ -10,6 +10,47 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 COSIM := build/cosqef_ctrl_cosim.vvp
 PYTHON_EXE ?= python3
 PLOT_RUNS ?= $(addprefix build/signoff/cosqef.sim.,ac p1db reach)
+JOBS ?= 2
+
+# tools for each goal
+TOOLS_typical := xschem iverilog vvp verilator klayout ngspice signoff python3 $(PYTHON)
+TOOLS_all := $(TOOLS_typical)
+TOOLS_netlist := xschem
+TOOLS_cosim := iverilog
+TOOLS_check-generated := $(PYTHON)
+TOOLS_core-netlist := xschem
+TOOLS_core-extracted := xschem klayout signoff $(PYTHON)
+TOOLS_layout := klayout
+TOOLS_plot := klayout $(PYTHON_EXE)
+TOOLS_plots := $(PYTHON)
+TOOLS_records := $(TOOLS_typical)
+TOOLS_logic := iverilog vvp verilator $(PYTHON)
+TOOLS_flow := yosys openroad $(PYTHON)
+TOOLS_unit := xschem iverilog $(PYTHON)
+TOOLS_test := $(TOOLS_typical) yosys openroad
+KIT_GOALS := all typical netlist core-netlist core-extracted layout plot records flow unit test
+FLOW_GOALS := flow test
+
+# stop before the first step when the kit or a tool is missing
+# Without this check xschem runs with an empty rcfile path and fails far from the cause.
+GOALS := $(or $(MAKECMDGOALS),all)
+MISSING_TOOLS := $(strip $(foreach tool,$(sort $(foreach goal,$(GOALS),$(TOOLS_$(goal)))),$(if $(shell command -v $(tool) || true),,$(tool))))
+ifneq ($(filter $(KIT_GOALS),$(GOALS)),)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set, and it must name the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc),)
+$(error no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT))
+endif
+endif
+ifneq ($(filter $(FLOW_GOALS),$(GOALS)),)
+ifeq ($(wildcard $(FLOW_HOME)/Makefile),)
+$(error no OpenROAD-flow-scripts Makefile under FLOW_HOME=$(FLOW_HOME))
+endif
+endif
+ifneq ($(MISSING_TOOLS),)
+$(error missing tool: $(MISSING_TOOLS))
+endif
 
 .PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot plots records logic flow
 
@@ -57,15 +98,18 @@ plots:
 check-generated:
 	$(PYTHON) model/inductor.py --check
 
-# trim at typical and print the results
+# trim at typical and print every bench's rows
+# signoff sim exits 1 for a missed row as well as for a failed run, so typical.py reads
+# the table, the values and the run logs of each bench to tell them apart.
 typical: netlist cosim check-generated core-extracted
 	@for bench in $(BENCHES); do \
 	  echo "running $$bench at tt"; \
-	  signoff sim signoff/cosqef.toml $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1 || { cat build/typical_$$bench.log; exit 1; }; \
+	  signoff sim signoff/cosqef.toml $$bench --corner tt --samples 0 -j $(JOBS) > build/typical_$$bench.log 2>&1; \
+	  echo $$? > build/typical_$$bench.status; \
+	  $(PYTHON) benches/typical.py check $$bench 2> build/typical_$$bench.error || \
+	    { cat build/typical_$$bench.log build/typical_$$bench.error; exit 1; }; \
 	done
-	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-	@echo "|---|---|---|---|---|---|---|---|"
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/cosqef.sim.$$bench/spec/table.md; done
+	@$(PYTHON) benches/typical.py table $(BENCHES)
 
 # two-tone and adjacent-channel records on the model, written to doc/records.rst
 # A failed corner is written into the record, so the runs may fail without stopping make.

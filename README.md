@@ -103,7 +103,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf schematics, checks the generated files, trims the filter at typical and prints its figures |
+| `make` | netlists the leaf schematics, checks the generated files, extracts the drawn core, runs the nine benches at tt and prints all their rows in one table |
 | `make unit` | the unit tests |
 | `make layout` | draws the core's layout into build/gds/cosqef_core.gds and prints its area and tank paths |
 | `make core-extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers into build/cosqef_core_merged.spice |
@@ -112,7 +112,14 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | `make records` | the model bench at every corner, then the two-tone and adjacent-channel records into doc/records.rst |
 | `make plots` | the datasheet's plots from signoff's folders (`PLOT_RUNS=build/signoff/cosqef` after `signoff run`) |
 | `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
-| `.ci/run` | installs what the build uses and calls `make test` |
+| `.ci/run` | installs what the build uses, calls `make test` and then `make` |
+
+The table of `make` marks each missed row as a stretch row, as listed in `signoff/pending`
+or as not listed, and a missed row does not stop it. `make` fails with a message that names
+the bench when a simulation failed or when a bench left no table, values or run logs, and
+signoff's output for that bench is printed in full (it is kept in build/typical_BENCH.log).
+Before the first step, `make` also stops when `PDK_ROOT` is not set or a tool that the goal
+needs is missing.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which CI prints.
