@@ -11,7 +11,7 @@ COSIM := build/cosqef_ctrl_cosim.vvp
 PYTHON_EXE ?= python3
 PLOT_RUNS ?= $(addprefix build/signoff/cosqef.sim.,ac p1db reach)
 
-.PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot plots records logic flow
+.PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot plots records logic flow antenna density
 
 all: typical
 
@@ -38,12 +38,20 @@ build/cosqef_core.spice: spice/cosqef_core.spice $(CORE_LEAVES:%=build/xschem/%.
 # the core's netlist for simulation: Magic's extraction with parallel fingers merged
 core-extracted: layout core-netlist
 	signoff extract layout/extract.toml cosqef_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/cosqef_core.spice build/cosqef_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/cosqef_core.spice build/gds/cosqef_core.devices build/cosqef_core_merged.spice
 
 # drawn core, rebuilt every time because a planted fault patches its script
 layout:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds/cosqef_core.gds -r layout/core.py
+
+# the kit's antenna deck on the drawn core, which signoff's drawn checks leave out
+antenna: layout
+	$(PYTHON) layout/kit_deck.py antenna build/gds/cosqef_core.gds build/antenna
+
+# the kit's density deck on the drawn core, once; chip-level fill closes its misses
+density: layout
+	$(PYTHON) layout/kit_deck.py density build/gds/cosqef_core.gds build/density
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/cosqef_core.gds doc/cosqef_core_layout.png
@@ -86,6 +94,7 @@ unit: netlist cosim check-generated
 	$(PYTHON) -m pytest -v tests
 
 test: unit core-extracted
+	$(PYTHON) layout/kit_deck.py antenna build/gds/cosqef_core.gds build/antenna
 	signoff run signoff/cosqef_core.toml
 	signoff run signoff/cosqef.toml
 	signoff run signoff/cosqef_crossings.toml

@@ -75,30 +75,74 @@ Simulated netlist
 -----------------
 
 ``make core-extracted`` has ``signoff extract`` write Magic's flat netlist of the drawn
-core (from ``layout/extract.toml``, which names the cell and nothing else) and
-then runs ``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of
-its own: 765 active fingers and 272 dummies whose four terminals are all on one net. The
-script merges the fingers that share model, length, gate, bulk and both channel nets into
-one device with ``ng`` fingers and the summed w, as, ad, ps and pd, as the schematic draws
-them and as the kit's MOS wrapper expects of an extractor, and drops the tied dummies, as
-LVS does. Every parasitic capacitor, MIM capacitor and resistor line is copied unchanged.
-The result, ``build/cosqef_core_merged.spice``, holds 35 MOS devices, and is the
-``extracted`` netlist of the core in all three configurations; signoff's pex check matches
-it against the schematic and against Magic's capacitance.
+core (from ``layout/extract.toml``, which names the cell and nothing else) and then runs
+``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of its own,
+1037 in all, and its netlist does not say which PCell a finger came from. ``make layout``
+therefore also writes ``build/gds/cosqef_core.devices``, one line for each of the 130 MOS
+PCells that ``core.py`` and ``bank.py`` place, with its kind, w, l, ng, drain, gate and
+source nets and its drawn source and drain areas and perimeters. A strip of diffusion
+that two PCells share is counted half to each, as Magic counts it.
 
-Merging changes the simulated core in one known way. A 32 um, 8-finger nmos at 0.5 V on
-its gate and 0.6 V on its drain reads 118 fF at its gate and 45 fF at its drain at
-2.44 GHz as one 8-finger device, and 129 fF and 51 fF as eight 1-finger devices with the
-same total junction areas (ngspice AC on the kit's typical models, a throwaway deck). Which of
-the model's terms makes the difference was not traced. The bank was re-centred on the
-merged netlist: with the fixed capacitors at 32.45 um and the unit at 10.55 um (centred on
-the per-finger netlist) typical trimmed at f = 8 (7.84); the fixed capacitors are now
-32.75 um and the unit 10.35 um, so typical trims at 7 (7.27), the slow corners at 2 and
-the fast at 14 (doc/corners.rst).
+The script merges the fingers of each PCell into one device with the PCell's ng and the
+summed w, as, ad, ps and pd, as the kit's MOS wrapper expects of an extractor. Fingers of
+PCells with the same model, length, finger width, gate and channel nets are in parallel and
+cannot be told apart in the flat netlist, so they are pooled and shared out among those
+PCells by their ng. The 13 base units of the Q DAC, for example, become 13 devices of
+ng = 8, as in ``xschem/cosqef_q_dac.sch``. Net names of the layout scripts are mapped onto
+the extraction's, in which a net inside a block carries the block's instance name
+(``base`` becomes ``xdac_base``). Dummies whose four terminals are on one net are dropped,
+as LVS does. Every parasitic capacitor, MIM capacitor and resistor line is copied unchanged.
+The result, ``build/cosqef_core_merged.spice``, holds 96 MOS devices (130 PCells less 34
+tied dummies) and is the ``extracted`` netlist of the core in all three configurations.
+signoff's pex check matches it against the schematic and against Magic's capacitance.
+
+The script stops with an error on a finger that fits no PCell, a PCell that gets more or
+fewer fingers than its ng, a net that maps onto no extracted net or onto several, and a
+device list that is garbled or lacks its closing count line. It also stops when a node's
+diffusion area or perimeter in the merged netlist differs from the drawn by more than 1 %.
+
+Merging to the PCell's ng is what the kit's models were calibrated for. The kit's model
+library (SG13G2_dev, Model Parameters, Low Voltage MOS Transistors) sets the outer fringe
+capacitance as cfrw = 2e-16/ng for the nmos (1e-16/ng for the pmos), so a device written as
+ng fingers of ng = 1 carries ng times the fringe of the same device written with ng
+fingers. A 32 um, 8-finger nmos at 0.5 V on its gate and 0.6 V on its drain reads 118 fF at
+its gate and 45 fF at its drain at 2.44 GHz as one 8-finger device, and 129 fF and 51 fF
+as eight 1-finger devices with the same total junction areas (ngspice AC on the kit's
+typical models, a throwaway deck). Merging further than one PCell, as the first version of
+the script did (the base units became one device of ng = 104), removes fringe that the
+drawn PCells have.
+
+The pairs' end dummies are kept, because their terminals are on the pair's common net
+(``xgm_common``, ``tail``) and their bulk on vss. On such a device Magic writes the node's
+whole Metal1 area and perimeter as the junction of one terminal and 0 for the other, for
+example 52.7 um^2 and 512 um on ``xgm_common``. The script gives each of these dummies its
+drawn diffusion from the device list instead. The metal's capacitance to the substrate is
+already among the extraction's capacitors, so it is not counted a second time as junction.
+
+==============  ======================  ======================  ====================
+node            Magic's fingers         merged netlist          drawn
+==============  ======================  ======================  ====================
+``xgm_common``  141.4 um^2, 1006 um     93.0 um^2, 519 um       93.0 um^2, 519 um
+``tail``        189.9 um^2, 1388 um     123.2 um^2, 714 um      123.2 um^2, 714 um
+==============  ======================  ======================  ====================
+
+On the 29 nodes with diffusion the merged netlist and the drawn agree within 0.01 %
+(``make core-extracted``, 2026-12-23). On the same layout, typical trims at f = 7 (7.08)
+with f0 at 2441.6 MHz and loaded Q at 29.6 on this netlist, against 7.27, 2445.5 MHz and
+29.96 on the netlist merged across PCells (``signoff sim signoff/cosqef.toml ac --corner tt
+--samples 0``, extracted core, 2026-12-23). The other corners and benches were not run
+again on it.
+
+The bank was centred on the netlist merged across PCells: with the fixed capacitors at
+32.45 um and the unit at 10.55 um (centred on the per-finger netlist) typical trimmed at
+f = 8 (7.84); the fixed capacitors are now 32.75 um and the unit 10.35 um, so typical trimmed
+at 7 (7.27), the slow corners at 2 and the fast at 14 (doc/corners.rst).
 
 On the per-finger netlist one ac run at typical took 46 s, a stability run 10 to 12
-minutes and a p1db run over 30 minutes; on the merged one they take 7 s, 45 s and 100 s
-(``signoff sim ... --corner tt --samples 0``, one ngspice thread each, 2026-12-23).
+minutes and a p1db run over 30 minutes; on the netlist merged across PCells they took 7 s,
+45 s and 100 s (``signoff sim ... --corner tt --samples 0``, one ngspice thread each,
+2026-12-23).
+On the netlist merged by PCell the ac run takes 8 s (the same command, 2026-12-23).
 
 Sign-off
 --------
@@ -111,3 +155,36 @@ the five corners (merged extraction, ``signoff run signoff/cosqef_core.toml`` on
 2026-12-23, SIGNOFF PASS). The planted fault
 ``negative_gm_uncrossed`` wires the negative-gm pair's gates to its own drains and is
 caught by LVS.
+
+Antenna and density
+-------------------
+
+signoff's drawn checks leave antennas out, so ``make antenna`` runs the kit's KLayout
+antenna deck on ``build/gds/cosqef_core.gds`` on one thread and prints the number of
+violations. It fails on any violation and on a report that is missing, names another cell
+or cannot be read, because KLayout exits 0 even when a deck stops. ``make test`` runs it.
+The core has no antenna violation over the deck's 31 rules (``make antenna``, 2026-12-23).
+A throwaway cell with a 100 um Metal1 plate on one 0.13 um gate gave 7 violations through
+the same script.
+
+``make density`` runs the kit's density deck once and prints each layer's density against
+its limits. The core is a block that is filled at chip level, so its own figures miss:
+
+===========  ========  ============
+layer        density   limits
+===========  ========  ============
+Activ        19.51 %   35 % to 55 %
+GatPoly      10.93 %   at least 15 %
+Metal1       7.62 %    35 % to 60 %
+Metal2       6.24 %    35 % to 60 %
+Metal3       8.47 %    35 % to 60 %
+Metal4       4.98 %    35 % to 60 %
+Metal5       26.24 %   35 % to 60 %
+TopMetal1    19.24 %   25 % to 70 %
+TopMetal2    29.13 %   25 % to 70 %
+===========  ========  ============
+
+These come from ``make density`` on 2026-12-23. The misses are listed in
+``signoff/pending``. The kit's fill scripts leave out each layer's nofill purpose (23),
+for example Metal3 on 30/23, and TRANS (26/0) on every layer, and NoMetFiller (160/0) on
+Metal1 to TopMetal2.

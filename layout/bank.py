@@ -2,6 +2,8 @@
 
 import pya
 
+import devices
+
 # Sizes follow the schematic. The fixed capacitor is re-centred after extraction.
 FIXED_SIDE = 32.75
 UNIT_SIDE = 10.35
@@ -158,6 +160,8 @@ def draw_bank(layout):
     for bit, y_dev, height in column:
         device = switches[bit]
         trans = place(device, half_finger, y_dev, rotation=90)
+        devices.record(cell, device, trans, "nmos", SWITCH_UNIT_W * 2 ** bit, SWITCH_L,
+                       SWITCH_UNIT_NG * 2 ** bit, f"sn{bit}", f"f{bit}", f"sp{bit}")
         stripes = sorted(
             (box for box in device_boxes(device, "Metal1", trans).each()
              if box.bbox().width() * dbu > finger - 0.01),

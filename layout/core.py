@@ -7,6 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bank  # noqa: E402
+import devices  # noqa: E402
 
 # Slope stage and Q DAC, from xschem/cosqef_q_dac.sch (um)
 # name, w, l, ng, drain, gate, source
@@ -194,7 +195,7 @@ class Row:
         else:
             x = self.cursor + (gap if self.devices or self.resistors else 0.0)
             self.chain += 1
-        self.devices.append((kind, w, l, ng, x))
+        self.devices.append((kind, w, l, ng, x, drain, gate, source))
         nets = [source if k % 2 == 0 else drain for k in range(ng + 1)]
         for k, net in enumerate(nets):
             if not (shared and k == 0):
@@ -243,8 +244,11 @@ class Row:
     def draw(self, x, y, mirror=False):
         self.trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
         t = self.trans
-        for kind, w, l, ng, dx in self.devices:
-            place(mos(kind, w, l, ng), t * pya.DTrans(pya.DVector(dx, 0)))
+        for kind, w, l, ng, dx, *nets in self.devices:
+            cell = mos(kind, w, l, ng)
+            trans = t * pya.DTrans(pya.DVector(dx, 0))
+            place(cell, trans)
+            devices.record(top, cell, trans, kind, w, l, ng, *nets)
         for w, l, rx, ry in self.resistors:
             cell = pcell("rppd", w=um(w), l=um(l), b="0")
             place(cell, t * pya.DTrans(pya.DTrans.R270, pya.DVector(rx, ry + w / 2)))
@@ -716,6 +720,7 @@ def run():
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout.write(out)
     print(f"wrote {out}")
+    devices.write(layout, os.path.splitext(out)[0] + ".devices")
 
 
 if __name__ == "__main__":

@@ -106,7 +106,9 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | `make` | netlists the leaf schematics, checks the generated files, trims the filter at typical and prints its figures |
 | `make unit` | the unit tests |
 | `make layout` | draws the core's layout into build/gds/cosqef_core.gds and prints its area and tank paths |
-| `make core-extracted` | extracts the drawn core with `signoff extract` and merges its parallel fingers into build/cosqef_core_merged.spice |
+| `make core-extracted` | extracts the drawn core with `signoff extract` and merges the fingers of each PCell into build/cosqef_core_merged.spice |
+| `make antenna` | the kit's antenna deck on the drawn core; fails on any violation |
+| `make density` | the kit's density deck on the drawn core, each layer against its limits |
 | `make logic` | the control logic's testbench and reset test in Icarus and Verilator |
 | `make flow` | the control logic through the OpenROAD flow, with its slack and violations |
 | `make records` | the model bench at every corner, then the two-tone and adjacent-channel records into doc/records.rst |
@@ -127,7 +129,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | model/ | inductor equations, the real-number model with its testbenches, its parameter extraction and its bench, and the records |
 | rtl/, tb/ | the serial trim register, its d_cosim wrapper, and its testbench and reset test |
 | flow/ | the trim register's OpenROAD flow configuration and script |
-| layout/ | the core's layout script (`core.py`, with the capacitor bank in `bank.py`), its plot script, and the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`) |
+| layout/ | the core's layout script (`core.py`, with the capacitor bank in `bank.py` and the list of placed PCells in `devices.py`), its plot script, the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`), and the runner of the kit's antenna and density decks (`kit_deck.py`) |
 | signoff/ | sign-off configurations, copies of the limits, pending list |
 | tests/ | unit tests and their inputs |
 | doc/ | datasheet, records, design review, design notes and failures, plots and their script |
