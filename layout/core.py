@@ -13,9 +13,10 @@ import devices  # noqa: E402
 # Slope stage and Q DAC, from xschem/cosqef_q_dac.sch (um)
 # name, w, l, ng, drain, gate, source
 SLOPE_NMOS = [
-    ("MA", 1, 0.3, 1, "sinka", "nbias", "vss"),
+    ("M1", 2, 0.3, 1, "nbias", "nbias", "vss_bias"),
+    ("MA", 1, 0.3, 1, "sinka", "nbias", "vss_bias"),
     ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
-    ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss"),
+    ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss_bias"),
     ("MCC", 2, 0.3, 1, "z", "iref", "sinkc"),
     ("MD", 4, 0.5, 1, "ndac", "ndac", "vss"),
 ]
@@ -52,7 +53,6 @@ INPUT_UNIT = (16, 0.13, 2)      # M1 and M2 are 8 units each
 INPUT_UNITS = 8
 INPUT_TAIL = (88, 0.3, 11)      # M3 in two halves beside the pair
 GATE_BIAS = (1, 0.3, 1)         # M4
-NBIAS_DIODE = (2, 0.3, 1)       # the slope stage's M1, beside the tail it mirrors
 # name, w, l, nets from left to right as drawn
 INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 19, "gatebias", "inp"), "R3": (0.5, 19, "inn", "gatebias")}
 NEGATIVE_UNIT = (10, 0.13, 4)   # M1 and M2 are 4 units each
@@ -81,6 +81,8 @@ LAYERS = {
     "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }
 ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
+# vss_bias is the slope stage's own ground, a piece of vss joined to it at the input tail
+ALIAS = {"vss_bias": "vss"}
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 # Typical sheet resistance (mOhm per square) and resistance per via (Ohm), from the
@@ -189,9 +191,10 @@ class Row:
     joined by a Metal1 line doubled in Metal2.
     """
 
-    def __init__(self, sides=None, riser_left=False, riser_offset=0.55, up=(), strip_width=0.21):
+    def __init__(self, sides=None, riser_left=False, riser_offset=0.55, up=(), strip_width=0.21, up_band=None):
         self.sides = sides or {}
         self.up = set(up)
+        self.up_band = up_band
         self.strip_width = strip_width
         self.rises = {}
         self.rise_points = []
@@ -275,7 +278,7 @@ class Row:
             cell = mos(kind, w, l, ng)
             trans = t * pya.DTrans(pya.DVector(dx, 0))
             place(cell, trans)
-            devices.record(top, cell, trans, kind, w, l, ng, *nets)
+            devices.record(top, cell, trans, kind, w, l, ng, *(ALIAS.get(net, net) for net in nets))
         for w, l, rx, ry in self.resistors:
             cell = pcell("rppd", w=um(w), l=um(l), b="0")
             place(cell, t * pya.DTrans(pya.DTrans.R270, pya.DVector(rx, ry + w / 2)))
@@ -418,7 +421,10 @@ class Row:
     def rise(self, sx, net, finger):
         """Stack a source strip up to Metal5, on its track or straight over the active."""
         t = self.trans
-        if net in self.tracks:
+        if self.up_band:
+            y0, y1 = self.up_band[0], min(self.up_band[1], finger - 0.1)
+            levels = ("Metal2", "Metal3", "Metal4")
+        elif net in self.tracks:
             ty, tw = self.tracks[net]
             y0, y1 = ty - tw / 2 + 0.06, ty + tw / 2 - 0.06
             levels = ("Metal3", "Metal4")
@@ -777,13 +783,13 @@ def run():
         switch_rows.append(row)
 
     # reference devices right of the array, below its first channel
-    smalls = Row(up=("vss",))
+    smalls = Row()
     for name, w, l, ng, drain, gate, source in SLOPE_NMOS:
         smalls.device("nmos", w, l, ng, drain, gate, source)
     for name, w, l, first_net, second_net in SLOPE_RPPD:
         if "s" not in (first_net, second_net):
             smalls.resistor(w, l, first_net, second_net, 0.6)
-    for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "ndac", "vss"]):
+    for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "ndac", "vss_bias", "vss"]):
         smalls.track(net, 0.4 + index * 0.62, 0.4)
     smalls.tap(-1.4)
     low, high = smalls.span()
@@ -802,10 +808,10 @@ def run():
         lambda r: r.resistor(*INPUT_RPPD["R3"], 4.0),
         lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "vss", "nbias", "common"),
         lambda r: r.device("nmos", *GATE_BIAS, "gatebias", "nbias", "vss"),
-        lambda r: r.device("nmos", *NBIAS_DIODE, "nbias", "nbias", "vss"),
     ]
     gm, centre = pair_row(INPUT_UNIT, INPUT_UNITS, ("tankn", "inp", "common"), ("tankp", "inn", "common"),
-                          gm_tracks, {"inp": "top", "inn": "bottom", "common": "bottom"}, left, right, up=("vss",))
+                          gm_tracks, {"inp": "top", "inn": "bottom", "common": "bottom"}, left, right,
+                          up=("vss",), up_band=(0.1, 3.0))
     gm.tap(-1.4)
     gm_y = bases[3] + unit_finger + 1.0 + 3.3
     gm.draw(-centre, gm_y)
@@ -858,14 +864,48 @@ def run():
             link(net, x, [row], bottom=0.0, width=0.3)
             keepout.append((x - 0.15, x + 0.15))
             label("Metal4", net, x, 0.3)
-    vss_x = array_right + 0.9 + len(right_links) * 0.9
-    keepout.append((vss_x - 0.3, vss_x + 0.3))
+    kelvin = (array_right + 0.6 + len(right_links) * 0.9, array_right + 2.2 + len(right_links) * 0.9)
+    vss_x = kelvin[1] + 1.6
+    keepout += [kelvin, (vss_x - 0.3, vss_x + 0.3)]
 
     # vss plane in Metal5 over the array, the smalls and the bottom edge, with ears up to the
     # input tail's halves; every unit's sources rise to it straight from their strips
     keepout = merged(keepout)
-    for row in (pmos, smalls, gm):
+    for row in (pmos, gm):
         row.rise_all(keepout)
+
+    # each tail half's sources rise below the common track and through a plate on the vss track
+    vss_y = gm.track_y("vss")
+    vss_half = gm.tracks["vss"][1] / 2
+    halves = []
+    tail_cuts = {"Via3": 0, "Via4": 0}
+    for kind, w, l, ng, dx, *nets in gm.devices:
+        if w == tail_w:
+            x0, x1 = interval(gm, dx, dx + ng * (l + 0.38) + 0.3)
+            rect("Metal4", x0, vss_y - vss_half, x1, vss_y + vss_half)
+            for lower in ("Metal3", "Metal4"):
+                tail_cuts[VIA_ABOVE[lower]] = via(lower, x0 + 0.1, vss_y - vss_half + 0.06, x1 - 0.1, vss_y + vss_half - 0.06)
+            halves.append((x0, x1))
+    # The diode M1 and its mirrors MA and MC take their ground from the right tail half's vss
+    # track over their own Metal4 line, so that nbias holds the tail's current; MD's source
+    # rises to the plane beside the array it mirrors.
+    small_y = smalls.track_y("vss")
+    small_half = smalls.tracks["vss"][1] / 2
+    x0, x1 = interval(smalls, *smalls.track_ends["vss"])
+    rect("Metal4", x0, small_y - small_half, x1, small_y + small_half)
+    for lower in ("Metal3", "Metal4"):
+        via(lower, x0 + 0.1, small_y - small_half + 0.06, x1 - 0.1, small_y + small_half - 0.06)
+    bias_y = smalls.track_y("vss_bias")
+    bias_half = smalls.tracks["vss_bias"][1] / 2
+    x0, _ = interval(smalls, *smalls.track_ends["vss_bias"])
+    rect("Metal3", kelvin[0], bias_y - bias_half, x0 + 0.3, bias_y + bias_half)
+    via("Metal3", kelvin[0] + 0.1, bias_y - bias_half + 0.06, kelvin[1] - 0.1, bias_y + bias_half - 0.06)
+    _, x1 = interval(gm, *gm.track_ends["vss"])
+    rect("Metal3", x1 - 0.3, vss_y - vss_half, kelvin[1], vss_y + vss_half)
+    via("Metal3", kelvin[0] + 0.1, vss_y - vss_half + 0.06, kelvin[1] - 0.1, vss_y + vss_half - 0.06)
+    rect("Metal4", kelvin[0], bias_y - bias_half, kelvin[1], vss_y + vss_half)
+    strap("slope stage's ground line from the input tail (Metal4)", BIAS_MA, {"Metal4": kelvin[1] - kelvin[0]})
+
     plane_left = array_left - 0.4
     plane_right = max(smalls.at(smalls.span()[1], 0)[0], vss_x) + 1.0
     bar = array_top - 2.5
@@ -874,21 +914,23 @@ def run():
     for x0, x1 in zip(edges[0::2], edges[1::2]):
         rect("Metal5", x0, 0.0, x1, array_top)
     rect("Metal5", plane_left, bar, plane_right, array_top)
+    rect("Metal5", plane_left, 0.0, plane_right, 2.0)
     ears = []
-    for side in (-1, 1):
-        xs = [x for x in gm.risen if x * side > 0]
+    for x0, x1 in halves:
+        xs = [x for x in gm.risen if x * x0 > 0] + [x0, x1]
         x0, x1 = min(xs) - 0.6, max(xs) + 0.6
-        rect("Metal5", x0, array_top - 1.0, x1, gm.track_y("vss") + gm.tracks["vss"][1] / 2)
+        rect("Metal5", x0, array_top - 1.0, x1, vss_y + vss_half)
         ears.append((x0, x1))
     rect("Metal4", vss_x - 0.3, array_top - 8.0, vss_x + 0.3, neg_y + neg_top + 3.3)
     cuts("Via4", vss_x - 0.2, array_top - 7.8, vss_x + 0.2, array_top - 1.5)
+
     for x in (plane_left + 12.0, (plane_left + plane_right) / 2, plane_right - 12.0):
         label("Metal5", "vss", x, 0.3)
     unit_rises = sum(row.rises.get("Via4", 0) for row in rows)
-    tail_rises = gm.rises
+    tail_rises = tail_cuts
     strap("input tail, each half to the vss plane (Metal5 ear)", INPUT_TAIL_MA / 2, {"Metal5": ears[0][1] - ears[0][0]})
     via_array("input tail, each half's vss track to its ear", INPUT_TAIL_MA / 2,
-              {name: count // 2 for name, count in tail_rises.items()})
+              tail_rises)
     via_array("DAC unit sources to the vss plane", DAC_BASE_UNITS * UNIT_MA + sum(DAC_BITS) * UNIT_MA,
               {"Via2": sum(row.rises["Via2"] for row in rows), "Via3": sum(row.rises["Via3"] for row in rows),
                "Via4": unit_rises})
