@@ -81,6 +81,8 @@ LAYERS = {
     "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }
 ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
+# layers whose fill the kit's fill scripts leave out under their purpose 23 (nofill)
+NOFILL = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 # vss_bias is the slope stage's own ground, a piece of vss joined to it at the input tail
 ALIAS = {"vss_bias": "vss"}
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -636,17 +638,17 @@ def slit_places(x0, x1, y_top, pitch=27.0):
         if box.bottom < y_top and box.right > x0 and box.left < x1:
             busy.append((box.left - 0.005 - SLIT / 2, box.right + 0.005 + SLIT / 2))
     busy = merged(busy)
+    # search back from each target, so that no strip grows wider than pitch
     places = []
-    target = x0 + pitch
-    while target < x1 - 3.0:
-        for step in range(2001):
-            x = round((target + (step // 2 + 1) * 0.005 * (1 if step % 2 else -1)) / 0.005) * 0.005
-            if not any(low < x < high for low, high in busy):
-                places.append(x)
-                break
-        else:
-            raise RuntimeError(f"no room for a Metal5 slit near x = {target:.2f}")
-        target = places[-1] + pitch
+    previous = x0
+    while previous + pitch < x1 - 3.0:
+        x = round((previous + pitch) / 0.005) * 0.005
+        while any(low < x < high for low, high in busy):
+            x = round((x - 0.005) / 0.005) * 0.005
+            if x < previous + 2.0:
+                raise RuntimeError(f"no room for a Metal5 slit between x = {previous:.2f} and {previous + pitch:.2f}")
+        places.append(x)
+        previous = x
     return places
 
 
@@ -1059,6 +1061,18 @@ def run():
         edge = side * CORE_HALF
         rect("Metal3", min(fx - 0.25, edge), y - 0.25, max(fx + 0.25, edge), y + 0.25)
         label("Metal3", net, edge - side * 0.5, y)
+
+    # fill exclusion over the bank, the tank rails and both pairs, so that chip-level fill
+    # lands nowhere that the extraction has not seen
+    pair_x = max(abs(x) for row in (gm, neg) for x in interval(row, *row.track_ends["tankp"]))
+    bank_box = bank_cell.dbbox().moved(pya.DVector(0, bank_y))
+    covered = [bank_box,
+               pya.DBox(-RAIL_GAP / 2 - RAIL_WIDTH - 0.5, gm.at(0, -1.4)[1], RAIL_GAP / 2 + RAIL_WIDTH + 0.5, bank_y),
+               pya.DBox(-pair_x - 1.0, gm.at(0, -1.4)[1], pair_x + 1.0, gm.at(0, gm_top)[1]),
+               pya.DBox(-jog[1] - 0.5, neg.at(0, neg_low)[1], jog[1] + 0.5, neg.at(0, neg_top)[1])]
+    for name in NOFILL:
+        for box in covered:
+            top.shapes(layer(name, 23)).insert(box)
 
     # bank's vss ring down to the vss plane
     place(stack("Metal1", "Metal4", 3, 1), pya.DTrans(pya.DVector(vss_x, bank_y + 0.4)))
