@@ -13,7 +13,7 @@ import devices  # noqa: E402
 # Slope stage and Q DAC, from xschem/cosqef_q_dac.sch (um)
 # name, w, l, ng, drain, gate, source
 SLOPE_NMOS = [
-    ("M1", 2, 0.3, 1, "nbias", "nbias", "vss_bias"),
+    ("M1", 2, 0.3, 2, "nbias", "nbias", "vss_bias"),
     ("MA", 1, 0.3, 1, "sinka", "nbias", "vss_bias"),
     ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
     ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss_bias"),
@@ -614,6 +614,7 @@ def report_straps():
 
 
 SLIT = 0.22
+SLIT_WIDE = 0.6
 
 
 def merged(intervals):
@@ -627,27 +628,36 @@ def merged(intervals):
     return out
 
 
-def slit_places(x0, x1, y_top, pitch=27.0):
-    """Slit positions in a Metal5 plate, about pitch apart and clear of every Via4 below y_top.
+def slit_places(x0, x1, y_top, busy=(), pitch=27.0):
+    """Slits (centre, width) in a Metal5 plate, about pitch apart and clear of every Via4 below y_top.
 
-    The kit asks for a slit in Metal5 wider than 30 um, so the vss plane is cut into strips
-    that join above y_top."""
-    busy = []
+    The kit asks for a slit in Metal5 wider than 30 um, so the vss plane is cut into strips.
+    A slit is 0.6 um wide, as wide metal needs, unless only a narrower one fits between the
+    unit devices' stacks."""
+    cuts_x = list(busy)
     for shape in top.shapes(layer("Via4")).each():
         box = shape.dbbox()
         if box.bottom < y_top and box.right > x0 and box.left < x1:
-            busy.append((box.left - 0.005 - SLIT / 2, box.right + 0.005 + SLIT / 2))
-    busy = merged(busy)
+            cuts_x.append((box.left - 0.005, box.right + 0.005))
+    cuts_x = merged(cuts_x)
+
+    def clear(x, width):
+        return not any(low - width / 2 < x < high + width / 2 for low, high in cuts_x)
+
     # search back from each target, so that no strip grows wider than pitch
     places = []
     previous = x0
     while previous + pitch < x1 - 3.0:
-        x = round((previous + pitch) / 0.005) * 0.005
-        while any(low < x < high for low, high in busy):
-            x = round((x - 0.005) / 0.005) * 0.005
-            if x < previous + 2.0:
-                raise RuntimeError(f"no room for a Metal5 slit between x = {previous:.2f} and {previous + pitch:.2f}")
-        places.append(x)
+        target = round((previous + pitch) / 0.005) * 0.005
+        for width in (SLIT_WIDE, SLIT):
+            x = target
+            while not clear(x, width) and x > previous + 2.0:
+                x = round((x - 0.005) / 0.005) * 0.005
+            if clear(x, width):
+                break
+        else:
+            raise RuntimeError(f"no room for a Metal5 slit between x = {previous:.2f} and {target:.2f}")
+        places.append((x, width))
         previous = x
     return places
 
@@ -910,13 +920,6 @@ def run():
 
     plane_left = array_left - 0.4
     plane_right = max(smalls.at(smalls.span()[1], 0)[0], vss_x) + 1.0
-    bar = array_top - 2.5
-    slits = slit_places(plane_left, plane_right, bar)
-    edges = [plane_left] + [x for slit in slits for x in (slit - SLIT / 2, slit + SLIT / 2)] + [plane_right]
-    for x0, x1 in zip(edges[0::2], edges[1::2]):
-        rect("Metal5", x0, 0.0, x1, array_top)
-    rect("Metal5", plane_left, bar, plane_right, array_top)
-    rect("Metal5", plane_left, 0.0, plane_right, 2.0)
     ears = []
     for x0, x1 in halves:
         xs = [x for x in gm.risen if x * x0 > 0] + [x0, x1]
@@ -925,6 +928,15 @@ def run():
         ears.append((x0, x1))
     rect("Metal4", vss_x - 0.3, array_top - 8.0, vss_x + 0.3, neg_y + neg_top + 3.3)
     cuts("Via4", vss_x - 0.2, array_top - 7.8, vss_x + 0.2, array_top - 1.5)
+
+    # The strips join along the bottom edge, where the pins are; a slit closed at both ends
+    # would be a hole, which the wide-metal space rule reads as a 0.22 um gap.
+    bar = 2.0
+    slits = slit_places(plane_left, plane_right, array_top + 0.1, [(x0 - 0.4, x1 + 0.4) for x0, x1 in ears])
+    edges = [plane_left] + [x for slit, width in slits for x in (slit - width / 2, slit + width / 2)] + [plane_right]
+    for x0, x1 in zip(edges[0::2], edges[1::2]):
+        rect("Metal5", x0, 0.0, x1, array_top)
+    rect("Metal5", plane_left, 0.0, plane_right, bar)
 
     for x in (plane_left + 12.0, (plane_left + plane_right) / 2, plane_right - 12.0):
         label("Metal5", "vss", x, 0.3)
