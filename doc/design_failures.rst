@@ -320,3 +320,121 @@ sixteen), which no corner's trim reaches. The model bench then measures every ro
 every corner, and the DAC row reads -1464 to -1003 uS against its 25 uS floor
 (``signoff sim signoff/cosqef.toml model --samples 0 -j 5`` on a patched copy,
 2026-12-23).
+
+Core rails drawn at minimum width
+---------------------------------
+
+The core's DC links were 0.6 um Metal4 lines, and all of its ground current left through
+one 0.6 um line to a single vss pin. The capacitance-only extraction treats these rails as
+ideal, so nothing showed the loss. On the resistance-and-capacitance extraction at tt, with
+f = 7, q = 5 and the tank at vdd, vss rose 85.3 mV inside the core, the input tail fell
+from 5.43 to 3.95 mA (-27.2 %) and the negative-gm tail from 4.67 to 3.34 mA (-28.5 %). At
+the other corners the losses were -21 to -36 % and the rise 67 to 118 mV. The links
+carried about 7.8 mA/um (tail) and 17 mA/um (vss). Every DC path is now drawn for its
+current at no more than 1.5 mA/um, and signoff/cosqef_core_rc.toml judges the result.
+These figures come from ``signoff run signoff/cosqef_core_rc.toml`` and ``signoff sim
+signoff/cosqef_core_rc.toml bias --corner C --samples 0`` on the landed layout
+(2026-12-23, extracted layout against schematic).
+
+Negative-gm tail strap under the pair's gate line
+-------------------------------------------------
+
+The redrawn negative-gm row first took its tail track below the pair, so that a Metal3 to
+Metal5 strap could leave it to the left. The source strips then crossed the Metal2 line of
+the tankp gates below the active, and LVS found eight tail terminals on tankp. The tail
+track is back over the active, doubled in Metal4 (the via farms' Metal4 now covers only the
+tank tracks' band), and it leaves at both ends of the pair, beyond the rails, down to the
+strap in the gap between the pairs. Each end carries half the tail.
+
+Lumped source leads in the resistance extraction
+------------------------------------------------
+
+With the input tail's sources rising to the vss plane through one via plate on its vss
+track, the extraction read the tail sources 4.4 mV above the pin and the input tail 2 %
+low. Magic joins each 8 um source strip to its device at one point, so a strip's whole
+Metal1 and contact resistance (about 6 Ohm) carries its 0.45 mA, where the drawn strip
+feeds its current in along its length. The tail halves' source strips now also rise to
+the plane straight from the active, below the common track, and the largest rise is
+3.5 mV. The figures come from ``signoff run signoff/cosqef_core_rc.toml`` runs of
+2026-12-23 on the intermediate layouts.
+
+Slope stage grounded away from its diode
+----------------------------------------
+
+The nbias diode M1 was first moved beside the input tail it mirrors, with MA and MC, its
+other mirrors in the slope stage, left on the vss plane. nbias then stood 3.5 mV above the
+schematic's, MA and MC carried more, and the slope stage, whose output goes as
+I(MA) I(MC) / I(MPB), lifted ndac by 8 mV and the negative-gm tail by 5.6 %. M1, MA and MC
+now sit together and take their ground from the right tail half's vss track over their own
+Metal4 line, and MD's source rises to the plane beside the array. The tails now read
+-0.34 % and +1.77 % (``signoff run signoff/cosqef_core_rc.toml``, 2026-12-23). Drawing M1 as
+two 1 um fingers, so that each of its source leads carries what MA's and MC's carry, brought
+the negative-gm tail to +1.3 %, but it also moved every nbias mirror's ratio by 6 % (the
+input tail to 5.75 mA on the schematic), so M1 keeps its one 2 um finger.
+
+Slits closed at both ends
+-------------------------
+
+The vss plane is over 30 um wide, so it is cut into strips, and the strips were first
+joined at both their ends. Each slit was then a hole in one polygon, and the kit's rule for
+wide Metal5 (0.6 um between lines wider than 5 um) read a 0.22 um slit beside the
+reference row as a space. The strips now join only along the bottom edge, where the pins
+are, and a slit is 0.6 um wide wherever no unit's via stack is in the way.
+
+Activ fill exclusion read as diffusion
+--------------------------------------
+
+The kit's fill exclusion was first drawn on Activ (1/23) as on every other layer. signoff's
+LVS, which reads the GDS through Magic, then found 178 nmos and 3 rppd where the schematic
+has 28 and 13, with the ports shorted through the bank's region. The exclusion on GatPoly
+and Metal1 to TopMetal2 leaves LVS clean, so Activ's is left off and listed in
+signoff/pending.
+
+Finger merge across PCells
+--------------------------
+
+The first merge joined every finger on the same model, length and nets, so the 13 base
+units became one device of ng = 104 and bit 4 one of ng = 128. The kit scales the outer
+fringe as cfrw = 2e-16/ng, so this removed fringe that the drawn PCells have. The layout
+scripts now list their PCells and the merge keeps each one at its own ng. On the landed
+layout f0 at tt moved from 2445.5 to 2441.6 MHz (``signoff sim signoff/cosqef.toml ac
+--corner tt --samples 0``, 2026-12-23).
+
+Lumped dummy junctions
+----------------------
+
+On a device whose terminals share one net, Magic wrote the node's whole Metal1 area and
+perimeter (52.7 um^2 and 512 um on xgm_common, 69.3 um^2 and 690 um on tail) as one
+terminal's junction and 0 for the other. The common node carried 141 um^2 of junction
+against 93 um^2 drawn. The dummies now carry their drawn diffusion, and the merge checks
+every node against the drawn figures.
+
+KLayout exits 0 when a deck cannot write its report
+---------------------------------------------------
+
+The first antenna run was given a relative report path. The deck resolved it under
+build/gds/ and stopped, and KLayout still exited 0. layout/kit_deck.py now uses absolute
+paths, deletes the old report first, and fails when no readable report on cosqef_core
+appears.
+
+make stopped on a missed row
+----------------------------
+
+The typical target stopped at the first non-zero exit from ``signoff sim``. On a fresh
+clone the reach bench exited 1 for q_range_low (a stretch row) and q_step (listed as out
+of reach), so ``make`` ended with an error after 3.5 minutes and printed no table.
+``signoff sim`` also exits 1 for a run that failed, so the exit code cannot tell the two
+apart. The Makefile now keeps each bench's exit code, and benches/typical.py reads the
+bench's table, values and run logs. It stops only on a row that was not measured or on a
+missing or garbled file, and names the bench. With PDK_ROOT unset, xschem had run with an
+rcfile path under /ihp-sg13g2 and failed without naming the cause; the Makefile now checks
+the kit and each goal's tools when it is read.
+
+Operating point that needs gmin stepping at slow_cold
+-----------------------------------------------------
+
+At slow_cold ngspice's first Newton solve of the core's operating point is singular at node
+iref, on the schematic and on the extraction. Gmin stepping then converges to a plausible
+point (input tail 4.59 mA, negative-gm tail 2.34 mA on the schematic). The bias bench
+accepts a solve that ngspice completes by stepping and fails only on a lost analysis.
+Whether the Q DAC's loop has a second operating point at that corner was not checked.

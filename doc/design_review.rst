@@ -206,3 +206,55 @@ netlists and from small test cells.
      - benches start rst_n high and pulse it low
      - the tone bench, which stops unless the code pins read q 0 f 8 after the pulse, and
        the logic bench's reset test in Icarus and in Verilator (tb/cosqef_ctrl_reset_tb.sv)
+
+Review of the built design
+--------------------------
+
+With every part built, the design was read again and run on a resistance-and-capacitance
+extraction of the same core, through the kit's antenna and density decks, and with its
+extraction merged finger by finger. L1 to L4 came from those runs of the landed core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - the core's DC paths were 0.6 um lines that the capacitance-only extraction treats as
+       ideal; on a resistance extraction at tt (f = 7, q = 5) vss rose 85 mV inside the core
+       and both tails lost 27 to 28 % of their current, at 7.8 and 17 mA/um in the links
+     - blocks q_loaded, gain and q_reach on silicon; electromigration
+     - every DC path is drawn for its current at tt with q = 31 (at most 1.5 mA/um and
+       0.3 mA per cut): a Metal5 vss plane that every DAC unit's sources rise to, with
+       three vss pins on its bottom edge, a Metal3 to Metal5 strap for the negative-gm
+       tail, tracks and links sized from their units' current, and the slope stage's
+       diode and mirrors grounded at the input tail over their own line
+     - the strap and via table that ``make layout`` prints and fails on; the own rows
+       tail_input, tail_negative_gm and vss_rise of signoff/cosqef_core_rc.toml at tt
+   * - L2
+     - the Q DAC's LSB unit sat at an array corner, where the rails sagged most
+     - risks the Q step and monotonicity
+     - both odd units (the LSB and the base's odd unit) sit in the middle column of the
+       two inner rows, and every unit's sources rise straight to the vss plane
+     - the centroid table that ``make layout`` prints; model_dac_step_min at every corner
+   * - L3
+     - the finger merge joined separate PCells (13 base units became one device of
+       ng = 104) and kept Magic's lumped node area on the pairs' dummies (141 um^2 on the
+       input pair's common node against 93 um^2 drawn)
+     - risks the extracted rows by a few MHz
+     - the layout scripts list their PCells and the merge keeps each at its own ng; the
+       dummies carry their drawn diffusion; layout.rst states the kit's cfrw = 2e-16/ng
+     - tests/test_merge_fingers.py, with two PCells of one size on the same nets; the
+       merge's own check of every node's diffusion against the drawn
+   * - L4
+     - no fill exclusion was drawn, and neither density nor antennas were run on the core,
+       so chip fill could land under the tank rails, the pairs and the bank unextracted
+     - risks f0 and the tank balance after chip fill
+     - the kit's nofill purposes on GatPoly and Metal1 to TopMetal2 over the bank, the rails
+       and both pairs; the Activ one is listed in signoff/pending, because signoff's LVS
+       reads it as diffusion
+     - ``make antenna`` in CI; the density rows in signoff/pending

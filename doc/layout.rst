@@ -8,21 +8,104 @@ and its tank paths. ``make plot`` draws ``doc/cosqef_core_layout.png`` from that
 
 .. image:: cosqef_core_layout.png
 
-The core is 194.0 um by 195.8 um (0.0380 mm^2) and is symmetric about its vertical axis
-at x = 0. From the top down it contains the capacitor bank (placed at y = 94 um), the
-negative-gm pair, the input pair with its tail halves and bias resistors, the Q DAC's
-unit array with its switches on the left and reference devices on the right, and the
-PMOS loop of the slope stage along the bottom edge. tankp and tankn run down the axis
-on 8 um wide TopMetal2 rails, 5 um apart, from the bank's lower edge to via farms over
-both pairs.
+The core is 194.0 um by 199.0 um (0.0386 mm^2) and is symmetric about its vertical axis
+at x = 0. From the top down it contains the capacitor bank (placed at y = 97 um), the
+negative-gm pair, the strap that carries its tail, the input pair with its tail halves and
+bias resistors, the Q DAC's unit array with its switches on the left and reference devices
+on the right, and the PMOS loop of the slope stage along the bottom edge. tankp and tankn
+run down the axis on 8 um wide TopMetal2 rails, 5 um apart, from the bank's lower edge to
+via farms over both pairs.
 
 Both pairs are common-centroid (ABBA units on one active) with a dummy finger at each
-end. The DAC's base and binary units form four rows in which every unit has a partner
-point-symmetric about the array's centre, with a ring of dummy units around them. An odd
-unit count is filled with one unit whose terminals are all on ndac.
+end. The DAC's base and binary units form four rows of eleven in which every unit has a
+partner point-symmetric about the array's centre, with a ring of dummy units around them.
+The two odd units, the LSB and the base's odd unit, are each other's partners in the middle
+column of the two inner rows, and the other units spread evenly along the columns.
+``make layout`` prints each net's centroid offset from the array's centre:
+
+=======  =====  =======  =======
+net      units  dx (um)  dy (um)
+=======  =====  =======  =======
+base     13     -0.13    -0.21
+bit0     1      -0.37    2.70
+bit1     2      -0.15    0.00
+bit2     4      -0.15    0.00
+bit3     8      -0.15    0.00
+bit4     16     -0.15    0.00
+=======  =====  =======  =======
+
+The common -0.15 um is the quarter strip pitch by which the rows of each pair are shifted,
+so that their drain strips pass each other in the shared channel.
 
 The device sizes and counts of the slope stage and the Q DAC are the tables at the top of
 ``core.py`` and follow ``xschem/cosqef_q_dac.sch``; a change there is a table edit.
+
+DC paths
+--------
+
+Every DC path is drawn for its current at no more than 1.5 mA per um of metal width and
+0.3 mA per via cut, against 2 mA/um for Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut
+in the kit's technology LEF. The currents are typed into ``core.py`` from an operating
+point of the schematic core at tt (1.2 V, 27 C) with both tank nodes at vdd and 50 uA into
+iref: the input tail carries 5.43 mA at every code, the negative-gm tail 10.77 mA at
+q = 31, the largest it can be set to, and one DAC unit 0.263 mA at q = 0, where the tail
+node sits highest. A track's current is its units' count times that unit current.
+``make layout`` prints every strap with its width, current and density, and every via
+array with its cuts and current per cut, and exits non-zero when any is over.
+
+* vss. A Metal5 plane covers the DAC array, the reference row and the bottom edge, cut
+  into strips under 30 um wide that join along the bottom edge, where three vss pins are
+  labelled. Every DAC unit's source strips rise to it straight from the active (2628 cuts
+  on each of Via2 to Via4 for 11.6 mA). Each half of the input tail rises to a Metal5 ear
+  of the plane from its sources, below the common track, and through a via plate on its
+  vss track (57 Via3 and 57 Via4 cuts for 2.7 mA).
+* The negative-gm tail. Its track over the pair is doubled in Metal4 and leaves at both
+  ends, beyond the rails, down to a strap of Metal3, Metal4 and Metal5 (2.6 um each) in the
+  gap between the pairs. The strap runs to a Metal5 column over the DAC switches, which
+  reaches each switch row's tail track through via plates between the code lines.
+* The Q DAC's tracks and links. The base and bit tracks in the array's two channels, the
+  switch rows' tracks and the Metal4 links between them are each sized from the current
+  they carry to the switches, so bit 4's link is 3.3 um and bit 0's 0.6 um.
+* The input pair's common node runs to both tail halves on a 2 um Metal3 track, and the
+  pairs' tank tracks are doubled in Metal4 between the two rails' via farms.
+* The reference diodes. M1, the nbias diode, sits with MA and MC, its mirrors in the slope
+  stage, in the reference row, and the three take their ground from the right half of the
+  input tail's vss track over their own Metal4 line, so that nbias is referred to the tail's
+  sources. MD, the ndac diode, has its source on the vss plane beside the array it mirrors.
+* vdd carries only the slope stage's and the gate bias's 0.13 mA and leaves on two pins.
+
+The finger strips inside the rows are counted too. The negative-gm pair has 16 fingers of
+2.5 um a side, so that a drain strip carries 0.67 mA (1.37 mA/um on its Metal1 and Metal2),
+and the input tail's strips carry 0.49 mA.
+
+Operating point on the resistance extraction
+--------------------------------------------
+
+The corners are simulated on a capacitance-only extraction, which treats every rail as
+ideal, so ``signoff/cosqef_core_rc.toml`` judges the core's operating point once on Magic's
+resistance-and-capacitance extraction of the same GDS. Its bench (``benches/core_bias.py``)
+holds both tank nodes at vdd, sinks 50 uA PTAT into iref, sets f = 7 and q = 5, and compares
+each tail's current with the schematic's at the same corner. It also finds the highest piece
+of vss inside the core.
+
+================  ==============  ===========  ============  ==========
+row               limit           schematic    extraction    figure
+================  ==============  ===========  ============  ==========
+tail_input        within 2 %      5.4255 mA    5.4071 mA     -0.34 %
+tail_negative_gm  within 2 %      4.6410 mA    4.7233 mA     +1.77 %
+vss_rise          under 5 mV                                 3.30 mV
+================  ==============  ===========  ============  ==========
+
+The figures are at tt from ``signoff run signoff/cosqef_core_rc.toml`` (2026-12-23,
+SIGNOFF PASS). On the core as first drawn, with 0.6 um links and one vss pin, the same rows
+read -27.2 %, -28.5 % and 85.3 mV.
+
+The negative-gm tail's margin is thin. Most of its 1.77 % comes from the slope stage: M1
+carries twice what MA or MC carries through a source lead of its own, so nbias stands about
+0.4 mV above their sources, and the loop's output, which goes as I(MA) I(MC) / I(MPB),
+multiplies their share of that by about 2.7. The rest is MD's source, 0.1 to 0.4 mV above
+the units'. Both come from Magic joining each source strip to its device at one point,
+which overstates a lead's resistance about threefold.
 
 Ports
 -----

@@ -13,7 +13,7 @@ import devices  # noqa: E402
 # Slope stage and Q DAC, from xschem/cosqef_q_dac.sch (um)
 # name, w, l, ng, drain, gate, source
 SLOPE_NMOS = [
-    ("M1", 2, 0.3, 2, "nbias", "nbias", "vss_bias"),
+    ("M1", 2, 0.3, 1, "nbias", "nbias", "vss_bias"),
     ("MA", 1, 0.3, 1, "sinka", "nbias", "vss_bias"),
     ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
     ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss_bias"),

@@ -30,12 +30,12 @@ C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS w=0.5u l=2u model=rppd body=vss spice
 C {lab_pin.sym} 0 -230 0 0 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -170 0 0 {name=l22 sig_type=std_logic lab=nbias}
 T {1 kOhm: the iref pin, 50 mV above nbias, biases the cascodes and leaves x and z room at 1.14 V} 90 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=l24 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {unit of every nbias mirror: 50 uA PTAT; two 1 um fingers, as MA and MC have, so that its source leads match theirs} 90 -10 0 0 0.2 0.2 {}
+T {unit of every nbias mirror: 50 uA PTAT} 90 -10 0 0 0.2 0.2 {}
 T {loop currents} 0 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=sinka}
