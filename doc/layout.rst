@@ -116,13 +116,19 @@ Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as p
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
-tankp, tankn            TopMetal2      bank's rails at (-34.35, 192.55), (34.35, 192.55)
-inp, inn                Metal2         bias resistors' pads at (-10.65, 75.30), (10.65, 75.30)
-vdd, vss, nbias, iref   Metal4         bottom edge at x = 57.48, 54.78, 58.38, 59.28
-q0 to q4                Metal4         bottom edge at x = -84.77, -82.47, -77.88, -68.70, -74.82
-f0, f1                  Metal3         left edge at y = 93.20, 92.40
-f2, f3                  Metal3         right edge at y = 92.40, 93.20
+tankp, tankn            TopMetal2      bank's rails at (-34.35, 195.75), (34.35, 195.75)
+inp, inn                Metal2         bias resistors' pads at (-10.65, 78.90), (10.65, 78.90)
+vss                     Metal5         bottom edge at x = -41.38, 15.50, 72.38
+vdd                     Metal4         bottom edge at x = -66.28, 56.58
+nbias, iref             Metal4         bottom edge at x = 57.48, 58.38
+q0 to q4                Metal4         bottom edge at x = -90.36, -88.07, -83.48, -67.63, -80.42
+f0, f1                  Metal3         left edge at y = 96.40, 95.60
+f2, f3                  Metal3         right edge at y = 95.60, 96.40
 ======================  =============  ===========================================
+
+The three vss pins are one net inside the core, joined along the plane's bottom edge, and
+the two vdd pins are joined by the slope stage's vdd track. Tie every pin of each to the
+chip's rail.
 
 Tank paths
 ----------
@@ -136,8 +142,8 @@ drawn layout. The bank's paths are counted by ``bank.py``.
 =======================================  =======================================  ========================================  ======
 path                                     squares                                  vias                                      mOhm
 =======================================  =======================================  ========================================  ======
-bank edge to input pair                  TopMetal2 2.34, Metal3 1.43              Via3 51, Via4 280, TopVia1 70, TopVia2 12  483
-bank edge to negative-gm pair            TopMetal2 0.78, Metal3 0.23              Via3 34, Via4 196, TopVia1 49, TopVia2 9   507
+bank edge to input pair                  TopMetal2 2.29, Metal3 0.71              Via3 28, Via4 280, TopVia1 70, TopVia2 12  565
+bank edge to negative-gm pair            TopMetal2 0.79, Metal3 0.56              Via3 56, Via4 56, TopVia1 56, TopVia2 9    541
 tankp to C1 top plate                    TopMetal2 1.20, TopMetal1 1.35           TopVia2 29                                76
 C2 bottom plate to tankp                 TopMetal2 1.07                           TopVia1 672, TopVia2 66                   32
 tankp to CP0 top plates                  TopMetal2 1.64                           TopVia2 25                                62
@@ -150,8 +156,11 @@ CP2 bottom plates to switch              Metal5 1.39, Metal3 to Metal5 0.91     
 CP3 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 0.38       Via4 1682, Via3 1682, Via2 420, Via1 420  124
 =======================================  =======================================  ========================================  ======
 
-The paths to the pairs are in series with the pairs' drains and are set by the single row
-of Via3 cuts on each pair's Metal3 track. The unit test ``tests/test_core_paths.py``
+The paths to the pairs are in series with the pairs' drains, where half an ohm moves
+neither pair's conductance by more than 0.4 %. They are set by the Via3 cuts of each farm on
+its pair's Metal3 track, and on the negative-gm pair by the Via4 cuts of the farm's Metal4,
+which covers only the tank track's band beside the tail's Metal4. The cuts that join each
+track to its Metal4 doubling are not counted. The unit test ``tests/test_core_paths.py``
 checks the pricing.
 
 Simulated netlist
@@ -256,18 +265,24 @@ its limits. The core is a block that is filled at chip level, so its own figures
 ===========  ========  ============
 layer        density   limits
 ===========  ========  ============
-Activ        19.51 %   35 % to 55 %
-GatPoly      10.93 %   at least 15 %
-Metal1       7.62 %    35 % to 60 %
-Metal2       6.24 %    35 % to 60 %
-Metal3       8.47 %    35 % to 60 %
-Metal4       4.98 %    35 % to 60 %
-Metal5       26.24 %   35 % to 60 %
-TopMetal1    19.24 %   25 % to 70 %
-TopMetal2    29.13 %   25 % to 70 %
+Activ        19.20 %   35 % to 55 %
+GatPoly      10.76 %   at least 15 %
+Metal1       7.51 %    35 % to 60 %
+Metal2       5.78 %    35 % to 60 %
+Metal3       12.09 %   35 % to 60 %
+Metal4       7.30 %    35 % to 60 %
+Metal5       56.59 %   35 % to 60 %
+TopMetal1    18.94 %   25 % to 70 %
+TopMetal2    28.64 %   25 % to 70 %
 ===========  ========  ============
 
 These come from ``make density`` on 2026-12-23. The misses are listed in
 ``signoff/pending``. The kit's fill scripts leave out each layer's nofill purpose (23),
 for example Metal3 on 30/23, and TRANS (26/0) on every layer, and NoMetFiller (160/0) on
 Metal1 to TopMetal2.
+
+``core.py`` draws the nofill purpose of GatPoly and of Metal1 to TopMetal2 over the bank,
+the tank rails from the input pair to the bank, the input pair and the negative-gm pair
+with its tail's ends, so that chip-level fill lands nowhere the extraction has not seen.
+The Activ exclusion (1/23) is not drawn: signoff's LVS reads it as diffusion and finds
+178 nmos and 3 rppd where the schematic has 28 and 13. It is listed in ``signoff/pending``.

@@ -82,7 +82,7 @@ LAYERS = {
 }
 ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
 # layers whose fill the kit's fill scripts leave out under their purpose 23 (nofill)
-NOFILL = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 # vss_bias is the slope stage's own ground, a piece of vss joined to it at the input tail
 ALIAS = {"vss_bias": "vss"}
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -1074,17 +1074,22 @@ def run():
         rect("Metal3", min(fx - 0.25, edge), y - 0.25, max(fx + 0.25, edge), y + 0.25)
         label("Metal3", net, edge - side * 0.5, y)
 
-    # fill exclusion over the bank, the tank rails and both pairs, so that chip-level fill
-    # lands nowhere that the extraction has not seen
+    # Fill exclusion over the bank, the tank rails and both pairs, so that chip-level fill
+    # lands nowhere that the extraction has not seen. It goes into a GDS of its own for the
+    # chip to merge before fill, because Magic, which extracts the core for sign-off, drops
+    # the wiring capacitance under a nofill shape and reads Activ's as diffusion.
     pair_x = max(abs(x) for row in (gm, neg) for x in interval(row, *row.track_ends["tankp"]))
     bank_box = bank_cell.dbbox().moved(pya.DVector(0, bank_y))
     covered = [bank_box,
                pya.DBox(-RAIL_GAP / 2 - RAIL_WIDTH - 0.5, gm.at(0, -1.4)[1], RAIL_GAP / 2 + RAIL_WIDTH + 0.5, bank_y),
                pya.DBox(-pair_x - 1.0, gm.at(0, -1.4)[1], pair_x + 1.0, gm.at(0, gm_top)[1]),
                pya.DBox(-jog[1] - 0.5, neg.at(0, neg_low)[1], jog[1] + 0.5, neg.at(0, neg_top)[1])]
+    nofill = pya.Layout()
+    nofill.dbu = layout.dbu
+    nofill_top = nofill.create_cell("cosqef_core_nofill")
     for name in NOFILL:
         for box in covered:
-            top.shapes(layer(name, 23)).insert(box)
+            nofill_top.shapes(nofill.layer(LAYERS[name], 23)).insert(box)
 
     # bank's vss ring down to the vss plane
     place(stack("Metal1", "Metal4", 3, 1), pya.DTrans(pya.DVector(vss_x, bank_y + 0.4)))
@@ -1117,6 +1122,8 @@ def run():
     layout.write(out)
     print(f"wrote {out}")
     devices.write(layout, os.path.splitext(out)[0] + ".devices")
+    nofill.write(os.path.splitext(out)[0] + "_nofill.gds")
+    print(f"wrote {os.path.splitext(out)[0]}_nofill.gds: fill exclusion on {len(NOFILL)} layers, {len(covered)} boxes each")
     if over:
         print(f"{over} straps or via arrays over their limit")
         sys.exit(1)
