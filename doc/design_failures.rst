@@ -381,14 +381,19 @@ wide Metal5 (0.6 um between lines wider than 5 um) read a 0.22 um slit beside th
 reference row as a space. The strips now join only along the bottom edge, where the pins
 are, and a slit is 0.6 um wide wherever no unit's via stack is in the way.
 
-Activ fill exclusion read as diffusion
---------------------------------------
+Fill exclusion read by the extraction
+-------------------------------------
 
-The kit's fill exclusion was first drawn on Activ (1/23) as on every other layer. signoff's
-LVS, which reads the GDS through Magic, then found 178 nmos and 3 rppd where the schematic
-has 28 and 13, with the ports shorted through the bank's region. The exclusion on GatPoly
-and Metal1 to TopMetal2 leaves LVS clean, so Activ's is left off and listed in
-signoff/pending.
+The kit's fill exclusion was first drawn in the core's GDS, each layer's nofill purpose
+over the bank, the rails and the pairs. signoff's LVS, which reads the GDS through Magic,
+found 178 nmos and 3 rppd where the schematic has 28 and 13, because the Activ purpose
+(1/23) reads as diffusion. With Activ's left off, LVS passed, but the crossings' trim ran
+off the top of the bank: Magic had dropped the wiring capacitance under every nofill shape
+(tankp's fell from 237 fF to 62 fF in the merged netlist), so every corner trimmed about two
+codes higher, and at ff with best-case passives at 1.14 V and -20 C the highest code left
+f0 at 2451.8 MHz. The exclusion is now written into a GDS of its own for the chip to merge
+before fill, and the core's GDS leaves it out (``signoff run signoff/cosqef_crossings.toml``
+and ``make core-extracted``, 2026-12-23).
 
 Finger merge across PCells
 --------------------------
@@ -438,3 +443,16 @@ iref, on the schematic and on the extraction. Gmin stepping then converges to a 
 point (input tail 4.59 mA, negative-gm tail 2.34 mA on the schematic). The bias bench
 accepts a solve that ngspice completes by stepping and fails only on a lost analysis.
 Whether the Q DAC's loop has a second operating point at that corner was not checked.
+
+Gmin-stepping notes inside the model bench's records
+----------------------------------------------------
+
+On the redrawn core, the model bench's block deck at slow_cold needs gmin stepping for
+some operating points, and ngspice's note about it landed in the middle of a record line,
+because the bench read the deck's standard output and standard error as one stream and
+echo writes its words one by one. The parameter reader stopped on the garbled line, so
+every model row gave no value at slow_cold and the planted DAC slip had nothing to catch.
+model/bench.py now keeps each tool's standard error in a file of its own, reads the records
+from standard output only, and still stops on any error line in either (``signoff run
+signoff/cosqef.toml`` and ``signoff sim signoff/cosqef.toml model --corner slow_cold
+--samples 0``, 2026-12-23).

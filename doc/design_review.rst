@@ -254,7 +254,7 @@ extraction merged finger by finger. L1 to L4 came from those runs of the landed 
      - no fill exclusion was drawn, and neither density nor antennas were run on the core,
        so chip fill could land under the tank rails, the pairs and the bank unextracted
      - risks f0 and the tank balance after chip fill
-     - the kit's nofill purposes on GatPoly and Metal1 to TopMetal2 over the bank, the rails
-       and both pairs; the Activ one is listed in signoff/pending, because signoff's LVS
-       reads it as diffusion
-     - ``make antenna`` in CI; the density rows in signoff/pending
+     - the kit's nofill purposes from Activ to TopMetal2 over the bank, the rails and both
+       pairs, in a GDS of their own for the chip to merge before fill, because Magic drops
+       the wiring capacitance under them; the antenna deck run on the core
+     - ``make antenna`` in CI; the fill and density rows in signoff/pending

@@ -281,8 +281,13 @@ These come from ``make density`` on 2026-12-23. The misses are listed in
 for example Metal3 on 30/23, and TRANS (26/0) on every layer, and NoMetFiller (160/0) on
 Metal1 to TopMetal2.
 
-``core.py`` draws the nofill purpose of GatPoly and of Metal1 to TopMetal2 over the bank,
-the tank rails from the input pair to the bank, the input pair and the negative-gm pair
-with its tail's ends, so that chip-level fill lands nowhere the extraction has not seen.
-The Activ exclusion (1/23) is not drawn: signoff's LVS reads it as diffusion and finds
-178 nmos and 3 rppd where the schematic has 28 and 13. It is listed in ``signoff/pending``.
+``core.py`` draws the kit's fill exclusion, each layer's nofill purpose from Activ to
+TopMetal2, over the bank, the tank rails from the input pair to the bank, the input pair and
+the negative-gm pair with its tail's ends, so that chip-level fill lands nowhere the
+extraction has not seen. It writes the exclusion into a GDS of its own,
+``build/gds/cosqef_core_nofill.gds`` (cell ``cosqef_core_nofill``, at the core's origin),
+which you merge with the core before you run the chip's fill. The core's own GDS leaves it
+out, because Magic, which extracts the core for sign-off, drops the wiring capacitance under
+a nofill shape (tankp's fell from 237 fF to 62 fF, and every corner trimmed two frequency
+codes higher) and reads the Activ purpose as diffusion, which breaks LVS. This stays open in
+``signoff/pending``.

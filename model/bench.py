@@ -16,14 +16,23 @@ FIGURE = re.compile(r"^(model_\w+) = (\S+)$")
 
 
 def run(command, log, cwd):
+    """Run a tool; return its standard output, with its standard error kept beside it."""
     print("running " + " ".join(str(part) for part in command), flush=True)
-    with open(log, "w") as handle:
+    errors = Path(str(log) + ".err")
+    # The streams go to two files, because ngspice's notes on stderr can land inside a
+    # record line that echo writes to stdout word by word.
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
         result = subprocess.run([str(part) for part in command], cwd=cwd, stdout=handle,
-                                stderr=subprocess.STDOUT, text=True)
+                                stderr=error_handle, text=True)
     text = Path(log).read_text()
+    error_text = errors.read_text()
     if result.returncode != 0:
         print(text[-3000:])
-        raise SystemExit(f"Error: {command[0]} exited with {result.returncode}, see {log}")
+        print(error_text[-3000:])
+        raise SystemExit(f"Error: {command[0]} exited with {result.returncode}, see {log} and {errors}")
+    for line in error_text.splitlines():
+        if line.startswith("Error"):
+            raise SystemExit(f"Error: {command[0]} reported '{line.strip()}', see {errors}")
     return text
 
 

@@ -81,7 +81,7 @@ doc/layout.rst. The Q step row, out of reach, is listed in `signoff/pending`.
 
 | port | direction | description |
 |---|---|---|
-| vdd, vss | supply | 1.2 V nominal, 1.14 V to 1.26 V |
+| vdd, vss | supply | 1.2 V nominal, 1.14 V to 1.26 V; the core brings vss out on three pins and vdd on two, and every pin must be tied to its rail |
 | inp, inn | input | transconductor gates, biased 0.1 V below vdd inside; drive them AC-coupled |
 | outp, outn | output | source-follower outputs, about 0.5 V DC, for the mixer quad's gates |
 | iref | input | 50 uA at 27 C, proportional to absolute temperature, sunk into the filter |
@@ -106,7 +106,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 |---|---|
 | `make` | netlists the leaf schematics, checks the generated files, extracts the drawn core, runs the nine benches at tt and prints all their rows in one table |
 | `make unit` | the unit tests |
-| `make layout` | draws the core's layout into build/gds/cosqef_core.gds and prints its area and tank paths |
+| `make layout` | draws the core's layout into build/gds/cosqef_core.gds, with its fill exclusion in build/gds/cosqef_core_nofill.gds, and prints its area, the Q DAC's centroids, its tank paths and every DC strap and via array with its current density; fails on a strap over 1.5 mA/um or a via array over 0.3 mA a cut |
 | `make core-extracted` | extracts the drawn core with `signoff extract` and merges the fingers of each PCell into build/cosqef_core_merged.spice |
 | `make antenna` | the kit's antenna deck on the drawn core; fails on any violation |
 | `make density` | the kit's density deck on the drawn core, each layer against its limits |
