@@ -46,7 +46,8 @@ Ports
 =========== ========= ===============================================================
 port        direction description
 =========== ========= ===============================================================
-vdd, vss    supply    1.2 V nominal, 1.14 V to 1.26 V
+vdd, vss    supply    1.2 V nominal, 1.14 V to 1.26 V; the core brings vss out on three
+                      pins and vdd on two, and every pin must be tied to its rail
 inp, inn    input     transconductor gates, biased 0.1 V below vdd inside, so they must
                       be driven AC-coupled
 outp, outn  output    source-follower outputs, about 0.5 V DC, for the mixer quad's gates
@@ -87,8 +88,8 @@ bit   q4   q3   q2   q1   q0   f3   f2   f1   f0
 ===== ==== ==== ==== ==== ==== ==== ==== ==== ====
 
 Shift the nine bits in on sdi, then raise sle while sck is low. Both codes change
-together on that edge, so the filter never sees half a word. The typical trim (q = 5,
-f = 7) is the word 00101 0111. While rst_n is low the register holds q = 0 and f = 8,
+together on that edge, so the filter never sees half a word. The typical trim (q = 6,
+f = 7) is the word 00110 0111. While rst_n is low the register holds q = 0 and f = 8,
 the least negative conductance and the middle of the frequency range.
 
 In the tone bench the trimmed word is loaded through ``cosqef_ctrl``, running in ngspice's
@@ -120,17 +121,16 @@ The codes found at each process corner are:
 =========== ======= ======== ======= ================= ====================== ======
 corner      process supply   temp    passives          f code (interpolated)  q code
 =========== ======= ======== ======= ================= ====================== ======
-tt          tt      1.2 V    27 C    typical           7 (7.27)               5
-slow_cold   ss      1.14 V   -20 C   worst case        2 (2.02)               8
-slow_hot    ss      1.14 V   85 C    worst case        2 (2.02)               8
-fast_cold   ff      1.26 V   -20 C   best case         14 (13.82)             3
-fast_hot    ff      1.26 V   85 C    best case         14 (13.82)             3
+tt          tt      1.2 V    27 C    typical           7 (7.00)               6
+slow_cold   ss      1.14 V   -20 C   worst case        2 (1.77)               9
+slow_hot    ss      1.14 V   85 C    worst case        2 (1.77)               9
+fast_cold   ff      1.26 V   -20 C   best case         14 (13.52)             3
+fast_hot    ff      1.26 V   85 C    best case         14 (13.52)             3
 =========== ======= ======== ======= ================= ====================== ======
 
 Each corner is trimmed at 1.2 V and 27 C of its process and passives, then measured at
 its own supply and temperature, so the two corners of a process share their codes. The
-codes come from the ac bench (``signoff sim signoff/cosqef.toml ac --samples 0 -j 2``,
-2026-12-23).
+codes come from the ac bench in ``signoff run signoff/cosqef.toml`` (2026-12-23).
 
 Test conditions
 ---------------
@@ -140,7 +140,7 @@ to inp and inn. The load is the mixer's switching quad, four sg13_lv_nmos device
 W = 20 um and L = 0.13 um (4 fingers each), two on each output, reached over 100 um of
 estimated wire. iref is the PTAT current of the Ports table. Every figure comes from
 ngspice with the kit's models, on the whole filter with the core from its extraction
-(capacitance only, parallel fingers merged) and the buffer from its schematic. The
+(capacitance only, the fingers of each PCell merged) and the buffer from its schematic. The
 spiral is its lumped differential pi-model. The tank-path resistance that the extraction
 cannot see (0.08 Ohm a side, the spiral's feeds and the core's paths) stands outside the
 core as an estimate.
@@ -148,10 +148,9 @@ core as an estimate.
 Results
 -------
 
-Unless a note names another command, every figure below was simulated on 2026-12-23
-with ``signoff sim signoff/cosqef.toml BENCH --samples 0 -j 2``, where BENCH is the bench
-named in the row, one bench after another. signoff's own table reads "met on the schematic" for these rows, because the
-buffer is a schematic cell.
+Unless a note names another command, every figure below comes from ``signoff run
+signoff/cosqef.toml`` on 2026-12-23, the run that CI makes. signoff's own table reads
+"met on the schematic" for these rows, because the buffer is a schematic cell.
 
 Binding rows
 ~~~~~~~~~~~~
@@ -159,18 +158,18 @@ Binding rows
 ====================================== ============ ========== ========= ======== ========= ======== ========= ================================
 row                                    limit        tt         slow_cold slow_hot fast_cold fast_hot bench     netlist
 ====================================== ============ ========== ========= ======== ========= ======== ========= ================================
-centre frequency (MHz)                 2410 to 2470 2445.5     2447.2    2433.2   2442.9    2428.6   ac        extracted core, buffer schematic
-loaded Q                               18 to 45     30.0       26.1      23.0     32.2      30.8     ac        extracted core, buffer schematic
-peak gain (dB)                         at least 10  14.53      13.06     12.21    15.04     15.14    ac        extracted core, buffer schematic
-noise figure (dB)                      at most 11   6.42       5.68      7.51     5.59      7.24     noise     extracted core, buffer schematic
-stability margin (codes)               at least 2   11         20        24       10        9        stability extracted core, buffer schematic
+centre frequency (MHz)                 2410 to 2470 2440.0     2441.9    2428.1   2438.0    2424.0   ac        extracted core, buffer schematic
+loaded Q                               18 to 45     30.5       26.0      22.6     29.7      27.8     ac        extracted core, buffer schematic
+peak gain (dB)                         at least 10  14.67      13.03     12.02    14.31     14.23    ac        extracted core, buffer schematic
+noise figure (dB)                      at most 11   6.44       5.71      7.55     5.62      7.28     noise     extracted core, buffer schematic
+stability margin (codes)               at least 2   12         20        23       11        10       stability extracted core, buffer schematic
 stability margin, mismatch (codes)     at least 2   10                                               stability extracted core, buffer schematic
-input 1 dB compression (dBm)           at least -34 -26.2      -24.9     -20.5    -27.8     -25.7    p1db      extracted core, buffer schematic
-supply power (mW)                      at most 16   14.7                                             power     extracted core, buffer schematic
-loaded Q reach, tank's Q at 6          at least 30  278        41.0      41.0     1910      1910     reach     extracted core, buffer schematic
-gain of a -50 dBm tone (dB)            at least 10  14.47      12.99     12.12    15.02     14.74    tone      extracted core, buffer schematic
-model less transistors, Icarus (dB)    -1 to 1      0.04       0.02      0.05     0.03      0.05     model     model, extracted core
-model less transistors, Verilator (dB) -1 to 1      0.04       0.02      0.05     0.03      0.05     model     model, extracted core
+input 1 dB compression (dBm)           at least -34 -25.8      -24.4     -19.6    -26.3     -23.9    p1db      extracted core, buffer schematic
+supply power (mW)                      at most 16   14.9                                             power     extracted core, buffer schematic
+loaded Q reach, tank's Q at 6          at least 30  116        34.8      34.8     1122      1122     reach     extracted core, buffer schematic
+gain of a -50 dBm tone (dB)            at least 10  14.66      13.04     11.78    14.29     13.63    tone      extracted core, buffer schematic
+model less transistors, Icarus (dB)    -1 to 1      0.04       0.02      0.06     0.02      0.04     model     model, extracted core
+model less transistors, Verilator (dB) -1 to 1      0.04       0.02      0.06     0.02      0.04     model     model, extracted core
 control logic testbench failures       0            0                                                logic     RTL
 setup slack (ns)                       at least 0   5.960                                            flow      routed control logic
 hold slack (ns)                        at least 0   0.119                                            flow      routed control logic
@@ -184,20 +183,20 @@ Every row with figures is met at every corner.
 - The stability margin is the number of Q codes from the trimmed code to the first code
   whose kicked transient grows, and reads 32 less the trimmed code where none grows.
 - The mismatch row is the least margin of ten fixed-seed mismatch samples at tt, each
-  trimmed on its own (``signoff sim signoff/cosqef.toml stability --corner tt -j 2``,
-  2026-12-23).
+  trimmed on its own.
 - Compression is stated in available source power.
 - Power is specified at tt only.
 - The reach row is measured at 1.2 V and 27 C, the trim condition, so both corners of a
   process read the same.
-- The tone row loads the trimmed word through cosqef_ctrl in d_cosim during the transient
-  (``signoff sim signoff/cosqef.toml tone --samples 0 -j 3``, 2026-12-23).
+- The tone row loads the trimmed word through cosqef_ctrl in d_cosim during the transient.
 - The tone row is held at tt on its own as well as at every corner, and both read the
   same figure.
-- The model is compared with the transistors in Icarus Verilog and in Verilator
-  (``signoff sim signoff/cosqef.toml model --samples 0 -j 3``). The logic and flow rows
-  have no corner, and the slack is the worse of the flow's slow and fast corners with a
-  5 % derate (``signoff sim signoff/cosqef.toml logic`` and ``... flow``). See the
+- The model is compared with the transistors in Icarus Verilog and in Verilator. In
+  ``signoff run`` the model bench stopped at slow_cold on a garbled record (see the
+  design-failure notes); its slow_cold figures come from ``signoff sim
+  signoff/cosqef.toml model --corner slow_cold --samples 0`` after the fix, on the same
+  day. The logic and flow rows have no corner, and the slack is the worse of the flow's
+  slow and fast corners with a 5 % derate. See the
   sections on the model and the control logic.
 
 Own rows
@@ -212,18 +211,18 @@ the buffer schematic.
 ====================================== ========== ==== ========= ======== ========= ======== =======
 row                                    limit      tt   slow_cold slow_hot fast_cold fast_hot bench
 ====================================== ========== ==== ========= ======== ========= ======== =======
-f0 step to the code below (MHz)        at most 22 18.5 21.5      21.5     16.0      16.0     ac
-f0 step to the code above (MHz)        at most 22 20.5 20.5      20.5     16.0      16.0     ac
+f0 step to the code below (MHz)        at most 22 18.5 21.0      21.0     16.0      16.0     ac
+f0 step to the code above (MHz)        at most 22 20.0 20.5      20.5     16.0      16.0     ac
 trimmed frequency code                 1 to 14    7    2         2        14        14       ac
 trimmed frequency code at tt           6 or 7     7                                          ac
-Q step at the trimmed code (%)         at most 10 12.6 9.5       9.5      16.6      16.6     reach
-f0 after a supply ramp, error (MHz)    at most 5  0.14 0.51      0.26     0.10      0.40     startup
+Q step at the trimmed code (%)         at most 10 12.0 8.8       8.8      14.5      14.5     reach
+f0 after a supply ramp, error (MHz)    at most 5  0.29 1.11      0.26     0.04      0.60     startup
 ====================================== ========== ==== ========= ======== ========= ======== =======
 
 The Q step is measured at 1.2 V and 27 C. It misses its limit at tt and at the fast
 process and stands as out of reach, because a 5-bit DAC cannot cover today's corner
 spread of the tail in steps of under 10 % of loaded Q. At tt one Q code moves the loaded
-Q by 12.6 %, so the trim lands within about 6 % of 30 there.
+Q by 12.0 %, so the trim lands within about 6 % of 30 there.
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -234,9 +233,9 @@ buffer schematic.
 ====================================== =========== ==== ========= ======== ========= ======== =====
 row                                    limit       tt   slow_cold slow_hot fast_cold fast_hot bench
 ====================================== =========== ==== ========= ======== ========= ======== =====
-noise figure (dB)                      at most 9   6.42 5.68      7.51     5.59      7.24     noise
-loaded Q at q = 0                      at most 15  18.4                                       reach
-highest stable loaded Q                at least 60 1045                                       reach
+noise figure (dB)                      at most 9   6.44 5.71      7.55     5.62      7.28     noise
+loaded Q at q = 0                      at most 15  17.6                                       reach
+highest stable loaded Q                at least 60 447                                        reach
 ====================================== =========== ==== ========= ======== ========= ======== =====
 
 The loaded Q at q = 0 misses the stretch row, because the DAC's base current was raised
@@ -254,35 +253,39 @@ matplotlib.
 
 The trimmed filter's differential gain from the input gates to the mixer gates at each
 corner, at the corner's supply and temperature (extracted core, buffer schematic, ac
-bench, ``signoff sim signoff/cosqef.toml ac --samples 0 -j 2``, 2026-12-23).
+bench of ``signoff run signoff/cosqef.toml``, 2026-12-23, drawn with ``make plots
+PLOT_RUNS=build/signoff/cosqef``).
 
 .. image:: cosqef_q_codes.png
 
 Loaded Q against the Q code at tt, 1.2 V and 27 C with f = 7, for the nominal tank and
 with the tank's Q lowered to 6. A code counts as stable while the sign of the response
-at the peak matches that of q = 0. With the nominal tank the first growing code is 16,
-and with the tank's Q at 6 no code grows (extracted core, buffer schematic, reach bench,
-``signoff sim signoff/cosqef.toml reach --samples 0 -j 2``, 2026-12-23).
+at the peak matches that of q = 0. With the nominal tank the first growing code is 17,
+and with the tank's Q at 6 no code grows (extracted core, buffer schematic, reach bench
+of the same run).
 
 .. image:: cosqef_compression.png
 
 The gain at each level of the stepped tone, relative to that of the lowest level,
 against the available input power, at each corner. The crosses are the interpolated
-1 dB compression points (extracted core, buffer schematic, p1db bench, ``signoff sim
-signoff/cosqef.toml p1db --samples 0 -j 2``, 2026-12-23).
+1 dB compression points (extracted core, buffer schematic, p1db bench of the same run).
 
 Area
 ----
 
-The drawn core is 194.0 um by 195.8 um (0.0380 mm^2), as ``layout/core.py`` printed it
+The drawn core is 194.0 um by 199.0 um (0.0386 mm^2), as ``layout/core.py`` printed it
 on 2026-12-23 (the script that ``make layout`` runs). The spiral and the buffer lie
-outside it.
+outside it. Its DC paths are drawn for their current at no more than 1.5 mA/um, and its
+operating point holds on a resistance-and-capacitance extraction within 1.8 % of each
+tail's current (doc/layout.rst).
 
 .. image:: cosqef_core_layout.png
 
 The core's layout (``make plot``, 2026-12-23). The capacitor bank is at the top next to
 the spiral's feeds, then the negative-gm pair and the input pair, with the Q DAC and the
-slope stage at the bottom. The core is symmetric about its vertical axis.
+slope stage at the bottom. The core is symmetric about its vertical axis. The fill
+exclusion over the bank, the tank rails and the pairs comes in its own GDS
+(``build/gds/cosqef_core_nofill.gds``), to be merged with the core before the chip's fill.
 
 Real-number model
 -----------------
@@ -307,17 +310,17 @@ whole filter, simulates the extracted core and the parts outside it (spiral, buf
 schematic and wiring) as blocks at the same corner, writes the parameter file, and runs
 the model at the trimmed codes in both simulators. The table compares it with the whole
 filter's AC on the transistors (``signoff sim signoff/cosqef.toml model --samples 0
--j 3``, 2026-12-23).
+-j 5``, run by ``make records`` on 2026-12-23).
 
 ================================ ============ ===== ========= ======== ========= ========
 row                              limit        tt    slow_cold slow_hot fast_cold fast_hot
 ================================ ============ ===== ========= ======== ========= ========
-gain error, Icarus (dB)          -1 to 1      0.04  0.02      0.05     0.03      0.05
-gain error, Verilator (dB)       -1 to 1      0.04  0.02      0.05     0.03      0.05
-f0 error (MHz)                   -5 to 5      0.12  0.11      -0.06    0.13      0.00
-least f0 step (MHz)              at least 10  15.8  15.4      15.4     16.2      16.2
-largest f0 step (MHz)            at most 30   23.7  23.1      23.2     24.2      24.4
-least Gneg step (uS)             at least 25  118   100       54       139       99
+gain error, Icarus (dB)          -1 to 1      0.04  0.02      0.06     0.02      0.04
+gain error, Verilator (dB)       -1 to 1      0.04  0.02      0.06     0.02      0.04
+f0 error (MHz)                   -5 to 5      0.07  0.07      -0.13    0.12      -0.03
+least f0 step (MHz)              at least 10  15.7  15.3      15.3     16.1      16.1
+largest f0 step (MHz)            at most 30   23.6  23.0      23.0     24.0      24.2
+least Gneg step (uS)             at least 25  116   97        51       135       96
 ================================ ============ ===== ========= ======== ========= ========
 
 The errors are the model's figure less the transistors'. The f0 steps are those between
@@ -325,8 +328,8 @@ neighbouring f codes over the whole bank, and the Gneg step that from one q code
 next over the whole DAC, both at the trimmed codes of the other word. The gain rows are
 the specification's, the others the project's own. The f0 and step rows read the bank's
 and the DAC's extracted admittance per code, so they see an error in a bit's weight that
-peak gain alone would not. The model's input P1dB at typical is -26.5 dBm against
--26.2 dBm from the p1db bench.
+peak gain alone would not. The model's input P1dB at typical is -26.2 dBm against
+-25.8 dBm from the p1db bench (``make records``, 2026-12-23).
 
 Two-tone and adjacent-channel records
 -------------------------------------
@@ -339,18 +342,18 @@ the date and any failure. The run of 2026-12-23 gave, at typical:
 ============================================================ ==========
 record (model, tt)                                           value
 ============================================================ ==========
-IIP3, tones 5 and 10 MHz above f0, -45 dBm each              -18.0 dBm
-IIP3, tones 5 and 10 MHz below f0, -45 dBm each              -18.0 dBm
-rejection 20 MHz from f0                                     0.9 dB
-rejection 50 MHz from f0                                     4.0 dB
-rejection 100 MHz from f0                                    8.5 dB
-rejection 200 MHz from f0                                    14.0 dB
-wanted-signal loss beside a -30 dBm blocker 100 MHz away     0.16 dB
+IIP3, tones 5 and 10 MHz above f0, -45 dBm each              -17.6 dBm
+IIP3, tones 5 and 10 MHz below f0, -45 dBm each              -17.6 dBm
+rejection 20 MHz from f0                                     1.0 dB
+rejection 50 MHz from f0                                     4.1 dB
+rejection 100 MHz from f0                                    8.6 dB
+rejection 200 MHz from f0                                    14.2 dB
+wanted-signal loss beside a -30 dBm blocker 100 MHz away     0.15 dB
 ============================================================ ==========
 
-The least IIP3 over the corners is -19.6 dBm, at fast_cold. The transistors' AC gives a
-rejection within 0.35 dB of the model's at every offset and corner, reading 14.3 dB below
-and 13.7 dB above f0 at 200 MHz at typical. doc/records.rst holds every corner.
+The least IIP3 over the corners is -18.2 dBm, at fast_cold. The transistors' AC gives a
+rejection within 0.35 dB of the model's at every offset and corner, reading 14.5 dB below
+and 13.9 dB above f0 at 200 MHz at typical. doc/records.rst holds every corner.
 
 Control logic
 -------------

@@ -219,22 +219,23 @@ node            Magic's fingers         merged netlist          drawn
 ==============  ======================  ======================  ====================
 
 On the 29 nodes with diffusion the merged netlist and the drawn agree within 0.01 %
-(``make core-extracted``, 2026-12-23). On the same layout, typical trims at f = 7 (7.08)
-with f0 at 2441.6 MHz and loaded Q at 29.6 on this netlist, against 7.27, 2445.5 MHz and
-29.96 on the netlist merged across PCells (``signoff sim signoff/cosqef.toml ac --corner tt
---samples 0``, extracted core, 2026-12-23). The other corners and benches were not run
-again on it.
+(``make core-extracted``, 2026-12-23). On the core as first drawn, typical trimmed at
+f = 7 (7.08) with f0 at 2441.6 MHz and loaded Q at 29.6 on this netlist, against 7.27,
+2445.5 MHz and 29.96 on the netlist merged across PCells (``signoff sim
+signoff/cosqef.toml ac --corner tt --samples 0``, extracted core, 2026-12-23).
 
-The bank was centred on the netlist merged across PCells: with the fixed capacitors at
-32.45 um and the unit at 10.55 um (centred on the per-finger netlist) typical trimmed at
-f = 8 (7.84); the fixed capacitors are now 32.75 um and the unit 10.35 um, so typical trimmed
-at 7 (7.27), the slow corners at 2 and the fast at 14 (doc/corners.rst).
+The bank was centred on the netlist merged across PCells, with the fixed capacitors at
+32.75 um and the unit at 10.35 um. They were not changed for the core drawn for its DC
+currents, on which typical trims at f = 7 (7.00), the slow corners at 2 (1.77) and the fast
+at 14 (13.52), with every crossing between 1.77 and 13.54 and no step over 21 MHz
+(``signoff run signoff/cosqef.toml`` and ``signoff run signoff/cosqef_crossings.toml``,
+2026-12-23; doc/corners.rst). Centring typical a quarter code higher would leave the fast
+corners 0.2 codes from the bank's top.
 
 On the per-finger netlist one ac run at typical took 46 s, a stability run 10 to 12
-minutes and a p1db run over 30 minutes; on the netlist merged across PCells they took 7 s,
-45 s and 100 s (``signoff sim ... --corner tt --samples 0``, one ngspice thread each,
+minutes and a p1db run over 30 minutes; on the merged netlist they take 7 s to 8 s, 45 s
+and 100 s (``signoff sim ... --corner tt --samples 0``, one ngspice thread each,
 2026-12-23).
-On the netlist merged by PCell the ac run takes 8 s (the same command, 2026-12-23).
 
 Sign-off
 --------
@@ -242,7 +243,7 @@ Sign-off
 ``signoff run signoff/cosqef_core.toml`` runs DRC, LVS against ``build/cosqef_core.spice``
 (made by ``make core-netlist`` from ``spice/cosqef_core.spice`` and the four leaf netlists),
 capacitance extraction and the row tank_balance on the extracted core. The row compares
-the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.15 % to 0.17 % at
+the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.14 % to 0.16 % at
 the five corners (merged extraction, ``signoff run signoff/cosqef_core.toml`` on
 2026-12-23, SIGNOFF PASS). The planted fault
 ``negative_gm_uncrossed`` wires the negative-gm pair's gates to its own drains and is

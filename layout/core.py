@@ -757,10 +757,9 @@ def run():
 
     # left links, the base nearest the array, and the switch rows beyond them
     left_links = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["vdd"]
-    link_width = {"base": DAC_BASE_UNITS * UNIT_MA, "vdd": BIAS_MA}
-    link_width.update({f"bit{bit}": units * UNIT_MA for bit, units in enumerate(DAC_BITS)})
-    link_current = dict(link_width)
-    link_width = {net: max(0.6, width_for(current)) for net, current in link_width.items()}
+    link_current = {"base": DAC_BASE_UNITS * UNIT_MA, "vdd": BIAS_MA}
+    link_current.update({f"bit{bit}": units * UNIT_MA for bit, units in enumerate(DAC_BITS)})
+    link_width = {net: max(0.6, width_for(current)) for net, current in link_current.items()}
     link_x = {}
     edge = array_left - 0.8
     for net in left_links:
@@ -940,14 +939,12 @@ def run():
 
     for x in (plane_left + 12.0, (plane_left + plane_right) / 2, plane_right - 12.0):
         label("Metal5", "vss", x, 0.3)
-    unit_rises = sum(row.rises.get("Via4", 0) for row in rows)
-    tail_rises = tail_cuts
     strap("input tail, each half to the vss plane (Metal5 ear)", INPUT_TAIL_MA / 2, {"Metal5": ears[0][1] - ears[0][0]})
     via_array("input tail, each half's vss track to its ear", INPUT_TAIL_MA / 2,
-              tail_rises)
+              tail_cuts)
     via_array("DAC unit sources to the vss plane", DAC_BASE_UNITS * UNIT_MA + sum(DAC_BITS) * UNIT_MA,
               {"Via2": sum(row.rises["Via2"] for row in rows), "Via3": sum(row.rises["Via3"] for row in rows),
-               "Via4": unit_rises})
+               "Via4": sum(row.rises["Via4"] for row in rows)})
     strap("vss plane, array to the bottom edge (Metal5)", INPUT_TAIL_MA + NEGATIVE_TAIL_MA + BIAS_MA,
           {"Metal5": plane_right - plane_left})
 

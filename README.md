@@ -30,47 +30,51 @@ a 5-bit code sets the loaded Q near 30 and a 4-bit code sets the centre frequenc
 ## Results
 
 The figures below are from the whole filter with the extracted core (ngspice, kit models,
-capacitance-only extraction of build/gds/cosqef_core.gds with its parallel fingers merged,
-estimated loads and tank-path resistance outside it; the buffer from its schematic),
-after the trim search, at typical and at the worst of the five corners. None comes from
-the model. Each comes from `signoff sim signoff/cosqef.toml BENCH --samples 0 -j 5`, one
-bench at a time, on 2026-12-23; the mismatch margin from `signoff sim
-signoff/cosqef.toml stability --corner tt -j 6` on the same day. `signoff run
-signoff/cosqef.toml` judges the same rows in CI. signoff's table says "met on the
-schematic" for them, because the buffer is a schematic cell.
+capacitance-only extraction of build/gds/cosqef_core.gds with the fingers of each PCell
+merged, estimated loads and tank-path resistance outside it; the buffer from its
+schematic), after the trim search, at typical and at the worst of the five corners. None
+comes from the model, except the model rows. They come from `signoff run
+signoff/cosqef.toml` on 2026-12-23, the run that CI makes, with the ten mismatch samples;
+the model rows at slow_cold from `signoff sim signoff/cosqef.toml model --corner slow_cold
+--samples 0` on the same day, after a fix to the model bench's reading of ngspice's
+output. signoff's table says "met on the schematic" for these rows, because the buffer is
+a schematic cell.
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| centre frequency f0 | 2410 to 2470 MHz | 2445.5 MHz (f = 7) | 2428.6 MHz (fast_hot) |
-| loaded Q | 18 to 45 | 30.0 (q = 5) | 23.0 (slow_hot) |
-| peak gain, input gates to mixer gates | at least 10 dB | 14.5 dB | 12.2 dB (slow_hot) |
+| centre frequency f0 | 2410 to 2470 MHz | 2440.0 MHz (f = 7) | 2424.0 MHz (fast_hot) |
+| loaded Q | 18 to 45 | 30.5 (q = 6) | 22.6 (slow_hot) |
+| peak gain, input gates to mixer gates | at least 10 dB | 14.7 dB | 12.0 dB (slow_hot) |
 | noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.4 dB | 7.5 dB (slow_hot) |
-| stability margin to the first growing Q code | at least 2 codes | 11 codes | 9 codes (fast_hot) |
+| stability margin to the first growing Q code | at least 2 codes | 12 codes | 10 codes (fast_hot) |
 | stability margin under ten mismatch samples | at least 2 codes | 10 codes (least sample) | |
-| highest stable loaded Q with the tank's Q at 6 | at least 30 | 278 | 41.0 (slow_cold) |
-| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.6 % | 16.6 % (fast_cold) |
-| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 18.5 and 20.5 MHz | 21.5 MHz (slow_cold) |
+| highest stable loaded Q with the tank's Q at 6 | at least 30 | 116 | 34.8 (slow) |
+| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.0 % | 14.5 % (fast) |
+| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 18.5 and 20.0 MHz | 21.0 MHz (slow) |
 | trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 2 (slow) and 14 (fast) |
-| loaded Q at q = 0 (stretch) | at most 15 | 18.4 | 21.8 (fast_cold) |
-| gain of a -50 dBm tone, transient, word loaded through cosqef_ctrl | at least 10 dB | 14.5 dB | 12.1 dB (slow_hot) |
-| input 1 dB compression, available source power | at least -34 dBm | -26.2 dBm | -27.8 dBm (fast_cold) |
-| supply power | at most 16 mW | 14.7 mW | (typical only) |
-| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.14 MHz | 0.51 MHz (slow_cold) |
-| model's peak gain less the transistors', Icarus and Verilator | -1 to 1 dB | 0.04 dB | 0.05 dB (slow_hot) |
-| model's f0 less the transistors' (own row) | -5 to 5 MHz | 0.12 MHz | 0.13 MHz (fast_cold) |
-| least and largest f0 step over the bank (own rows) | at least 10, at most 30 MHz | 15.8 and 23.7 MHz | 15.4 (slow_hot) and 24.4 MHz (fast_hot) |
-| least Gneg step over the Q DAC (own row) | at least 25 uS | 118 uS | 54 uS (slow_hot) |
+| loaded Q at q = 0 (stretch, tt only) | at most 15 | 17.6 | |
+| gain of a -50 dBm tone, transient, word loaded through cosqef_ctrl | at least 10 dB | 14.7 dB | 11.8 dB (slow_hot) |
+| input 1 dB compression, available source power | at least -34 dBm | -25.8 dBm | -26.3 dBm (fast_cold) |
+| supply power | at most 16 mW | 14.9 mW | (typical only) |
+| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.29 MHz | 1.11 MHz (slow_cold) |
+| model's peak gain less the transistors', Icarus and Verilator | -1 to 1 dB | 0.04 dB | 0.06 dB (slow_hot) |
+| model's f0 less the transistors' (own row) | -5 to 5 MHz | 0.07 MHz | -0.13 MHz (slow_hot) |
+| least and largest f0 step over the bank (own rows) | at least 10, at most 30 MHz | 15.7 and 23.6 MHz | 15.3 (slow_hot) and 24.2 MHz (fast_hot) |
+| least Gneg step over the Q DAC (own row) | at least 25 uS | 116 uS | 51 uS (slow_hot) |
 
 The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
 both ends of the bank, and show that the capacitor bank's switches conduct after
 power-up (bank_startup). The model rows come from the real-number model with its
 parameters from block simulations of the extracted core and the buffer schematic at the
-same corner (`signoff sim signoff/cosqef.toml model --samples 0 -j 3`, 2026-12-23); the
-step rows read the bank's and the DAC's extracted admittance at every code. The control
-logic's testbench reported 0 failures, and its OpenROAD flow gave 5.960 ns of setup slack,
-0.119 ns of hold slack and no violation (`signoff sim signoff/cosqef.toml logic` and
-`... flow`, 2026-12-23). The tone row was run again with the word loaded through
-cosqef_ctrl (`signoff sim signoff/cosqef.toml tone --samples 0 -j 3`, 2026-12-23).
+same corner; the step rows read the bank's and the DAC's extracted admittance at every
+code. The control logic's testbench reported 0 failures, and its OpenROAD flow gave
+5.960 ns of setup slack, 0.119 ns of hold slack and no violation in the same run.
+
+The drawn core's operating point holds on its resistance-and-capacitance extraction at
+tt: the input tail is 0.34 % under the schematic's, the negative-gm tail 1.77 % over it,
+and no piece of vss rises more than 3.3 mV above the pin (`signoff run
+signoff/cosqef_core_rc.toml`, 2026-12-23). Every DC path of the core is drawn for its
+current at no more than 1.5 mA/um, as `make layout` prints (doc/layout.rst).
 
 The datasheet is doc/datasheet.rst, and the model's two-tone and adjacent-channel records
 are in doc/records.rst. The crossings of the specification's ranges and the mismatch
