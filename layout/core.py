@@ -594,22 +594,21 @@ def via_array(name, current, counts):
 def report_straps():
     """Print every DC strap and via array with its density; return the number over the limit."""
     over = 0
-    print(f"DC straps (currents from the schematic's operating point at tt), at most {DENSITY_MAX} mA/um:")
-    print(f"  {'strap':52s} {'metal, width um':34s} {'mA':>6s} {'mA/um':>6s}")
-    for name, current, widths in STRAPS:
-        density = current / sum(widths.values())
-        flag = "" if density <= DENSITY_MAX else "  over"
-        over += density > DENSITY_MAX
-        text = ", ".join(f"{metal} {width:.2f}" for metal, width in widths.items())
-        print(f"  {name:52s} {text:34s} {current:6.2f} {density:6.2f}{flag}")
-    print(f"via arrays, at most {CUT_MAX} mA per cut:")
-    print(f"  {'array':52s} {'cuts':34s} {'mA':>6s} {'mA/cut':>6s}")
-    for name, current, counts in VIAS:
-        worst = current / min(counts.values())
-        flag = "" if worst <= CUT_MAX else "  over"
-        over += worst > CUT_MAX
-        text = ", ".join(f"{layer_name} {count}" for layer_name, count in counts.items())
-        print(f"  {name:52s} {text:34s} {current:6.2f} {worst:6.3f}{flag}")
+    tables = (
+        (f"DC straps (currents from the schematic's operating point at tt), at most {DENSITY_MAX} mA/um:",
+         ("strap", "metal, width um", "mA/um"), STRAPS, DENSITY_MAX, lambda parts: sum(parts.values()),
+         lambda parts: ", ".join(f"{metal} {width:.2f}" for metal, width in parts.items())),
+        (f"via arrays, at most {CUT_MAX} mA per cut:", ("array", "cuts", "mA/cut"), VIAS, CUT_MAX,
+         lambda parts: min(parts.values()), lambda parts: ", ".join(f"{name} {count}" for name, count in parts.items())),
+    )
+    for title, (first, second, unit), entries, limit, capacity, text in tables:
+        print(title)
+        print(f"  {first:52s} {second:34s} {'mA':>6s} {unit:>6s}")
+        for name, current, parts in entries:
+            density = current / capacity(parts)
+            over += density > limit
+            flag = "" if density <= limit else "  over"
+            print(f"  {name:52s} {text(parts):34s} {current:6.2f} {density:6.3f}{flag}")
     return over
 
 

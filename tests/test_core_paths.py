@@ -45,3 +45,28 @@ def test_missing_or_garbled_input_fails(squares, vias):
     print(f"rejecting {squares} {vias}")
     with pytest.raises(ValueError):
         core.path_resistance(squares, vias)
+
+
+def test_strap_width_for_its_current():
+    # 2.10 mA at the 1.3 mA/um target needs 1.62 um, so 1.7 um on the 0.1 um grid
+    print(f"2.10 mA: {core.width_for(2.10)} um, 0.1 mA: {core.width_for(0.1)} um")
+    assert core.width_for(2.10) == pytest.approx(1.7)
+    assert core.width_for(2.60) == pytest.approx(2.0)
+    assert core.width_for(0.1) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_straps_over_the_limit_are_counted(order, monkeypatch):
+    straps = [("wide", 3.0, {"Metal3": 2.0, "Metal4": 2.0}), ("narrow", 3.0, {"Metal4": 1.0})][::order]
+    vias = [("many", 3.0, {"Via3": 20}), ("few", 3.0, {"Via3": 40, "Via4": 5})][::order]
+    monkeypatch.setattr(core, "STRAPS", straps)
+    monkeypatch.setattr(core, "VIAS", vias)
+    over = core.report_straps()
+    print(f"{over} over the limit")
+    assert over == 2
+
+
+def test_straps_within_the_limit_pass(monkeypatch):
+    monkeypatch.setattr(core, "STRAPS", [("strap", 1.5, {"Metal3": 1.0})])
+    monkeypatch.setattr(core, "VIAS", [("array", 0.3, {"Via3": 1})])
+    assert core.report_straps() == 0
