@@ -149,7 +149,7 @@ Results
 -------
 
 Unless a note names another command, every figure below comes from ``signoff run
-signoff/cosqef.toml`` on 2026-12-23, the run that CI makes. signoff's own table reads
+signoff/cosqef.toml`` in ``.ci/run`` on a clean clone on 2026-12-23. signoff's own table reads
 "met on the schematic" for these rows, because the buffer is a schematic cell.
 
 Binding rows
@@ -191,12 +191,9 @@ Every row with figures is met at every corner.
 - The tone row loads the trimmed word through cosqef_ctrl in d_cosim during the transient.
 - The tone row is held at tt on its own as well as at every corner, and both read the
   same figure.
-- The model is compared with the transistors in Icarus Verilog and in Verilator. In
-  ``signoff run`` the model bench stopped at slow_cold on a garbled record (see the
-  design-failure notes); its slow_cold figures come from ``signoff sim
-  signoff/cosqef.toml model --corner slow_cold --samples 0`` after the fix, on the same
-  day. The logic and flow rows have no corner, and the slack is the worse of the flow's
-  slow and fast corners with a 5 % derate. See the
+- The model is compared with the transistors in Icarus Verilog and in Verilator. The
+  logic and flow rows have no corner, and the slack is the worse of the flow's slow and
+  fast corners with a 5 % derate. See the
   sections on the model and the control logic.
 
 Own rows

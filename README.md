@@ -34,10 +34,8 @@ capacitance-only extraction of build/gds/cosqef_core.gds with the fingers of eac
 merged, estimated loads and tank-path resistance outside it; the buffer from its
 schematic), after the trim search, at typical and at the worst of the five corners. None
 comes from the model, except the model rows. They come from `signoff run
-signoff/cosqef.toml` on 2026-12-23, the run that CI makes, with the ten mismatch samples;
-the model rows at slow_cold from `signoff sim signoff/cosqef.toml model --corner slow_cold
---samples 0` on the same day, after a fix to the model bench's reading of ngspice's
-output. signoff's table says "met on the schematic" for these rows, because the buffer is
+signoff/cosqef.toml` in `.ci/run` on a clean clone on 2026-12-23, with the ten mismatch
+samples. signoff's table says "met on the schematic" for these rows, because the buffer is
 a schematic cell.
 
 | row | limit | tt | worst corner |
