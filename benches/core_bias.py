@@ -331,15 +331,18 @@ def simulate(work, label, header, text, subckts, pairs):
         ".end", ""]))
     print(f"running ngspice on {deck.name}", flush=True)
     log = work / f"{label}.log"
-    with open(log, "w") as handle:
+    errors = work / f"{label}.log.err"
+    # The streams go to two files, as in model/bench.py, so that a note on stderr cannot
+    # land inside a line of stdout and hide an error line from the scan below.
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
         try:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle,
-                                    stderr=subprocess.STDOUT, text=True)
+                                    stderr=error_handle, text=True)
         except FileNotFoundError:
             raise BiasError("ngspice is not on the PATH") from None
-    output = log.read_text()
+    output = log.read_text() + errors.read_text()
     if result.returncode != 0:
-        raise BiasError(f"ngspice exited with {result.returncode} on the {label}, see {log}")
+        raise BiasError(f"ngspice exited with {result.returncode} on the {label}, see {log} and {errors}")
     # A singular matrix that gmin stepping then solves is a note, so only a lost analysis fails.
     for line in output.splitlines():
         lowered = line.lower()

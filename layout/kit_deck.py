@@ -95,13 +95,17 @@ def read_density(path):
     return figures
 
 
-def antenna(report):
-    """Print the antenna violations; return the exit status."""
-    rules, violations = read_report(report)
+def print_rule_counts(rules, violations):
     for rule in rules:
         count = sum(1 for name, _ in violations if name == rule)
         if count:
             print(f"  {rule}: {count}")
+
+
+def antenna(report):
+    """Print the antenna violations; return the exit status."""
+    rules, violations = read_report(report)
+    print_rule_counts(rules, violations)
     print(f"antenna: {len(violations)} violations over {len(rules)} rules")
     return 1 if violations else 0
 
@@ -125,10 +129,7 @@ def density(report, log):
     whole = sum(1 for _, texts in violations if texts and texts[0] == "Global Density Violation")
     if whole != misses:
         raise DeckError(f"the log shows {misses} layers off their limits, the report {whole}")
-    for rule in rules:
-        count = sum(1 for name, _ in violations if name == rule)
-        if count:
-            print(f"  {rule}: {count}")
+    print_rule_counts(rules, violations)
     print(f"density: {misses} layers off their limits, {len(violations)} violations over {len(rules)} rules")
     return 1 if violations else 0
 

@@ -112,6 +112,13 @@ def channel(drain, source):
     return (drain, source) if drain <= source else (source, drain)
 
 
+def fits(pcell, model, gate, ends, length, finger_width):
+    """Whether a device of these nets and sizes sits in parallel with the PCell's fingers."""
+    return ((pcell["model"], pcell["gate"], pcell["ends"]) == (model, gate, ends)
+            and abs(pcell["l"] - length) < LENGTH_TOLERANCE
+            and abs(pcell["w"] / pcell["ng"] - finger_width) < WIDTH_TOLERANCE)
+
+
 def merge(lines, devices):
     """Return the netlist with each PCell's fingers merged and tied dummies dropped.
 
@@ -159,10 +166,8 @@ def merge(lines, devices):
     pools = []
     for pcell in pcells:
         for pool in pools:
-            lead = pool["pcells"][0]
-            if (lead["model"], lead["gate"], lead["ends"]) == (pcell["model"], pcell["gate"], pcell["ends"]) \
-                    and abs(lead["l"] - pcell["l"]) < LENGTH_TOLERANCE \
-                    and abs(lead["w"] / lead["ng"] - pcell["w"] / pcell["ng"]) < WIDTH_TOLERANCE:
+            if fits(pool["pcells"][0], pcell["model"], pcell["gate"], pcell["ends"], pcell["l"],
+                    pcell["w"] / pcell["ng"]):
                 pool["pcells"].append(pcell)
                 break
         else:
@@ -170,10 +175,7 @@ def merge(lines, devices):
     for index, finger in enumerate(fingers):
         numbers = finger["numbers"]
         found = [pool for pool in pools
-                 if (pool["pcells"][0]["model"], pool["pcells"][0]["gate"], pool["pcells"][0]["ends"])
-                 == (finger["model"], finger["gate"], finger["ends"])
-                 and abs(pool["pcells"][0]["l"] - numbers["l"]) < LENGTH_TOLERANCE
-                 and abs(pool["pcells"][0]["w"] / pool["pcells"][0]["ng"] - numbers["w"]) < WIDTH_TOLERANCE]
+                 if fits(pool["pcells"][0], finger["model"], finger["gate"], finger["ends"], numbers["l"], numbers["w"])]
         if len(found) != 1:
             raise ValueError(f"finger {finger['name']} ({finger['ends'][0]} {finger['gate']} {finger['ends'][1]}, "
                              f"w={numbers['w']:.4g} l={numbers['l']:.4g}) fits {len(found)} PCells' pools")
