@@ -2,9 +2,11 @@ Core layout
 ===========
 
 The core (cell ``cosqef_core``) is drawn by ``layout/core.py`` from the kit's SG13_dev
-PCells, with the capacitor bank from ``layout/bank.py`` placed as a subcell. You build it
-with ``make layout``, which writes ``build/gds/cosqef_core.gds`` and prints the core's area
-and its tank paths. ``make plot`` draws ``doc/cosqef_core_layout.png`` from that GDS.
+PCells. It places the Q DAC and slope stage drawn by ``layout/dac.py``, both pairs drawn by
+``layout/pairs.py`` and the capacitor bank, a subcell from ``layout/bank.py``, and draws the
+rails, straps, pins and fill exclusion between them. You build it with ``make layout``,
+which writes ``build/gds/cosqef_core.gds`` and prints the core's area and its tank paths.
+``make plot`` draws ``doc/cosqef_core_layout.png`` from that GDS.
 
 .. image:: cosqef_core_layout.png
 
@@ -38,14 +40,14 @@ The common -0.15 um is the quarter strip pitch by which the rows of each pair ar
 so that their drain strips pass each other in the shared channel.
 
 The device sizes and counts of the slope stage and the Q DAC are the tables at the top of
-``core.py`` and follow ``xschem/cosqef_q_dac.sch``; a change there is a table edit.
+``dac.py`` and follow ``xschem/cosqef_q_dac.sch``; a change there is a table edit.
 
 DC paths
 --------
 
 Every DC path is drawn for its current at no more than 1.5 mA per um of metal width and
 0.3 mA per via cut, against 2 mA/um for Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut
-in the kit's technology LEF. The currents are typed into ``core.py`` from an operating
+in the kit's technology LEF. The currents are typed into ``devices.py`` from an operating
 point of the schematic core at tt (1.2 V, 27 C) with both tank nodes at vdd and 50 uA into
 iref: the input tail carries 5.43 mA at every code, the negative-gm tail 10.77 mA at
 q = 31, the largest it can be set to, and one DAC unit 0.263 mA at q = 0, where the tail
@@ -171,8 +173,8 @@ core (from ``layout/extract.toml``, which names the cell and nothing else) and t
 ``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of its own,
 1037 in all, and its netlist does not say which PCell a finger came from. ``make layout``
 therefore also writes ``build/gds/cosqef_core.devices``, one line for each of the 130 MOS
-PCells that ``core.py`` and ``bank.py`` place, with its kind, w, l, ng, drain, gate and
-source nets and its drawn source and drain areas and perimeters. A strip of diffusion
+PCells that ``dac.py``, ``pairs.py`` and ``bank.py`` place, with its kind, w, l, ng, drain,
+gate and source nets and its drawn source and drain areas and perimeters. A strip of diffusion
 that two PCells share is counted half to each, as Magic counts it.
 
 The script merges the fingers of each PCell into one device with the PCell's ng and the

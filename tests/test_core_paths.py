@@ -8,14 +8,15 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def load_core():
-    spec = importlib.util.spec_from_file_location("core", ROOT / "layout" / "core.py")
-    core = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(core)
-    return core
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-core = load_core()
+core = load("core")
+devices = load("devices")
 
 
 def test_known_answer():
@@ -49,10 +50,10 @@ def test_missing_or_garbled_input_fails(squares, vias):
 
 def test_strap_width_for_its_current():
     # 2.10 mA at the 1.3 mA/um target needs 1.62 um, so 1.7 um on the 0.1 um grid
-    print(f"2.10 mA: {core.width_for(2.10)} um, 0.1 mA: {core.width_for(0.1)} um")
-    assert core.width_for(2.10) == pytest.approx(1.7)
-    assert core.width_for(2.60) == pytest.approx(2.0)
-    assert core.width_for(0.1) == pytest.approx(0.5)
+    print(f"2.10 mA: {devices.width_for(2.10)} um, 0.1 mA: {devices.width_for(0.1)} um")
+    assert devices.width_for(2.10) == pytest.approx(1.7)
+    assert devices.width_for(2.60) == pytest.approx(2.0)
+    assert devices.width_for(0.1) == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("order", [1, -1])

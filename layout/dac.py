@@ -1,0 +1,320 @@
+# Q DAC and slope stage layout
+
+# The DAC's base and binary units form one common-centroid array of four rows in a ring of
+# dummies. Its switches sit in three rows on the left, the slope stage's PMOS loop along the
+# bottom edge and its NMOS reference devices in one row on the right. The tables follow
+# xschem/cosqef_q_dac.sch, with sizes in um.
+
+import sys
+from types import SimpleNamespace
+
+from devices import BIAS_MA, UNIT_MA, label, rect, strap, via, via_array, width_for
+from rows import Row, interval, link
+
+# name, w, l, ng, drain, gate, source
+SLOPE_NMOS = [
+    ("M1", 2, 0.3, 1, "nbias", "nbias", "vss_bias"),
+    ("MA", 1, 0.3, 1, "sinka", "nbias", "vss_bias"),
+    ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
+    ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss_bias"),
+    ("MCC", 2, 0.3, 1, "z", "iref", "sinkc"),
+    ("MD", 4, 0.5, 1, "ndac", "ndac", "vss"),
+]
+# name, w, l, ng, drain, gate, source, well
+SLOPE_PMOS = [
+    ("MP0", 1000, 1, 50, "y", "y", "vdd", "vdd"),
+    ("MPA", 200, 1, 10, "x", "x", "y", "y"),
+    ("MPD", 200, 1, 10, "ndac", "z", "y", "y"),
+    ("MPC", 200, 1, 10, "z", "z", "s", "s"),
+    ("MPB", 600, 1, 30, "vss", "x", "s", "s"),
+]
+# name, w, l, first net, second net
+SLOPE_RPPD = [
+    ("RS", 0.5, 2, "iref", "nbias"),
+    ("RF", 0.5, 18, "vdd", "s"),
+]
+# one unit device (MB and MU): w, l, ng; drain to its net, gate ndac, source vss
+DAC_UNIT = (32, 0.5, 8)
+DAC_BASE_UNITS = 13
+DAC_BITS = [1, 2, 4, 8, 16]
+# name, w, l, ng, drain, gate, source, switch row; an odd switch ends on its drain, so
+# MS0 is drawn reversed at the start of its row
+DAC_SWITCHES = [
+    ("MSB", 156, 0.13, 39, "base", "vdd", "tail", 0),
+    ("MS4", 192, 0.13, 48, "bit4", "q4", "tail", 1),
+    ("MS0", 12, 0.13, 3, "tail", "q0", "bit0", 2),
+    ("MS1", 24, 0.13, 6, "bit1", "q1", "tail", 2),
+    ("MS2", 48, 0.13, 12, "bit2", "q2", "tail", 2),
+    ("MS3", 96, 0.13, 24, "bit3", "q3", "tail", 2),
+]
+
+
+def centroid_grid(counts, rows=4):
+    """Rows of unit nets in which every unit has a partner point-symmetric about the centre.
+
+    The odd units of two nets pair with each other in the middle columns of the two inner
+    rows; the other nets' pairs spread evenly along the columns.
+    """
+    pairs = []
+    singles = []
+    for net, count in counts:
+        pairs += [((index + 0.5) / (count // 2), net) for index in range(count // 2)]
+        if count % 2:
+            singles.append(net)
+    if len(singles) % 2:
+        singles.append("dummy")
+    columns = -(-(2 * len(pairs) + len(singles)) // rows)
+    grid = [[None] * columns for _ in range(rows)]
+    inner = rows // 2 - 1
+    middle = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
+    for column, one, other in zip(middle, singles[0::2], singles[1::2]):
+        grid[inner][column] = one
+        grid[rows - 1 - inner][columns - 1 - column] = other
+
+    # fill the lower half column by column, each unit's partner in the upper half
+    slots = [(row, column) for column in range(columns) for row in range(rows // 2) if grid[row][column] is None]
+    pairs += [(2.0, "dummy")] * (len(slots) - len(pairs))
+    for (row, column), (_, net) in zip(slots, sorted(pairs)):
+        grid[row][column] = net
+        grid[rows - 1 - row][columns - 1 - column] = net
+    return grid
+
+
+def array_row(nets, dummy=False, riser_left=False):
+    w, l, ng = DAC_UNIT
+    # the gate riser clears the other row's strips, which sit half a strip pitch over
+    row = Row({"ndac": "bottom", "vss": "bottom"}, riser_left, riser_offset=1.0, up=() if dummy else ("vss",))
+    row.units = []
+    row.device("nmos", w, l, ng, "vss", "vss", "vss")
+    for index, net in enumerate(nets):
+        gap = 1.6 if index == 0 else 0.6
+        if dummy:
+            row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=gap)
+        elif net == "dummy":
+            # a filler for an odd unit count: every terminal on ndac, so the gate line runs on
+            row.device("nmos", w, l, ng, "ndac", "ndac", "ndac", gap=gap)
+        else:
+            x = row.device("nmos", w, l, ng, net, "ndac", "vss", gap=gap)
+            row.units.append((net, x + ng * (l + 0.38) / 2))
+    row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=1.6)
+    return row
+
+
+def draw():
+    """Draw the slope stage, the unit array, the switch rows and the reference row."""
+    unit_finger = DAC_UNIT[0] / DAC_UNIT[2]
+    unit_pitch = DAC_UNIT[1] + 0.38
+
+    # Q DAC placement and the currents of its channel tracks
+    counts = [("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
+    grid = centroid_grid(counts)
+    channel = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
+    channel_units = [grid[0] + grid[1], grid[2] + grid[3]]
+    channel_width = {net: 0.5 if net == "ndac" else width_for(max(units.count(net) for units in channel_units) * UNIT_MA)
+                     for net in channel}
+    offsets = {}
+    edge = unit_finger + 0.55
+    for net in channel:
+        offsets[net] = edge + channel_width[net] / 2
+        edge += channel_width[net] + 0.3
+    pitch = edge - 0.3 + 0.55 + unit_finger
+
+    # slope stage: PMOS loop in three wells, RF beside it
+    pmos = Row(up=("vss",))
+    wells = {}
+    previous = None
+    for name, w, l, ng, drain, gate, source, well in SLOPE_PMOS:
+        x = pmos.device("pmos", w, l, ng, drain, gate, source, share=(well == previous), gap=6.6)
+        low, high = wells.get(well, (x, x))
+        wells[well] = (min(low, x), max(high, pmos.cursor))
+        previous = well
+    for name, w, l, first_net, second_net in SLOPE_RPPD:
+        if "s" in (first_net, second_net):
+            pmos.resistor(w, l, first_net, second_net, 10.0, gap=3.0)
+    finger = max(w / ng for _, w, _, ng, *_ in SLOPE_PMOS)
+    for net, y, width in (("vdd", 1.0, 1.0), ("y", 2.6, 1.0), ("s", 4.2, 1.0), ("vss", 5.6, 0.8),
+                          ("ndac", 6.8, 0.6), ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
+        pmos.track(net, y, width)
+
+    # well ties above and below: the fingers are taller than the latch-up distance allows
+    for well, (x0, x1) in wells.items():
+        pmos.tap(finger + 0.7, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        left, right = pmos.tap(-1.5, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        pmos.well(left - 0.3, -1.8, right + 0.3, finger + 2.0)
+    pmos_y = 1.8
+    pmos_top = pmos_y + finger + 2.0
+    low, high = pmos.span()
+    pmos.draw(-(low + high) / 2, pmos_y)
+
+    # Q DAC array: four rows in a ring of dummies, each pair of rows sharing one channel
+    rows = []
+    for index, nets in enumerate(grid):
+        lower = index % 2 == 0
+        row = array_row(nets, riser_left=not lower)
+        for net in channel:
+            row.track(net, offsets[net] if lower else pitch - offsets[net], channel_width[net])
+        rows.append(row)
+    ring = [array_row(grid[0], dummy=True), array_row(grid[0], dummy=True)]
+    for row in ring:
+        row.tap(-1.4)
+    low, high = rows[0].span()
+    array_x = -(low + high) / 2
+    array_y = pmos_top + 7.4
+
+    # The rows of a pair sit half a strip pitch apart, so that their strips pass each other
+    # in the channel; shifting each by a quarter keeps every pair point-symmetric.
+    shift = unit_pitch / 4
+    bases = [array_y, array_y + pitch, array_y + pitch + 1.4, array_y + 2 * pitch + 1.4]
+    ring[0].draw(array_x - shift, bases[0] - unit_finger - 1.0)
+    for index, row in enumerate(rows):
+        lower = index % 2 == 0
+        row.draw(array_x - shift if lower else array_x + shift, bases[index], mirror=not lower)
+        row.rise_all()
+    ring[1].draw(array_x + shift, bases[3] + unit_finger + 1.0, mirror=True)
+    array_left, array_right = low + array_x - shift, high + array_x + shift
+    array_top = bases[3] + unit_finger + 2.4
+    array_bottom = bases[0] - unit_finger - 2.4
+
+    # each bit's centroid against the array's centre
+    centre_x = (array_left + array_right) / 2
+    centre_y = (bases[1] + bases[2]) / 2
+    print("Q DAC units, centroid offset from the array's centre (um):")
+    for net, count in counts:
+        points = [(row.at(x, 0)[0], row.at(0, unit_finger / 2)[1]) for row in rows for name, x in row.units if name == net]
+        dx = sum(x for x, _ in points) / len(points) - centre_x
+        dy = sum(y for _, y in points) / len(points) - centre_y
+        print(f"  {net:5s} {len(points):3d} units  dx {dx:6.2f}  dy {dy:6.2f}")
+        if len(points) != count:
+            print(f"{net} has {len(points)} units in the array, not {count}")
+            sys.exit(1)
+
+    # left links, the base nearest the array, and the switch rows beyond them
+    left_links = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["vdd"]
+    link_current = {"base": DAC_BASE_UNITS * UNIT_MA, "vdd": BIAS_MA}
+    link_current.update({f"bit{bit}": units * UNIT_MA for bit, units in enumerate(DAC_BITS)})
+    link_width = {net: max(0.6, width_for(current)) for net, current in link_current.items()}
+    link_x = {}
+    edge = array_left - 0.8
+    for net in left_links:
+        link_x[net] = edge - link_width[net] / 2
+        edge -= link_width[net] + 0.4
+    switch_right = edge - 0.6
+
+    # switches, one row for each band free of the array's channels
+    switch_rows = []
+    bands = [pmos_top + 5.6, bases[0] + pitch / 2 + 5.0, bases[2] + pitch / 2 + 5.0]
+    for index in range(3):
+        members = [entry for entry in DAC_SWITCHES if entry[7] == index]
+        row = Row()
+        for name, w, l, ng, drain, gate, source, _ in members:
+            row.device("nmos", w, l, ng, drain, gate, source, share=True)
+        finger = max(w / ng for _, w, _, ng, *_ in members)
+        sources = [net for entry in members for net in (entry[4], entry[6]) if net != "tail"]
+        currents = {net: link_current[net] for net in sources}
+        row.current = sum(currents.values())
+        row.track("tail", -0.5 - width_for(row.current) / 2, width_for(row.current))
+        edge = -0.2
+        for net in sources:
+            width = width_for(currents[net])
+            row.track(net, edge + width / 2, width)
+            edge += width + 0.25
+        gate_start = max(finger + 1.0, edge + 0.4)
+        for position, net in enumerate(entry[5] for entry in members):
+            row.track(net, gate_start + position * 0.6, 0.35)
+        row.tap(-0.5 - width_for(row.current) - 0.9)
+        low, high = row.span()
+        row.draw(switch_right - high, bands[index] + 3.1)
+        switch_rows.append(row)
+
+    # reference devices right of the array, below its first channel
+    smalls = Row()
+    for name, w, l, ng, drain, gate, source in SLOPE_NMOS:
+        smalls.device("nmos", w, l, ng, drain, gate, source)
+    for name, w, l, first_net, second_net in SLOPE_RPPD:
+        if "s" not in (first_net, second_net):
+            smalls.resistor(w, l, first_net, second_net, 0.6)
+    for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "ndac", "vss_bias", "vss"]):
+        smalls.track(net, 0.4 + index * 0.62, 0.4)
+    smalls.tap(-1.4)
+    low, high = smalls.span()
+    smalls.draw(array_right + 8.0 - low, array_bottom + 1.2)
+
+    return SimpleNamespace(pmos=pmos, rows=rows, switch_rows=switch_rows, smalls=smalls,
+                           array_left=array_left, array_right=array_right, array_top=array_top,
+                           upper_ring_y=bases[3] + unit_finger + 1.0, switch_right=switch_right,
+                           left_links=left_links, link_x=link_x, link_width=link_width,
+                           link_current=link_current, channel=channel, channel_units=channel_units,
+                           channel_width=channel_width)
+
+
+def draw_links(q_dac, gm):
+    """Join the rows' tracks with Metal4 lines and ground the reference row at the input tail.
+
+    Returns the lines' x intervals, where no source may rise to the vss plane, and the
+    ground line's interval.
+    """
+    pmos, rows, switch_rows, smalls = q_dac.pmos, q_dac.rows, q_dac.switch_rows, q_dac.smalls
+    link_x, link_width, link_current = q_dac.link_x, q_dac.link_width, q_dac.link_current
+    array_right = q_dac.array_right
+
+    # Metal4 lines joining the rows
+    keepout = []
+    for net in q_dac.left_links:
+        joined = switch_rows + rows if net.startswith("b") else [pmos] + switch_rows + [gm]
+        x = link_x[net]
+        counts_left = link(net, x, joined, bottom=0.0 if net == "vdd" else None, width=link_width[net])
+        keepout.append((x - link_width[net] / 2, x + link_width[net] / 2))
+        strap(f"{net} link to the switches (Metal4)", link_current[net], {"Metal4": link_width[net]})
+        if net != "vdd":
+            via_array(f"{net} link at each track", link_current[net] / 2, {"Via3": min(counts_left)})
+        else:
+            label("Metal4", net, x, 0.3)
+    right_links = [("ndac", [pmos, smalls] + rows), ("x", [pmos, smalls]), ("z", [pmos, smalls]), ("vdd", [pmos]),
+                   ("nbias", [smalls, gm]), ("iref", [smalls])]
+    for index, (net, joined) in enumerate(right_links):
+        x = array_right + 0.9 + index * 0.9
+        pin = net in ("vdd", "nbias", "iref")
+        link(net, x, joined, bottom=0.0 if pin else None)
+        keepout.append((x - 0.3, x + 0.3))
+        if pin:
+            label("Metal4", net, x, 0.3)
+    for row in switch_rows:
+        for net in [net for net in row.tracks if net.startswith("q")]:
+            x = sum(row.at(end, 0)[0] for end in row.track_ends[net]) / 2
+            link(net, x, [row], bottom=0.0, width=0.3)
+            keepout.append((x - 0.15, x + 0.15))
+            label("Metal4", net, x, 0.3)
+    kelvin = (array_right + 0.6 + len(right_links) * 0.9, array_right + 2.2 + len(right_links) * 0.9)
+    keepout.append(kelvin)
+
+    # The diode M1 and its mirrors MA and MC take their ground from the right tail half's vss
+    # track over their own Metal4 line, so that nbias holds the tail's current; MD's source
+    # rises to the plane beside the array it mirrors.
+    vss_y = gm.track_y("vss")
+    vss_half = gm.tracks["vss"][1] / 2
+    small_y = smalls.track_y("vss")
+    small_half = smalls.tracks["vss"][1] / 2
+    x0, x1 = interval(smalls, *smalls.track_ends["vss"])
+    rect("Metal4", x0, small_y - small_half, x1, small_y + small_half)
+    for lower in ("Metal3", "Metal4"):
+        via(lower, x0 + 0.1, small_y - small_half + 0.06, x1 - 0.1, small_y + small_half - 0.06)
+    bias_y = smalls.track_y("vss_bias")
+    bias_half = smalls.tracks["vss_bias"][1] / 2
+    x0, _ = interval(smalls, *smalls.track_ends["vss_bias"])
+    rect("Metal3", kelvin[0], bias_y - bias_half, x0 + 0.3, bias_y + bias_half)
+    via("Metal3", kelvin[0] + 0.1, bias_y - bias_half + 0.06, kelvin[1] - 0.1, bias_y + bias_half - 0.06)
+    _, x1 = interval(gm, *gm.track_ends["vss"])
+    rect("Metal3", x1 - 0.3, vss_y - vss_half, kelvin[1], vss_y + vss_half)
+    via("Metal3", kelvin[0] + 0.1, vss_y - vss_half + 0.06, kelvin[1] - 0.1, vss_y + vss_half - 0.06)
+    rect("Metal4", kelvin[0], bias_y - bias_half, kelvin[1], vss_y + vss_half)
+    strap("slope stage's ground line from the input tail (Metal4)", BIAS_MA, {"Metal4": kelvin[1] - kelvin[0]})
+    return keepout, kelvin
+
+
+def record_channels(q_dac):
+    """Record the channel tracks, each carrying its own units' current to the left links."""
+    for index, units in enumerate(q_dac.channel_units):
+        for net in q_dac.channel[:-1]:
+            if units.count(net):
+                strap(f"DAC channel {index + 1}, {net} track (Metal3)", units.count(net) * UNIT_MA,
+                      {"Metal3": q_dac.channel_width[net]})

@@ -139,7 +139,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | model/ | inductor equations, the real-number model with its testbenches, its parameter extraction and its bench, and the records |
 | rtl/, tb/ | the serial trim register, its d_cosim wrapper, and its testbench and reset test |
 | flow/ | the trim register's OpenROAD flow configuration and script |
-| layout/ | the core's layout script (`core.py`, with the capacitor bank in `bank.py` and the list of placed PCells in `devices.py`), its plot script, the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`), and the runner of the kit's antenna and density decks (`kit_deck.py`) |
+| layout/ | the core's layout script (`core.py`, which places the Q DAC and slope stage drawn in `dac.py`, the transconductor and negative-gm pair drawn in `pairs.py` and the capacitor bank drawn in `bank.py`, with the transistor rows in `rows.py` and the drawing calls, DC currents and list of placed PCells in `devices.py`), its plot script, the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`), and the runner of the kit's antenna and density decks (`kit_deck.py`) |
 | signoff/ | sign-off configurations, copies of the limits, pending list |
 | tests/ | unit tests and their inputs |
 | doc/ | datasheet, records, design review, design notes and failures, plots and their script |
