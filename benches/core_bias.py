@@ -31,6 +31,9 @@ class Element:
     lines: range
     params: list = field(default_factory=list)
 
+    def line(self, nodes):
+        return " ".join([self.name, *nodes, self.model, *self.params])
+
 
 @dataclass
 class Subckt:
@@ -196,8 +199,13 @@ def instrument(text, subckts, targets):
         tank = nodes[index]
         nodes[index] = node
         edits[element.lines.start] = (element.lines, [
-            " ".join([element.name, *nodes, element.model, *element.params]),
+            element.line(nodes),
             f"{sense_name(element)} {tank} {node} dc 0"])
+    return replace_lines(text, edits)
+
+
+def replace_lines(text, edits):
+    """Return text with each element's physical lines replaced, edits keyed by first line."""
     lines = text.splitlines()
     out = []
     number = 0
@@ -220,8 +228,8 @@ def node_vector(net):
     return f"v({INSTANCE}.{net})"
 
 
-def read_raw(text, source="raw file"):
-    """Return the vectors of a one-point ASCII raw file as a dict."""
+def read_raw(text, source="raw file", plot="Operating Point"):
+    """Return the vectors of a one-point ASCII raw file as a dict, complex where its plot is."""
     lines = text.splitlines()
     header = {}
     number = 0
@@ -237,10 +245,13 @@ def read_raw(text, source="raw file"):
         points = int(header["No. Points"])
     except (KeyError, ValueError):
         raise BiasError(f"{source}: no readable variable and point counts") from None
-    if header.get("Plotname") != "Operating Point":
-        raise BiasError(f"{source}: plot {header.get('Plotname')!r}, not an operating point")
+    if header.get("Plotname") != plot:
+        raise BiasError(f"{source}: plot {header.get('Plotname')!r}, not {plot!r}")
     if points != 1:
-        raise BiasError(f"{source}: {points} points, not one operating point")
+        raise BiasError(f"{source}: {points} points, not one")
+    flags = header.get("Flags")
+    if flags not in ("real", "complex"):
+        raise BiasError(f"{source}: flags {flags!r}, neither real nor complex")
     names = []
     for line in lines[number + 1:number + 1 + count]:
         fields = line.split()
@@ -257,14 +268,22 @@ def read_raw(text, source="raw file"):
     for name, fields in zip(names, [values[0][1:]] + values[1:]):
         if len(fields) != 1:
             raise BiasError(f"{source}: unparsed value line {' '.join(fields)!r}")
-        try:
-            number_value = float(fields[0])
-        except ValueError:
-            raise BiasError(f"{source}: unreadable value {fields[0]!r} of {name}") from None
-        if not math.isfinite(number_value):
-            raise BiasError(f"{source}: {name} is {number_value}")
-        vectors[name] = number_value
+        vectors[name] = raw_value(fields[0], flags == "complex", f"{source}: {name}")
     return vectors
+
+
+def raw_value(text, complex_value, where):
+    """One value of a raw file, written re,im where the plot is complex."""
+    parts = text.split(",")
+    if len(parts) != (2 if complex_value else 1):
+        raise BiasError(f"{where} has unreadable value {text!r}")
+    try:
+        numbers = [float(part) for part in parts]
+    except ValueError:
+        raise BiasError(f"{where} has unreadable value {text!r}") from None
+    if not all(math.isfinite(part) for part in numbers):
+        raise BiasError(f"{where} is {text}")
+    return complex(*numbers) if complex_value else numbers[0]
 
 
 def lookup(vectors, name):
@@ -310,15 +329,18 @@ def classify(text, source):
     return subckts, pairs
 
 
-def simulate(work, label, header, text, subckts, pairs):
-    """Run the fixture's operating point on one netlist and return its vectors."""
+def write_sensed(work, label, text, subckts, pairs):
+    """Write the netlist with both pairs sensed into work and return its path."""
     netlist = work / f"{label}_sensed.spice"
     netlist.write_text(instrument(text, subckts, [item for targets in pairs.values() for item in targets]))
+    return netlist
+
+
+def simulate(work, label, header, text, subckts, pairs):
+    """Run the fixture's operating point on one netlist and return its vectors."""
+    netlist = write_sensed(work, label, text, subckts, pairs)
     raw = work / f"{label}.raw"
-    if raw.exists():
-        raw.unlink()
-    deck = work / f"{label}.sp"
-    deck.write_text("\n".join([
+    run_ngspice(work, label, [
         f"COSQEF core bias on the {label}",
         f".include {header}",
         f".include {netlist}",
@@ -328,7 +350,17 @@ def simulate(work, label, header, text, subckts, pairs):
         "set filetype=ascii",
         f"write {raw}",
         ".endc",
-        ".end", ""]))
+        ".end"], [raw])
+    return read_raw(raw.read_text(), str(raw))
+
+
+def run_ngspice(work, label, deck_lines, raws):
+    """Run one deck in work and fail unless it ran clean and wrote every raw file."""
+    for raw in raws:
+        if raw.exists():
+            raw.unlink()
+    deck = work / f"{label}.sp"
+    deck.write_text("\n".join(deck_lines) + "\n")
     print(f"running ngspice on {deck.name}", flush=True)
     log = work / f"{label}.log"
     errors = work / f"{label}.log.err"
@@ -348,9 +380,9 @@ def simulate(work, label, header, text, subckts, pairs):
         lowered = line.lower()
         if lowered.startswith("error") or "aborted" in lowered or "too many iterations" in lowered:
             raise BiasError(f"ngspice reported '{line.strip()}' on the {label}, see {log}")
-    if not raw.is_file():
-        raise BiasError(f"ngspice wrote no operating point for the {label}, see {log}")
-    return read_raw(raw.read_text(), str(raw))
+    for raw in raws:
+        if not raw.is_file():
+            raise BiasError(f"ngspice wrote no {raw.name} for the {label}, see {log}")
 
 
 def measure(work, header, schematic, extraction):

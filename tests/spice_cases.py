@@ -47,3 +47,24 @@ def ngspice_environment(folder):
         f"osdi {models}/osdi/psp103.osdi\n"
         f"osdi {models}/osdi/r3_cmc.osdi\n")
     return models
+
+
+def command_environment(folder, netlist):
+    """Write a tt header and the netlist under test into folder, and return the
+    environment that signoff gives a command bench there."""
+    models = ngspice_environment(folder)
+    header = folder / "header.spice"
+    header.write_text(f".lib {models}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    extraction = folder / "extraction.in"
+    extraction.write_text(netlist)
+    return dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(extraction))
+
+
+def printed_figures(output):
+    """The figures a bench printed as name = number."""
+    figures = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_cases import ngspice_environment
+from spice_cases import command_environment, printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "core_bias.py"
@@ -82,13 +82,15 @@ def sense(path, name):
     return f"i(v.{'.'.join(('xdut', *path, 'vsense_' + name))})"
 
 
-def raw(names_values):
-    lines = ["Title: case", "Plotname: Operating Point", "Flags: real",
+def raw(names_values, plot="Operating Point"):
+    flags = "complex" if any(isinstance(value, complex) for _, value in names_values) else "real"
+    lines = ["Title: case", f"Plotname: {plot}", f"Flags: {flags}",
              f"No. Variables: {len(names_values)}", "No. Points: 1", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, (name, _) in enumerate(names_values)]
     lines.append("Values:")
     for index, (_, value) in enumerate(names_values):
-        lines.append(f" 0\t{value!r}" if index == 0 else f"\t{value!r}")
+        text = f"{value.real!r},{value.imag!r}" if flags == "complex" else repr(value)
+        lines.append(f" 0\t{text}" if index == 0 else f"\t{text}")
     return "\n".join(lines) + "\n"
 
 
@@ -222,7 +224,38 @@ def test_raw_cut_short_fails():
 
 def test_raw_of_another_analysis_fails():
     text = raw([("v(vss)", 0.0)]).replace("Operating Point", "Transient Analysis")
-    with pytest.raises(core_bias.BiasError, match="not an operating point"):
+    with pytest.raises(core_bias.BiasError, match="not .Operating Point."):
+        core_bias.read_raw(text)
+
+
+def test_complex_raw_known_answer():
+    text = raw([("frequency", 2.44e9 + 0j), ("v(tankp)", 0.5 - 2.0j)], plot="AC Analysis")
+    assert "\t0.5,-2.0" in text
+    vectors = core_bias.read_raw(text, plot="AC Analysis")
+    assert vectors == {"frequency": 2.44e9 + 0j, "v(tankp)": 0.5 - 2.0j}
+
+
+def test_complex_raw_read_as_an_operating_point_fails():
+    text = raw([("frequency", 2.44e9 + 0j)], plot="AC Analysis")
+    with pytest.raises(core_bias.BiasError, match="not 'Operating Point'"):
+        core_bias.read_raw(text)
+
+
+def test_complex_raw_with_a_real_value_fails():
+    text = raw([("frequency", 2.44e9 + 0j), ("v(tankp)", 0.5 - 2.0j)], plot="AC Analysis")
+    with pytest.raises(core_bias.BiasError, match="unreadable value '0.5'"):
+        core_bias.read_raw(text.replace("0.5,-2.0", "0.5"), plot="AC Analysis")
+
+
+def test_complex_raw_with_a_garbled_value_fails():
+    text = raw([("frequency", 2.44e9 + 0j), ("v(tankp)", 0.5 - 2.0j)], plot="AC Analysis")
+    with pytest.raises(core_bias.BiasError, match="unreadable value"):
+        core_bias.read_raw(text.replace("0.5,-2.0", "0.5,-2.0x"), plot="AC Analysis")
+
+
+def test_raw_without_flags_fails():
+    text = raw([("v(vss)", 0.0)]).replace("Flags: real\n", "")
+    with pytest.raises(core_bias.BiasError, match="neither real nor complex"):
         core_bias.read_raw(text)
 
 
@@ -233,22 +266,12 @@ def test_raw_without_values_fails():
 
 # whole bench on the toy core
 def run_bench(folder, extraction, schematic=SCHEMATIC):
-    models = ngspice_environment(folder)
-    header = folder / "header.spice"
-    header.write_text(f".lib {models}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
-    (folder / "extraction.in").write_text(extraction)
+    env = command_environment(folder, extraction)
     (folder / "schematic.in").write_text(schematic)
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
-               SIGNOFF_NETLIST=str(folder / "extraction.in"))
     run = subprocess.run([sys.executable, str(SCRIPT), str(folder / "schematic.in")], cwd=folder, env=env,
                          capture_output=True, text=True, timeout=120)
     print(run.stdout + run.stderr)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return run, figures
+    return run, printed_figures(run.stdout)
 
 
 def test_bench_known_answer(tmp_path):
@@ -285,10 +308,9 @@ def test_bench_with_a_garbled_extraction_fails(tmp_path):
 
 
 def test_bench_with_a_missing_extraction_fails(tmp_path):
-    run, figures = run_bench(tmp_path, EXTRACTION)
+    env = command_environment(tmp_path, EXTRACTION)
+    (tmp_path / "schematic.in").write_text(SCHEMATIC)
     (tmp_path / "extraction.in").unlink()
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "extraction.in"))
     run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "schematic.in")], cwd=tmp_path, env=env,
                          capture_output=True, text=True, timeout=120)
     assert run.returncode != 0

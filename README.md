@@ -72,7 +72,10 @@ The drawn core's operating point holds on its resistance-and-capacitance extract
 tt: the input tail is 0.34 % under the schematic's, the negative-gm tail 1.77 % over it,
 and no piece of vss rises more than 3.3 mV above the pin (`signoff run
 signoff/cosqef_core_rc.toml`, 2026-12-23). Every DC path of the core is drawn for its
-current at no more than 1.5 mA/um, as `make layout` prints (doc/layout.rst).
+current at no more than 1.5 mA/um, as `make layout` prints (doc/layout.rst). In the same
+run the tank's wiring adds 41.4 mOhm a side at 2.44 GHz with every bank bit on (435 uS
+across 4.72 pF), against the own row's 25 mOhm. Most of it lies in the capacitor plate
+paths, and the row stands in `signoff/pending` until they are redrawn.
 
 The datasheet is doc/datasheet.rst, and the model's two-tone and adjacent-channel records
 are in doc/records.rst. The crossings of the specification's ranges and the mismatch
@@ -100,7 +103,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | configuration | what it judges |
 |---|---|
 | `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
-| `signoff/cosqef_core_rc.toml` | the drawn core's operating point at tt on its resistance-and-capacitance extraction, where each tail's current must stay within 2% of the schematic's and no piece of vss may rise 5 mV above the pin (own rows) |
+| `signoff/cosqef_core_rc.toml` | the drawn core at tt on its resistance-and-capacitance extraction, where each tail's current must stay within 2% of the schematic's, no piece of vss may rise 5 mV above the pin, and the tank's wiring may add at most 25 mOhm a side at 2.44 GHz with every bank bit on (own rows, the last listed in `signoff/pending`) |
 | `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples; the model against the transistors; the control logic's testbench and flow; four planted faults |
 | `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
 
