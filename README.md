@@ -73,9 +73,10 @@ tt: the input tail is 0.34 % under the schematic's, the negative-gm tail 1.77 % 
 and no piece of vss rises more than 3.3 mV above the pin (`signoff run
 signoff/cosqef_core_rc.toml`, 2026-12-23). Every DC path of the core is drawn for its
 current at no more than 1.5 mA/um, as `make layout` prints (doc/layout.rst). In the same
-run the tank's wiring adds 41.4 mOhm a side at 2.44 GHz with every bank bit on (435 uS
-across 4.72 pF), against the own row's 25 mOhm. Most of it lies in the capacitor plate
-paths, and the row stands in `signoff/pending` until they are redrawn.
+run the tank's wiring adds 41.1 mOhm a side at 2.44 GHz with every bank bit on (431 uS
+across 4.72 pF), against the own row's 25 mOhm. Magic's extraction differs slightly from
+run to run, and four extractions read 41.1 to 41.4 mOhm. Most of the loss lies in the capacitor plate paths, and the row stands in `signoff/pending` until
+they are redrawn.
 
 The datasheet is doc/datasheet.rst, and the model's two-tone and adjacent-channel records
 are in doc/records.rst. The crossings of the specification's ranges and the mismatch
