@@ -4,9 +4,11 @@ import pya
 
 import devices
 
-# Sizes follow the schematic. The fixed capacitor is re-centred after extraction.
-FIXED_SIDE = 32.75
-UNIT_SIDE = 10.35
+# Sizes follow the schematic. The fixed capacitor is re-centred after extraction, on its
+# width; its height keeps each Metal3 to Metal5 plate under the kit's 30 um slit width.
+FIXED_W = 39.0
+FIXED_H = 28.0
+UNIT_SIDE = 10.2
 SWITCH_UNIT_W = 50.0
 SWITCH_UNIT_NG = 6
 SWITCH_L = 0.13
@@ -20,7 +22,8 @@ F_X = (-1.5, -0.5, 0.5, 1.5)
 LIBRARY = "SG13_dev"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Via1": (19, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "Metal2": (10, 0), "Via1": (19, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0), "MIM": (36, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
@@ -34,15 +37,17 @@ PLATE = 0.6
 SPACE_M5 = 0.6
 SPACE_TM1 = 1.64
 RING = 0.8
-COLLAR = 5.85
-FIXED_GAP = 14.0
+FIXED_AXIS = 3.0
+FIXED_ROW_GAP = 2.0
 RAIL_GAP = 2.5
-FEED_WIDTH = 20.0
+BRIDGE = 8.0
+VIA_SPACE = 0.81
 RES_PITCH = 2.0
-RES_Y = 2.5
+RES_BELOW_ARRAY = 16.85
 GAP_ABOVE_FIXED = 5.5
 
 PORTS = {}
+FRAME = {}
 TANK_PATHS = []
 
 
@@ -131,20 +136,19 @@ def draw_bank(layout):
 
     # Create the unit and fixed capacitors
     unit = pcell("cmim", {"w": f"{UNIT_SIDE:g}u", "l": f"{UNIT_SIDE:g}u"})
-    fixed = pcell("cmim", {"w": f"{FIXED_SIDE:g}u", "l": f"{FIXED_SIDE:g}u"})
+    fixed = pcell("cmim", {"w": f"{FIXED_W:g}u", "l": f"{FIXED_H:g}u"})
     unit_plate = UNIT_SIDE + 2 * PLATE
     pitch = snap(unit_plate + SPACE_M5)
     fixed_top = pya.Region(fixed.begin_shapes_rec(layer_index["TopMetal1"])).bbox()
     fixed_inset = fixed_top.left * dbu
-    collar_in = snap(max(0.6, SPACE_TM1 - fixed_inset + 0.01))
 
-    # Plan the rows
-    fixed_y = RING + 0.6 + COLLAR
-    fixed_top_y = fixed_y + FIXED_SIDE + COLLAR
+    # Plan the rows: two fixed capacitors at the feed edge, then the unit array
+    fixed_rows = (snap(RING + 0.6 + PLATE), snap(RING + 0.6 + 3 * PLATE + FIXED_H + FIXED_ROW_GAP))
+    fixed_top_y = fixed_rows[1] + FIXED_H + PLATE
+    fixed_edge = FIXED_AXIS + FIXED_W + PLATE
     array_y0 = snap(fixed_top_y + GAP_ABOVE_FIXED)
     array_top = array_y0 + 3 * pitch + unit_plate
-    half_width = snap(max(array_x0 + 3 * pitch + unit_plate, FIXED_GAP + FIXED_SIDE + COLLAR)
-                      + 0.8 + RING)
+    half_width = snap(max(array_x0 + 3 * pitch + unit_plate, fixed_edge) + 0.8 + RING)
 
     # Stack the switches on the axis from the top down
     column = []
@@ -186,7 +190,7 @@ def draw_bank(layout):
         rect("Metal1", -strap_in - 0.37, strap_in + 0.37, bus_lo, bus_hi, f"f{bit}")
         bus_mid = (bus_lo + bus_hi) / 2
         rect("Via1", F_X[bit] - 0.095, F_X[bit] + 0.095, bus_mid - 0.095, bus_mid + 0.095)
-        rect("Metal2", F_X[bit] - 0.25, F_X[bit] + 0.25, 0, bus_mid + 0.25, f"f{bit}")
+        rect("Metal2", F_X[bit] - 0.25, F_X[bit] + 0.25, bus_mid - 0.25, height_total, f"f{bit}")
 
         # Draw the spines, Metal1 to Metal3 here, Via3 and Via4 under the whole strap
         rows = int((stripe_hi - stripe_lo - 0.1 + 0.22) // 0.41)
@@ -223,6 +227,7 @@ def draw_bank(layout):
 
     # Merge the bottom plates per bit and strap them to the spines
     straps = {}
+    plates = pya.Region()
     for bit, (x1, y1, x2, y2) in groups.items():
         _, _, stripe_lo, stripe_hi, _ = switches[bit]
         if bit == 0:
@@ -241,46 +246,44 @@ def draw_bank(layout):
                 rect("Metal5", *mirrored(side, x1, x2), strap_lo, y1, net)
             else:
                 rect("Metal5", *mirrored(side, spine_in, x1), strap_lo, strap_hi, net)
-            for layer in ("Metal3", "Metal4"):
-                rect(layer, *mirrored(side, spine_in, tap_x + 0.8), strap_lo, strap_hi, net)
+            # Double the plates in Metal4 and Metal3 from the units to the spine. The LSB
+            # keeps Metal5 alone, because the doubling's plate capacitance would shrink its
+            # step against bit 1's, and its loss is a few uS.
+            if bit == 0:
+                for layer in ("Metal3", "Metal4"):
+                    rect(layer, *mirrored(side, spine_in, tap_x + 0.8), strap_lo, strap_hi, net)
+            else:
+                for layer in ("Metal3", "Metal4"):
+                    rect(layer, *mirrored(side, spine_in, x2), strap_lo, strap_hi, net)
+                    rect(layer, *mirrored(side, x1, x2), y1, y2, net)
+                plates.insert(pya.Box(um(min(mirrored(side, x1, x2))), um(y1), um(max(mirrored(side, x1, x2))), um(y2)))
             place(deep_stack, side * (spine_in + tap_x + 0.8) / 2, (strap_lo + strap_hi) / 2)
         straps[bit] = (strap_lo, strap_hi, deep_columns * deep_rows)
 
-    # Place C2 on the left (bottom plate on tankp) and C1 on the right
-    top_lo = fixed_y + fixed_inset
-    top_hi = fixed_y + FIXED_SIDE - fixed_inset
-    band = snap((top_hi - top_lo - SPACE_TM1) / 2 - GRID)
-    bands = {-1: (top_lo, top_lo + band), 1: (top_hi - band, top_hi)}
+    # Place the fixed capacitors point-symmetric about the centre, the lower one under the
+    # tankp rail and the upper one under the tankn rail. Each top plate takes TopVia2 from
+    # its own rail over its whole area, and each bottom plate crosses the axis on Metal3 to
+    # Metal5 to a landing under the other rail, so the crossing is one plate gap long and
+    # as wide as the capacitor.
     fixed_top_region = pya.Region(fixed.begin_shapes_rec(layer_index["TopMetal1"]))
-    for side in (-1, 1):
-        bottom_net, top_net = ("tankp", "tankn") if side < 0 else ("tankn", "tankp")
-        x_mim = side * FIXED_GAP - (FIXED_SIDE if side < 0 else 0)
-        trans = place(fixed, x_mim, fixed_y)
-        mims.insert(pya.Box(um(x_mim), um(fixed_y), um(x_mim + FIXED_SIDE),
-                            um(fixed_y + FIXED_SIDE)))
+    fixed_boxes = {}
+    for side, y_mim in zip((-1, 1), fixed_rows):
+        top_net, bottom_net = ("tankp", "tankn") if side < 0 else ("tankn", "tankp")
+        x_mim = side * FIXED_AXIS - (FIXED_W if side < 0 else 0)
+        trans = place(fixed, x_mim, y_mim)
+        mims.insert(pya.Box(um(x_mim), um(y_mim), um(x_mim + FIXED_W), um(y_mim + FIXED_H)))
         record(top_net, "TopMetal1", fixed_top_region.transformed(trans.to_itrans(dbu)))
-        near, far = FIXED_GAP, FIXED_GAP + FIXED_SIDE
-        y_lo, y_hi = fixed_y, fixed_y + FIXED_SIDE
+        y_lo, y_hi = y_mim - PLATE, y_mim + FIXED_H + PLATE
+        for layer in ("Metal3", "Metal4", "Metal5"):
+            rect(layer, -fixed_edge, fixed_edge, y_lo, y_hi, bottom_net)
+        plates.insert(pya.Box(um(-fixed_edge), um(y_lo), um(fixed_edge), um(y_hi)))
+        land_x = FIXED_AXIS + fixed_inset - SPACE_TM1 - 0.01
+        rect("TopMetal1", *mirrored(-side, -land_x, fixed_edge), y_lo, y_hi, bottom_net)
+        fixed_boxes[side] = (x_mim, y_mim, land_x)
 
-        # Collar the bottom plate on Metal5 and TopMetal1
-        rect("Metal5", *mirrored(side, near - COLLAR, far + COLLAR), y_lo - COLLAR,
-             y_hi + COLLAR, bottom_net)
-        rect("TopMetal1", *mirrored(side, near - COLLAR, far + COLLAR), y_lo - COLLAR,
-             y_lo - collar_in, bottom_net)
-        rect("TopMetal1", *mirrored(side, near - COLLAR, far + COLLAR), y_hi + collar_in,
-             y_hi + COLLAR, bottom_net)
-        rect("TopMetal1", *mirrored(side, far + collar_in, far + COLLAR), y_lo - collar_in,
-             y_hi + collar_in, bottom_net)
-        own_lo, own_hi = bands[side]
-        rect("TopMetal1", *mirrored(side, near - COLLAR, near - collar_in), y_lo - collar_in,
-             own_lo - SPACE_TM1, bottom_net)
-        rect("TopMetal1", *mirrored(side, near - COLLAR, near - collar_in), own_hi + SPACE_TM1,
-             y_hi + collar_in, bottom_net)
-
-        # Carry the top plate across the axis into the other collar. This crossing on
-        # TopMetal1 is what lets both rails stay whole on TopMetal2.
-        rect("TopMetal1", *mirrored(side, near + 1.0, -(near - collar_in)), own_lo, own_hi,
-             top_net)
+    # Tie the plates' Metal3, Metal4 and Metal5 together over their whole area
+    for layer in ("Via3", "Via4"):
+        fill_vias(layer, plates.sized(-um(0.3)), 0.19, VIA_SPACE)
 
     # Outline the rails, inserted only after the vias so that the slits miss them
     rails = {}
@@ -293,49 +296,63 @@ def draw_bank(layout):
         sheet += pya.Region(pya.Box(um(min(mirrored(side, array_x0, outer))), 0,
                                     um(max(mirrored(side, array_x0, outer))),
                                     um(array_top + 0.2)))
+        # a bridge over the top of the switch column for the core's rails to the pairs
+        sheet += pya.Region(pya.Box(um(min(mirrored(side, RAIL_GAP, array_x0))), um(array_top + 0.2 - BRIDGE),
+                                    um(max(mirrored(side, RAIL_GAP, array_x0))), um(array_top + 0.2)))
         rails[side] = sheet.merged()
         record(net, "TopMetal2", rails[side])
 
-    # Fill the via fields between plates, collars and rails
+    # Slit the rails: TopMetal2 wider than 30 um needs slits (Slt.c.TM2). The slits over
+    # the fixed capacitors are kept clear of TopVia2; elsewhere a slit that would meet a
+    # TopVia2 is dropped.
+    slit_x = (snap(array_x0 + 2 * pitch - SPACE_M5 / 2),
+              snap((RAIL_GAP + array_x0 + 2 * pitch - SPACE_M5 / 2) / 2))
+    slits = pya.Region()
+    lanes = pya.Region()
+    for side in (-1, 1):
+        for index, x in enumerate(slit_x):
+            y_top = array_top - 2.5 if index == 0 else fixed_top_y - 1.0
+            y = 2.5
+            while y < y_top:
+                box = pya.Box(um(side * x - 1.0), um(y), um(side * x + 1.0), um(min(y + 10.0, y_top)))
+                slits.insert(box)
+                if y < fixed_top_y:
+                    lanes.insert(box)
+                y += 13.0
+
+    # Fill the via fields between plates, landings and rails
+    columns = pya.Region()
+    x = 8.0
+    while x < half_width:
+        for side in (-1, 1):
+            columns.insert(pya.Box(um(side * x - 0.75), 0, um(side * x + 0.75), um(fixed_top_y)))
+        x += 8.0
     keep_out = mims.sized(um(1.2))
     placed = {}
     top_vias = pya.Region()
     for net in ("tankp", "tankn"):
         layers = nets[net]
-        tv1 = (layers["Metal5"] & layers["TopMetal1"]).sized(-um(0.42)) - keep_out
-        tv2 = (layers["TopMetal1"] & layers["TopMetal2"]).sized(-um(0.5))
+        tv1 = (layers["Metal5"] & layers["TopMetal1"]).sized(-um(0.42)) - keep_out - columns
+        tv2 = (layers["TopMetal1"] & layers["TopMetal2"]).sized(-um(0.5)) - lanes.sized(um(0.5)) - columns
         placed[net] = (fill_vias("TopVia1", tv1, 0.42, 0.42), fill_vias("TopVia2", tv2, 0.9, 1.06))
         top_vias += placed[net][1]
-
-    # Slit the rails wherever no TopVia2 sits: TopMetal2 wider than 30 um needs slits
-    # (Slt.c.TM2), and open holes are read the same way by every extractor.
-    slit_x = (snap(array_x0 + 2 * pitch - SPACE_M5 / 2),
-              snap((RAIL_GAP + array_x0 + 2 * pitch - SPACE_M5 / 2) / 2))
-    slits = pya.Region()
-    for side in (-1, 1):
-        for index, x in enumerate(slit_x):
-            y_top = array_top - 2.5 if index == 0 else fixed_y + FIXED_SIDE - 1.0
-            y = 1.0 if index == 0 else fixed_y + 1.0
-            while y < y_top:
-                slits.insert(pya.Box(um(side * x - 1.0), um(y), um(side * x + 1.0),
-                                     um(min(y + 10.0, y_top))))
-                y += 13.0
     slits = slits.not_interacting(top_vias.sized(um(0.5)))
     for side in (-1, 1):
         cell.shapes(layer_index["TopMetal2"]).insert(rails[side] - slits)
 
     # Hold every switch node at vss
     resistor = pcell("rppd", {"w": f"{RES_W:g}u", "l": f"{RES_L:g}u", "b": "0"})
-    res_top = RES_Y + RES_L + 0.28
+    res_y = snap(array_top - RES_L - RES_BELOW_ARRAY)
+    res_top = res_y + RES_L + 0.28
     for bit in range(BITS):
         _, _, stripe_lo, stripe_hi, _ = switches[bit]
         jog = min((stripe_lo + stripe_hi) / 2, res_top)
         for side in (-1, 1):
             net = f"sp{bit}" if side < 0 else f"sn{bit}"
             x_body = res_x[bit] if side > 0 else -res_x[bit] - RES_W
-            place(resistor, x_body, RES_Y)
+            place(resistor, x_body, res_y)
             x_mid = x_body + RES_W / 2
-            rect("Metal1", x_body + 0.02, x_body + RES_W - 0.02, 0.4, RES_Y - 0.13, "vss")
+            rect("Metal1", x_body + 0.02, x_body + RES_W - 0.02, 0.4, res_y - 0.13, "vss")
             rect("Via1", x_mid - 0.095, x_mid + 0.095, res_top - 0.095, res_top + 0.095)
             rect("Metal2", x_body, x_body + RES_W, jog - 0.25, res_top + 0.25, net)
             rect("Metal2", *mirrored(side, spine_out - 0.3, res_x[bit] + RES_W), jog - 0.25,
@@ -358,8 +375,10 @@ def draw_bank(layout):
 
     # Record the ports
     PORTS.clear()
-    PORTS["tankp"] = ("TopMetal2", -RAIL_GAP - FEED_WIDTH / 2, 1.0)
-    PORTS["tankn"] = ("TopMetal2", RAIL_GAP + FEED_WIDTH / 2, 1.0)
+    PORTS["tankp"] = ("TopMetal2", -FIXED_AXIS - FIXED_W / 2, 1.0)
+    PORTS["tankn"] = ("TopMetal2", FIXED_AXIS + FIXED_W / 2, 1.0)
+    FRAME["height"] = height_total
+    FRAME["bridge"] = (array_top + 0.2 - BRIDGE, array_top + 0.2)
     for bit in range(BITS):
         PORTS[f"f{bit}"] = ("Metal2", F_X[bit], 0.3)
     PORTS["vss"] = ("Metal1", -half_width / 2, 0.4)
@@ -369,11 +388,11 @@ def draw_bank(layout):
         return region & pya.Region(pya.Box(um(x1), um(y1), um(x2), um(y2)))
 
     def rail_squares(y):
-        # Rise through the feed window first, then through the full sheet.
-        window = min(y, FEED_WIDTH) / FEED_WIDTH
-        lower = max(0.0, min(y, fixed_top_y) - FEED_WIDTH) / (half_width - RING - 0.8 - RAIL_GAP)
-        upper = max(0.0, y - fixed_top_y) / (half_width - RING - 0.8 - array_x0)
-        return window + lower + upper
+        # The feed enters at the fixed capacitors' edge and spreads across the full sheet.
+        outer = half_width - RING - 0.8
+        lower = min(y, fixed_top_y) / (outer - RAIL_GAP)
+        upper = max(0.0, y - fixed_top_y) / (outer - array_x0)
+        return lower + upper
 
     def centre(region):
         boxes = [polygon.bbox().center() for polygon in region.each()]
@@ -381,16 +400,21 @@ def draw_bank(layout):
 
     tv1, tv2 = placed["tankp"]
     TANK_PATHS.clear()
-    landing = inside(tv2, -FIXED_GAP, 0, *bands[1])
-    x_land, y_land = centre(landing)
-    TANK_PATHS.append(("tankp to C1 top plate", {
-        "TopMetal2": rail_squares(y_land), "TopVia2": landing.count(),
-        "TopMetal1": (FIXED_GAP - x_land) / band}))
-    collar_tv2 = inside(tv2, -half_width, 0, 0, fixed_top_y) - landing
-    x_collar, y_collar = centre(collar_tv2)
-    TANK_PATHS.append(("C2 bottom plate to tankp", {
-        "TopVia1": inside(tv1, -half_width, 0, 0, fixed_top_y).count(),
-        "TopVia2": collar_tv2.count(), "TopMetal2": rail_squares(y_collar)}))
+    x_mim, y_mim, _ = fixed_boxes[-1]
+    over = inside(tv2, x_mim, x_mim + FIXED_W, y_mim, y_mim + FIXED_H)
+    TANK_PATHS.append(("tankp to CL top plate", {
+        "TopMetal2": rail_squares(centre(over)[1]), "TopVia2": over.count()}))
+    x_mim, y_mim, land_x = fixed_boxes[1]
+    land = (-fixed_edge, land_x, y_mim - PLATE, y_mim + FIXED_H + PLATE)
+    land_tv1 = inside(tv1, *land)
+    land_tv2 = inside(tv2, *land)
+    x_tv1, _ = centre(land_tv1)
+    x_tv2, y_tv2 = centre(land_tv2)
+    # Current enters the bottom plate evenly over the capacitor, so a third of its squares count.
+    TANK_PATHS.append(("CR bottom plate to tankp", {
+        "Metal3-5": (FIXED_W / 3 + FIXED_AXIS - x_tv1) / (FIXED_H + 2 * PLATE),
+        "TopVia1": land_tv1.count(), "TopMetal1": (x_tv1 - x_tv2) / (FIXED_H + 2 * PLATE),
+        "TopVia2": land_tv2.count(), "TopMetal2": rail_squares(y_tv2)}))
     for bit in range(BITS):
         x1, y1, x2, y2 = groups[bit]
         units = 2 ** bit
@@ -404,10 +428,10 @@ def draw_bank(layout):
         shallow = switches[bit][4]
         # Current enters evenly along a plate fed from one end, so a third of its squares count.
         if bit == 0:
-            path = {"Metal5": ((x1 + x2) / 2 - tap_x - 0.8) / (strap_hi - strap_lo)}
+            path = {"Metal5": ((x1 + x2) / 2 - tap_x - 0.8) / (strap_hi - strap_lo),
+                    "Metal3-5": (tap_x + 0.8 - spine_out) / (strap_hi - strap_lo)}
         else:
-            path = {"Metal5": (x2 - x1) / (3 * (y2 - y1))}
-        path["Metal3-5"] = (min(x1, tap_x + 0.8) - spine_out) / (strap_hi - strap_lo)
+            path = {"Metal3-5": (x2 - x1) / (3 * (y2 - y1)) + (x1 - spine_out) / (strap_hi - strap_lo)}
         path.update({"Via4": deep, "Via3": deep, "Via2": shallow, "Via1": shallow})
         TANK_PATHS.append((f"CP{bit} bottom plates to switch (sp{bit})", path))
 

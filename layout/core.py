@@ -254,10 +254,14 @@ def run():
     dac.record_channels(q_dac)
     pairs.record_straps(pair)
 
-    # capacitor bank at the top edge, its rails meeting the ones drawn here
+    # capacitor bank at the top edge, mirrored so that its fixed capacitors meet the
+    # spiral's feeds and its switches face the pairs
     bank_y = pair.neg_y + pair.neg_top + 2.7
     bank_cell = bank.draw_bank(layout)
-    top.insert(pya.DCellInstArray(bank_cell.cell_index(), pya.DTrans(pya.DVector(0, bank_y))))
+    bank_height = bank.FRAME["height"]
+    bank_trans = pya.DTrans(pya.DTrans.M0, pya.DVector(0, bank_y + bank_height))
+    top.insert(pya.DCellInstArray(bank_cell.cell_index(), bank_trans))
+    rail_top = bank_y + bank_height - sum(bank.FRAME["bridge"]) / 2
 
     # tank rails down the axis on TopMetal2, each over a via farm at both pairs, and the
     # pairs' tank tracks doubled in Metal4 from the farm across to the other rail's farm
@@ -265,7 +269,7 @@ def run():
     for net in ("tankp", "tankn"):
         x = rail_x(net)
         x0, x1 = x - RAIL_WIDTH / 2 + 0.5, x + RAIL_WIDTH / 2 - 0.5
-        rect("TopMetal2", x - RAIL_WIDTH / 2, gm.at(0, -0.8)[1], x + RAIL_WIDTH / 2, bank_y + 1.0)
+        rect("TopMetal2", x - RAIL_WIDTH / 2, gm.at(0, -0.8)[1], x + RAIL_WIDTH / 2, rail_top)
         for name, row, low, high, current in (("input pair", gm, -0.8, pair.gm_top, INPUT_TAIL_MA / 2),
                                               ("negative-gm pair", neg, pair.neg_low, pair.neg_top, NEGATIVE_TAIL_MA / 2)):
             left, right = (row.at(end, 0)[0] for end in row.track_ends[net])
@@ -287,12 +291,12 @@ def run():
                               {"TopMetal2": (bank_y - (y0 + y1) / 2) / RAIL_WIDTH, "Metal3": max(track, 0.0) / 2},
                               counts))
 
-    # ports of the bank: tank feeds on the rails' top ends, code bits out to the sides on Metal3
-    rails = pya.Region(bank_cell.begin_shapes_rec(layout.layer(134, 0)))
-    for net, side in (("tankp", -1), ("tankn", 1)):
-        sheet = rails & pya.Region(pya.Box(0, 0, side * 10**7, 10**8))
-        box = max((p.bbox() for p in sheet.each()), key=lambda b: b.top).to_dtype(layout.dbu)
-        label("TopMetal2", net, box.center().x, bank_y + box.top - 1.0)
+    # ports of the bank: tank feeds over the fixed capacitors at the top edge, code bits
+    # out to the sides on Metal3
+    for net in ("tankp", "tankn"):
+        _, fx, fy = bank.PORTS[net]
+        point = bank_trans * pya.DPoint(fx, fy)
+        label("TopMetal2", net, point.x, point.y)
     for bit in range(4):
         net = f"f{bit}"
         _, fx, _ = bank.PORTS[net]
@@ -309,7 +313,7 @@ def run():
     # chip to merge before fill, because Magic, which extracts the core for sign-off, drops
     # the wiring capacitance under a nofill shape and reads Activ's as diffusion.
     pair_x = max(abs(x) for row in (gm, neg) for x in interval(row, *row.track_ends["tankp"]))
-    bank_box = bank_cell.dbbox().moved(pya.DVector(0, bank_y))
+    bank_box = bank_trans * bank_cell.dbbox()
     covered = [bank_box,
                pya.DBox(-RAIL_GAP / 2 - RAIL_WIDTH - 0.5, gm.at(0, -1.4)[1], RAIL_GAP / 2 + RAIL_WIDTH + 0.5, bank_y),
                pya.DBox(-pair_x - 1.0, gm.at(0, -1.4)[1], pair_x + 1.0, gm.at(0, pair.gm_top)[1]),

@@ -12,11 +12,13 @@ xind ind_p ind_n vdd vss cosqef_inductor
 
 * estimated wire loads outside the core
 * The spiral abuts the core, so its feeds are 40 um of TopMetal2, 10 um wide (0.05 Ohm).
-* The extraction holds no resistance, so the tank paths inside the core stand here too:
-* 0.03 Ohm a side, mostly the fixed capacitors' plates, from the squares and vias that
-* layout/core.py prints. Every 0.1 Ohm here costs about 5% of the tank's Q.
-rwindp tankp ind_p 0.08
-rwindn tankn ind_n 0.08
+* The capacitance-only extraction holds no resistance, so the core's tank wiring stands
+* here too at 0.025 Ohm a side, the limit of the own row tank_wiring in
+* signoff/cosqef_core_rc.toml, which bounds the drawn wiring at every bank code.
+* Magic's figures are at 27 C, so both parts carry TopMetal2's +3800 ppm/K, the highest of
+* the metals in the path (SG13G2 process specification, section 2.13).
+rwindp tankp ind_p 0.075 tc1=3.8e-3
+rwindn tankn ind_n 0.075 tc1=3.8e-3
 cwindp ind_p vss 20f
 cwindn ind_n vss 20f
 * buffer taps the tank rails at the core edge over Metal3
