@@ -320,7 +320,10 @@ def draw_bank(layout):
                     lanes.insert(box)
                 y += 13.0
 
-    # Fill the via fields between plates, landings and rails
+    # Fill the via fields between plates, landings and rails. Over the fixed capacitors the
+    # fields are cut into columns 8 um apart, because Magic's resistance extraction joins
+    # one unbroken via field into a single node at one point of it, and the current would
+    # then read as crossing the whole field in metal.
     columns = pya.Region()
     x = 8.0
     while x < half_width:
