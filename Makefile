@@ -10,7 +10,8 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 COSIM := build/cosqef_ctrl_cosim.vvp
 PYTHON_EXE ?= python3
 PLOT_RUNS ?= $(addprefix build/signoff/cosqef.sim.,ac p1db reach)
-JOBS ?= 2
+JOBS ?= $(shell nproc)
+START := $(shell date +%s)
 
 # tools for each goal
 TOOLS_typical := xschem iverilog vvp verilator klayout ngspice signoff python3 $(PYTHON)
@@ -106,18 +107,15 @@ plots:
 check-generated:
 	$(PYTHON) model/inductor.py --check
 
-# trim at typical and print every bench's rows
+# trim at typical and print every bench's rows, with make's wall time
 # signoff sim exits 1 for a missed row as well as for a failed run, so typical.py reads
-# the table, the values and the run logs of each bench to tell them apart.
+# the table, the values and the run logs of all the benches to tell them apart.
 typical: netlist cosim check-generated core-extracted
-	@for bench in $(BENCHES); do \
-	  echo "running $$bench at tt"; \
-	  signoff sim signoff/cosqef.toml $$bench --corner tt --samples 0 -j $(JOBS) > build/typical_$$bench.log 2>&1; \
-	  echo $$? > build/typical_$$bench.status; \
-	  $(PYTHON) benches/typical.py check $$bench 2> build/typical_$$bench.error || \
-	    { cat build/typical_$$bench.log build/typical_$$bench.error; exit 1; }; \
-	done
-	@$(PYTHON) benches/typical.py table $(BENCHES)
+	@echo "running $(BENCHES) at tt on $(JOBS) cores"
+	@signoff sim signoff/cosqef.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical \
+	  > build/typical.log 2>&1; echo $$? > build/typical.status
+	@$(PYTHON) benches/typical.py $(BENCHES) 2> build/typical.error || { cat build/typical.log build/typical.error; exit 1; }
+	@echo "make took $$(( $$(date +%s) - $(START) )) s of wall time"
 
 # two-tone and adjacent-channel records on the model, written to doc/records.rst
 # A failed corner is written into the record, so the runs may fail without stopping make.

@@ -7,18 +7,21 @@ import fnmatch
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"(met|missed|measured)( on the schematic)?( \(stretch\))?")
-LOG_ROW = re.compile(r"row ([\w.+-]+), ([^:]+): ")
+LOG_ROW = re.compile(r"row ([\w.+-]+), ([^:]+): (.*)")
 RUN_LOGS = ("run.log", "command.log")
 SIGNOFF_MISSED = 1
 
 
 class TypicalError(Exception):
-    pass
+    def __init__(self, message, bench=None):
+        super().__init__(message)
+        self.bench = bench
 
 
 def read_table(path):
@@ -72,10 +75,35 @@ def read_values(path):
 
 
 def read_log(path):
-    """Return (name, status) for each row line that signoff sim printed."""
+    """Return (name, status, detail) for each row line that signoff sim printed."""
     if not path.is_file():
         raise TypicalError(f"{path} does not exist")
-    return [match.groups() for match in map(LOG_ROW.match, path.read_text().splitlines()) if match]
+    return [match.groups() for match in map(LOG_ROW.fullmatch, path.read_text().splitlines()) if match]
+
+
+def read_status(path):
+    try:
+        return int(path.read_text())
+    except (OSError, ValueError):
+        raise TypicalError(f"{path} holds no exit status") from None
+
+
+def row_benches(path):
+    """Return the bench of each spec row in a configuration and the files that it includes."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TypicalError(f"cannot read {path}: {error}") from None
+    includes = config.get("include", [])
+    benches = {}
+    for include in [includes] if isinstance(includes, str) else includes:
+        benches.update(row_benches(include))
+    for spec in config.get("spec", []):
+        if "name" not in spec or "." not in spec.get("figure", ""):
+            raise TypicalError(f"{path}: a spec row without a name or a BENCH.NAME figure: {spec}")
+        benches[spec["name"]] = spec["figure"].split(".")[0]
+    return benches
 
 
 def pending_rows(path, config):
@@ -91,8 +119,8 @@ def pending_rows(path, config):
     return patterns
 
 
-def check_bench(folder, log, status, bench):
-    """Return the rows of one bench as dicts, or raise TypicalError naming what failed."""
+def check_run(folder, log, status, benches, owners):
+    """Return the rows of one signoff sim over the benches in their order, or raise TypicalError."""
     table = read_table(folder / "spec" / "table.md")
     names = read_values(folder / "spec" / "values.csv")
     logged = read_log(log)
@@ -101,29 +129,35 @@ def check_bench(folder, log, status, bench):
     if len(logged) != len(table):
         raise TypicalError(f"{log} names {len(logged)} rows, the table holds {len(table)}")
     rows = []
-    for (name, said), (description, limit, worst, unit, where, shown) in zip(logged, table):
+    for (name, said, detail), (description, limit, worst, unit, where, shown) in zip(logged, table):
+        bench = owners.get(name)
+        if bench not in benches:
+            raise TypicalError(f"row {name} belongs to none of the benches run")
         if shown.removesuffix(" (stretch)") != said:
-            raise TypicalError(f"row {name} is {said!r} in {log} and {shown!r} in the table")
+            raise TypicalError(f"row {name} is {said!r} in {log} and {shown!r} in the table", bench)
         if shown == "not measured":
-            raise TypicalError(f"row {name} was not measured, see {log}")
+            raise TypicalError(f"row {name} was not measured: {detail}", bench)
         if name not in names or not worst:
-            raise TypicalError(f"row {name} has no value in values.csv")
+            raise TypicalError(f"row {name} has no value in values.csv", bench)
         rows.append({"bench": bench, "name": name, "description": description, "limit": limit,
                      "worst": worst, "unit": unit, "where": where, "status": shown})
 
-    # demand a log from every run, a deck's or a command's
-    runs = [run for run in (folder / "spec" / bench).glob("*") if run.is_dir()]
-    if not runs:
-        raise TypicalError(f"{folder / 'spec' / bench} holds no runs")
-    for run in runs:
-        if not any((run / name).is_file() and (run / name).stat().st_size for name in RUN_LOGS):
-            raise TypicalError(f"{run} has no {' or '.join(RUN_LOGS)}")
+    # demand rows and a log from every run of each bench, a deck's or a command's
+    for bench in benches:
+        if not any(row["bench"] == bench for row in rows):
+            raise TypicalError(f"{folder / 'spec' / 'table.md'} holds none of its rows", bench)
+        runs = [run for run in (folder / "spec" / bench).glob("*") if run.is_dir()]
+        if not runs:
+            raise TypicalError(f"{folder / 'spec' / bench} holds no runs", bench)
+        for run in runs:
+            if not any((run / name).is_file() and (run / name).stat().st_size for name in RUN_LOGS):
+                raise TypicalError(f"{run} has no {' or '.join(RUN_LOGS)}", bench)
 
     # accept a non-zero exit only for a missed row
     missed = any(row["status"].startswith("missed") for row in rows)
     if status != 0 and not (status == SIGNOFF_MISSED and missed):
         raise TypicalError(f"signoff sim exited with {status} and no row was missed, see {log}")
-    return rows
+    return sorted(rows, key=lambda row: benches.index(row["bench"]))
 
 
 def remark(row, pending):
@@ -144,50 +178,35 @@ def print_table(rows, pending, write=print):
         write("| " + " | ".join(fields + [remark(row, pending)]) + " |")
 
 
-def read_bench(arguments, bench):
-    """Check one bench from what signoff sim and the Makefile left in the build folder."""
-    build = Path(arguments.build)
-    status_file = build / f"typical_{bench}.status"
-    try:
-        status = int(status_file.read_text())
-    except (OSError, ValueError):
-        raise TypicalError(f"{status_file} holds no exit status") from None
-    folder = build / "signoff" / f"{arguments.config}.sim.{bench}"
-    return check_bench(folder, build / f"typical_{bench}.log", status, bench)
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Check the typical benches' signoff sim and print their rows.")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--config", default="cosqef", help="the configuration's name")
+    parser.add_argument("--config", default="signoff/cosqef.toml")
     parser.add_argument("--pending", default="signoff/pending")
-    commands = parser.add_subparsers(dest="command", required=True)
-    check = commands.add_parser("check", help="check one bench after its signoff sim")
-    check.add_argument("bench")
-    table = commands.add_parser("table", help="print the rows of benches already checked")
-    table.add_argument("benches", nargs="+")
+    parser.add_argument("benches", nargs="+")
     arguments = parser.parse_args(argv)
+    build = Path(arguments.build)
+    benches = arguments.benches
 
-    # check one bench, or print every bench's rows
-    benches = [arguments.bench] if arguments.command == "check" else arguments.benches
-    everything = []
+    # check the run that the Makefile left in the build folder
+    try:
+        owners = row_benches(arguments.config)
+        status = read_status(build / "typical.status")
+        rows = check_run(build / "signoff" / "typical", build / "typical.log", status, benches, owners)
+    except TypicalError as error:
+        failed = [error.bench] if error.bench else benches
+        print(f"{'bench' if len(failed) == 1 else 'benches'} {', '.join(failed)} failed: {error}", file=sys.stderr)
+        return 1
+
+    # print each bench's count, then every row
     for bench in benches:
-        try:
-            rows = read_bench(arguments, bench)
-        except TypicalError as error:
-            print(f"bench {bench} failed: {error}", file=sys.stderr)
-            return 1
-        if arguments.command == "check":
-            missed = sum(row["status"].startswith("missed") for row in rows)
-            print(f"{bench}: {len(rows)} rows, {missed} missed")
-        everything += rows
-    if arguments.command == "check":
-        return 0
-
-    pending = pending_rows(arguments.pending, arguments.config)
-    print_table(everything, pending)
-    missed = [row for row in everything if row["status"].startswith("missed")]
-    print(f"{len(benches)} benches ran at tt, {len(missed)} of {len(everything)} rows missed"
+        mine = [row for row in rows if row["bench"] == bench]
+        missed = sum(row["status"].startswith("missed") for row in mine)
+        print(f"{bench}: {len(mine)} rows, {missed} missed")
+    pending = pending_rows(arguments.pending, Path(arguments.config).stem)
+    print_table(rows, pending)
+    missed = [row for row in rows if row["status"].startswith("missed")]
+    print(f"{len(benches)} benches ran at tt, {len(missed)} of {len(rows)} rows missed"
           + "".join(f"\n  {row['name']} ({row['bench']}, {remark(row, pending)})" for row in missed))
     return 0
 

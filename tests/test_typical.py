@@ -10,31 +10,60 @@ sys.path.insert(0, str(ROOT / "benches"))
 import typical  # noqa: E402
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-REACH_TABLE = HEADER + (
-    "| highest stable loaded Q at tank Q 6 | at least 30 | 278.05 |  | tt temp=27 vdd=1.2 | 278.05 | 278.05 | met on the schematic |\n"
-    "| loaded Q at the lowest Q code | at most 15 | 18.373 |  | tt | 18.373 | 18.373 | missed on the schematic (stretch) |\n"
-    "| change of loaded Q to either neighbour | at most 10 | 12.648 | % | tt temp=27 vdd=1.2 | 12.648 | 12.648 | missed on the schematic |\n"
-)
-REACH_VALUES = (
-    "row,where,value,unit,netlist\n"
-    "q_reach,tt temp=27 vdd=1.2,278.049,,schematic\n"
-    "q_range_low,tt,18.3726,,schematic\n"
-    "q_step,tt temp=27 vdd=1.2,12.6475,%,schematic\n"
-)
-REACH_LOG = (
-    "reach tt: trim_f=7, trim_q=5, q_step_pct=12.648\n"
-    "row q_reach, met on the schematic: 278.049 (at least 30) at tt temp=27 vdd=1.2\n"
-    "row q_range_low, missed on the schematic: 18.3726 (at most 15) at tt\n"
-    "row q_step, missed on the schematic: 12.6475 % (at most 10) at tt temp=27 vdd=1.2\n"
-    "Not a sign-off.\n"
-)
-POWER_TABLE = HEADER + "| supply power | at most 16 | 14.685 | mW | tt | 14.685 | 14.685 | met on the schematic |\n"
-POWER_VALUES = "row,where,value,unit,netlist\npower,tt,14.685,mW,schematic\n"
-POWER_LOG = "row power, met on the schematic: 14.685 mW (at most 16) at tt\n"
-FAILED_TABLE = HEADER + "| supply power | at most 16 |  | mW |  |  |  | not measured |\n"
-FAILED_VALUES = "row,where,value,unit,netlist\n"
-FAILED_LOG = ("row power, not measured: 1 of 1 runs gave no value: at tt, ngspice: Error: unknown subckt: "
-              "xbroken a b nosuchcell; see build/signoff/cosqef.sim.power/spec/power/tt/run.log\n")
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+TABLES = {
+    "reach": (
+        "| highest stable loaded Q at tank Q 6 | at least 30 | 278.05 |  | tt temp=27 vdd=1.2 | 278.05 | 278.05 | met on the schematic |\n"
+        "| loaded Q at the lowest Q code | at most 15 | 18.373 |  | tt | 18.373 | 18.373 | missed on the schematic (stretch) |\n"
+        "| change of loaded Q to either neighbour | at most 10 | 12.648 | % | tt temp=27 vdd=1.2 | 12.648 | 12.648 | missed on the schematic |\n"
+    ),
+    "power": "| supply power | at most 16 | 14.685 | mW | tt | 14.685 | 14.685 | met on the schematic |\n",
+}
+VALUES = {
+    "reach": (
+        "q_reach,tt temp=27 vdd=1.2,278.049,,schematic\n"
+        "q_range_low,tt,18.3726,,schematic\n"
+        "q_step,tt temp=27 vdd=1.2,12.6475,%,schematic\n"
+    ),
+    "power": "power,tt,14.685,mW,schematic\n",
+}
+LOGS = {
+    "reach": (
+        "row q_reach, met on the schematic: 278.049 (at least 30) at tt temp=27 vdd=1.2\n"
+        "row q_range_low, missed on the schematic: 18.3726 (at most 15) at tt\n"
+        "row q_step, missed on the schematic: 12.6475 % (at most 10) at tt temp=27 vdd=1.2\n"
+    ),
+    "power": "row power, met on the schematic: 14.685 mW (at most 16) at tt\n",
+}
+BENCH_LINES = ("reach tt: trim_f=7, trim_q=5, q_step_pct=12.648\n"
+               "power tt: trim_f=7, trim_q=6, supply_ma=12.453, total_mw=14.943\n")
+RUNS = {"reach": ("tt", "tt_temp_27_vdd_1.2"), "power": ("tt",)}
+FAILED_POWER_TABLE = "| supply power | at most 16 |  | mW |  |  |  | not measured |\n"
+FAILED_POWER_LOG = ("row power, not measured: 1 of 1 runs gave no value: at tt, ngspice: Error: unknown subckt: "
+                    "xbroken a b nosuchcell; see build/signoff/typical/spec/power/tt/run.log\n")
+LIMITS = """
+[[spec]]
+name = "q_reach"
+figure = "reach.q_max_tank6"
+
+[[spec]]
+name = "power"
+figure = "power.total_mw"
+
+[[spec]]
+name = "nf"
+figure = "noise.nf_db"
+"""
+CONFIG = """include = "limits.toml"
+
+[[spec]]
+name = "q_range_low"
+figure = "reach.q_min"
+
+[[spec]]
+name = "q_step"
+figure = "reach.q_step_pct"
+"""
 PENDING = (
     "cosqef:spec:q_step             out of reach\n"
     "cosqef_core:spec:q_range_low   another configuration's row\n"
@@ -42,53 +71,59 @@ PENDING = (
 )
 
 
-def write_bench(build, bench, table, values, log, status, runs=("tt",), run_log="run.log"):
-    spec = build / "signoff" / f"cosqef.sim.{bench}" / "spec"
+def write_run(build, benches, status=0, run_log="run.log", runs=None, **texts):
+    """Leave a signoff sim of these benches as the Makefile does; a text given as None is not written."""
+    spec = build / "signoff" / "typical" / "spec"
     spec.mkdir(parents=True)
-    if table is not None:
-        (spec / "table.md").write_text(table)
-    if values is not None:
-        (spec / "values.csv").write_text(values)
-    for run in runs:
-        (spec / bench / run).mkdir(parents=True)
-        (spec / bench / run / run_log).write_text("Note: Simulation executed from .control section\n")
-    (build / f"typical_{bench}.log").write_text(log)
+    files = {
+        spec / "table.md": texts.get("table", HEADER + "".join(TABLES[bench] for bench in benches)),
+        spec / "values.csv": texts.get("values", VALUES_HEADER + "".join(VALUES[bench] for bench in benches)),
+        build / "typical.log": texts.get("log", BENCH_LINES + "".join(LOGS[bench] for bench in benches)
+                                         + "Not a sign-off.\n"),
+    }
+    for path, text in files.items():
+        if text is not None:
+            path.write_text(text)
+    for bench in benches:
+        for run in (runs or RUNS)[bench]:
+            (spec / bench / run).mkdir(parents=True)
+            (spec / bench / run / run_log).write_text("Note: Simulation executed from .control section\n")
     if status is not None:
-        (build / f"typical_{bench}.status").write_text(f"{status}\n")
+        (build / "typical.status").write_text(f"{status}\n")
     return spec
 
 
-def run(build, tmp_path, *arguments):
-    pending = tmp_path / "pending"
-    pending.write_text(PENDING)
-    return typical.main(["--build", str(build), "--pending", str(pending), *arguments])
+def run(build, *benches):
+    return typical.main(["--build", str(build.relative_to(Path.cwd())), "--config", "cosqef.toml", "--pending", "pending", *benches])
 
 
 @pytest.fixture
-def build(tmp_path):
+def build(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cosqef.toml").write_text(CONFIG)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "pending").write_text(PENDING)
     folder = tmp_path / "build"
     folder.mkdir()
     return folder
 
 
-def test_missed_rows_pass_and_are_marked(build, tmp_path, capsys):
-    write_bench(build, "reach", REACH_TABLE, REACH_VALUES, REACH_LOG, 1, runs=("tt", "tt_temp_27_vdd_1.2"))
-    write_bench(build, "power", POWER_TABLE, POWER_VALUES, POWER_LOG, 0)
-    assert run(build, tmp_path, "check", "reach") == 0
-    assert "reach: 3 rows, 2 missed" in capsys.readouterr().out
-    assert run(build, tmp_path, "table", "power", "reach") == 0
+def test_missed_rows_pass_and_are_marked(build, capsys):
+    write_run(build, ["reach", "power"], status=1)
+    assert run(build, "power", "reach") == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[2].startswith("| power | power | at most 16 | 14.685 | mW | tt | met on the schematic |")
-    assert lines[3].endswith("| met on the schematic |  |")
-    assert lines[4].endswith("| missed on the schematic (stretch) | stretch |")
-    assert lines[5].endswith("| missed on the schematic | listed in signoff/pending |")
-    assert lines[6] == "2 benches ran at tt, 2 of 4 rows missed"
+    assert lines[:2] == ["power: 1 rows, 0 missed", "reach: 3 rows, 2 missed"]
+    assert lines[4].startswith("| power | power | at most 16 | 14.685 | mW | tt | met on the schematic |")
+    assert lines[5].endswith("| met on the schematic |  |")
+    assert lines[6].endswith("| missed on the schematic (stretch) | stretch |")
+    assert lines[7].endswith("| missed on the schematic | listed in signoff/pending |")
+    assert lines[8] == "2 benches ran at tt, 2 of 4 rows missed"
 
 
-def test_unlisted_miss_is_named(build, tmp_path, capsys):
-    write_bench(build, "reach", REACH_TABLE, REACH_VALUES, REACH_LOG, 1)
-    (tmp_path / "pending").write_text("")
-    assert typical.main(["--build", str(build), "--pending", str(tmp_path / "pending"), "table", "reach"]) == 0
+def test_unlisted_miss_is_named(build, capsys):
+    write_run(build, ["reach"], status=1)
+    Path("pending").write_text("")
+    assert run(build, "reach") == 0
     assert "q_step (reach, not listed in signoff/pending)" in capsys.readouterr().out
 
 
@@ -98,87 +133,143 @@ def test_pending_rows_of_this_configuration(tmp_path):
     assert typical.pending_rows(pending, "cosqef") == ["q_step", "model_*"]
 
 
-@pytest.mark.parametrize("status", [0, 2])
-def test_exit_status_must_match_the_rows(build, tmp_path, capsys, status):
-    write_bench(build, "reach", REACH_TABLE, REACH_VALUES, REACH_LOG, status)
-    write_bench(build, "power", POWER_TABLE, POWER_VALUES, POWER_LOG, 1)
-    assert run(build, tmp_path, "check", "power") == 1
+def test_rows_follow_their_figures_through_includes(build):
+    assert typical.row_benches("cosqef.toml") == {
+        "q_reach": "reach", "power": "power", "nf": "noise", "q_range_low": "reach", "q_step": "reach"}
+
+
+def test_rows_of_the_project_configuration(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    owners = typical.row_benches("signoff/cosqef.toml")
+    assert (owners["f0"], owners["nf_stretch"], owners["q_step"], owners["bank_startup"]) == (
+        "ac", "noise", "reach", "startup")
+
+
+@pytest.mark.parametrize("limits", [
+    "[[spec]]\nname = \"power\"\n",
+    "[[spec]]\nname = \"power\"\nfigure = \"total_mw\"\n",
+    "[[spec]\nname = \"power\"\n",
+])
+def test_garbled_configuration_fails(build, capsys, limits):
+    write_run(build, ["power"])
+    Path("limits.toml").write_text(limits)
+    assert run(build, "power") == 1
+    assert "bench power failed:" in capsys.readouterr().err
+
+
+def test_missing_configuration_fails(build, capsys):
+    write_run(build, ["power"])
+    Path("limits.toml").unlink()
+    assert run(build, "power") == 1
+    assert "cannot read limits.toml" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("status, verdict", [(0, 0), (1, 0), (2, 1)])
+def test_exit_status_must_match_the_rows(build, capsys, status, verdict):
+    write_run(build / "missed", ["reach", "power"], status=status)
+    assert run(build / "missed", "reach", "power") == verdict
+    write_run(build / "met", ["power"], status=1)
+    assert run(build / "met", "power") == 1
     assert "bench power failed: signoff sim exited with 1" in capsys.readouterr().err
-    assert run(build, tmp_path, "check", "reach") == (0 if status == 0 else 1)
 
 
-def test_failed_run_fails(build, tmp_path, capsys):
-    write_bench(build, "power", FAILED_TABLE, FAILED_VALUES, FAILED_LOG, 1)
-    assert run(build, tmp_path, "check", "power") == 1
-    assert "bench power failed: row power was not measured" in capsys.readouterr().err
-    assert run(build, tmp_path, "table", "power") == 1
+def test_failed_run_fails_beside_a_missed_row(build, capsys):
+    write_run(build, ["reach", "power"], status=1,
+              table=HEADER + TABLES["reach"] + FAILED_POWER_TABLE,
+              values=VALUES_HEADER + VALUES["reach"],
+              log=LOGS["reach"] + FAILED_POWER_LOG)
+    assert run(build, "reach", "power") == 1
+    error = capsys.readouterr().err
+    assert "bench power failed: row power was not measured" in error
+    assert "unknown subckt" in error
 
 
-def test_missing_table_fails(build, tmp_path, capsys):
-    write_bench(build, "power", None, POWER_VALUES, POWER_LOG, 0)
-    assert run(build, tmp_path, "check", "power") == 1
-    assert "table.md does not exist" in capsys.readouterr().err
+def test_missing_table_fails(build, capsys):
+    write_run(build, ["reach", "power"], status=1, table=None)
+    assert run(build, "reach", "power") == 1
+    error = capsys.readouterr().err
+    assert "benches reach, power failed:" in error
+    assert "table.md does not exist" in error
+
+
+def test_bench_without_rows_fails(build, capsys):
+    write_run(build, ["power"])
+    (build / "signoff" / "typical" / "spec" / "noise" / "tt").mkdir(parents=True)
+    assert run(build, "power", "noise") == 1
+    assert "bench noise failed: build/signoff/typical/spec/table.md holds none of its rows" in capsys.readouterr().err
+
+
+def test_row_of_another_bench_fails(build, capsys):
+    write_run(build, ["reach", "power"], status=1)
+    assert run(build, "power") == 1
+    assert "row q_reach belongs to none of the benches run" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("table", [
     "",
     HEADER,
-    POWER_TABLE.replace("| Greatest ", ""),
-    POWER_TABLE.replace(" mW |", ""),
-    POWER_TABLE.replace("met on the schematic", "passed"),
-    POWER_TABLE.replace("|---", "|==="),
+    HEADER.replace("| Greatest ", "") + TABLES["power"],
+    HEADER + TABLES["power"].replace(" mW |", ""),
+    HEADER + TABLES["power"].replace("met on the schematic", "passed"),
+    HEADER.replace("|---", "|===") + TABLES["power"],
 ])
-def test_garbled_table_fails(build, tmp_path, table):
-    write_bench(build, "power", table, POWER_VALUES, POWER_LOG, 0)
-    assert run(build, tmp_path, "check", "power") == 1
+def test_garbled_table_fails(build, table):
+    write_run(build, ["power"], table=table)
+    assert run(build, "power") == 1
 
 
 @pytest.mark.parametrize("values", [
     None,
     "",
-    POWER_VALUES.replace("row,where", "name,where"),
-    POWER_VALUES.replace("14.685", "nan"),
-    POWER_VALUES.replace("14.685", "14,685"),
-    POWER_VALUES.replace("14.685", "ok"),
-    POWER_VALUES.replace("power,", "total,"),
+    VALUES_HEADER.replace("row,where", "name,where") + VALUES["power"],
+    VALUES_HEADER + VALUES["power"].replace("14.685", "nan"),
+    VALUES_HEADER + VALUES["power"].replace("14.685", "14,685"),
+    VALUES_HEADER + VALUES["power"].replace("14.685", "ok"),
+    VALUES_HEADER + VALUES["power"].replace("power,", "total,"),
 ])
-def test_missing_or_garbled_values_fail(build, tmp_path, values):
-    write_bench(build, "power", POWER_TABLE, values, POWER_LOG, 0)
-    assert run(build, tmp_path, "check", "power") == 1
+def test_missing_or_garbled_values_fail(build, values):
+    write_run(build, ["power"], values=values)
+    assert run(build, "power") == 1
+
+
+def test_row_without_value_names_its_bench(build, capsys):
+    write_run(build, ["reach", "power"], status=1, values=VALUES_HEADER + VALUES["power"])
+    assert run(build, "reach", "power") == 1
+    assert "bench reach failed: row q_reach has no value in values.csv" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("log", [
+    None,
     "",
-    POWER_LOG + POWER_LOG,
-    POWER_LOG.replace("met on", "missed on"),
+    LOGS["power"] + LOGS["power"],
+    LOGS["power"].replace("met on", "missed on"),
 ])
-def test_log_must_match_the_table(build, tmp_path, log):
-    write_bench(build, "power", POWER_TABLE, POWER_VALUES, log, 0)
-    assert run(build, tmp_path, "check", "power") == 1
+def test_log_must_match_the_table(build, log):
+    write_run(build, ["power"], log=log)
+    assert run(build, "power") == 1
 
 
-def test_missing_run_log_fails(build, tmp_path, capsys):
-    spec = write_bench(build, "power", POWER_TABLE, POWER_VALUES, POWER_LOG, 0)
+def test_missing_run_log_fails(build, capsys):
+    spec = write_run(build, ["reach", "power"], status=1)
     (spec / "power" / "tt" / "run.log").unlink()
-    assert run(build, tmp_path, "check", "power") == 1
-    assert "has no run.log" in capsys.readouterr().err
+    assert run(build, "reach", "power") == 1
+    assert "bench power failed: build/signoff/typical/spec/power/tt has no run.log" in capsys.readouterr().err
 
 
-def test_command_log_serves_a_command_bench(build, tmp_path):
-    write_bench(build, "power", POWER_TABLE, POWER_VALUES, POWER_LOG, 0, run_log="command.log")
-    assert run(build, tmp_path, "check", "power") == 0
-    write_bench(build, "noise", POWER_TABLE, POWER_VALUES, POWER_LOG, 0, run_log="filter.log")
-    assert run(build, tmp_path, "check", "noise") == 1
+def test_command_log_serves_a_command_bench(build):
+    write_run(build / "command", ["power"], run_log="command.log")
+    assert run(build / "command", "power") == 0
+    write_run(build / "filter", ["power"], run_log="filter.log")
+    assert run(build / "filter", "power") == 1
 
 
-def test_no_runs_fail(build, tmp_path):
-    write_bench(build, "power", POWER_TABLE, POWER_VALUES, POWER_LOG, 0, runs=())
-    assert run(build, tmp_path, "check", "power") == 1
+def test_no_runs_fail(build, capsys):
+    write_run(build, ["reach", "power"], status=1, runs={"reach": ("tt",), "power": ()})
+    assert run(build, "reach", "power") == 1
+    assert "bench power failed: build/signoff/typical/spec/power holds no runs" in capsys.readouterr().err
 
 
-def test_missing_status_or_bench_fails(build, tmp_path, capsys):
-    write_bench(build, "power", POWER_TABLE, POWER_VALUES, POWER_LOG, None)
-    assert run(build, tmp_path, "check", "power") == 1
+def test_missing_status_fails(build, capsys):
+    write_run(build, ["power"], status=None)
+    assert run(build, "power") == 1
     assert "holds no exit status" in capsys.readouterr().err
-    assert run(build, tmp_path, "table", "noise") == 1
-    assert "bench noise failed" in capsys.readouterr().err

@@ -106,7 +106,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf schematics, checks the generated files, extracts the drawn core, runs the nine benches at tt and prints all their rows in one table |
+| `make` | netlists the leaf schematics, checks the generated files, extracts the drawn core, runs the nine benches side by side at tt in one `signoff sim` call, prints all their rows in one table and ends with its wall time |
 | `make unit` | the unit tests |
 | `make layout` | draws the core's layout into build/gds/cosqef_core.gds, with its fill exclusion in build/gds/cosqef_core_nofill.gds, and prints its area, the Q DAC's centroids, its tank paths and every DC strap and via array with its current density; fails on a strap over 1.5 mA/um or a via array over 0.3 mA a cut |
 | `make core-extracted` | extracts the drawn core with `signoff extract` and merges the fingers of each PCell into build/cosqef_core_merged.spice |
@@ -117,12 +117,14 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | `make records` | the model bench at every corner, then the two-tone and adjacent-channel records into doc/records.rst |
 | `make plots` | the datasheet's plots from signoff's folders (`PLOT_RUNS=build/signoff/cosqef` after `signoff run`) |
 | `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
-| `.ci/run` | installs what the build uses, calls `make test` and then `make` |
+| `.ci/run` | installs what the build uses, calls `make test` and then `make`, and prints its wall and CPU time |
 
 The table of `make` marks each missed row as a stretch row, as listed in `signoff/pending`
 or as not listed, and a missed row does not stop it. `make` fails with a message that names
 the bench when a simulation failed or when a bench left no table, values or run logs, and
-signoff's output for that bench is printed in full (it is kept in build/typical_BENCH.log).
+signoff's output for the run is printed in full (it is kept in build/typical.log). The benches
+share one `signoff sim` call on every core of the machine, which `make JOBS=N` changes, and
+the last line that `make` prints is its wall time.
 Before the first step, `make` also stops when `PDK_ROOT` is not set or a tool that the goal
 needs is missing.
 
