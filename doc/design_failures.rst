@@ -456,3 +456,69 @@ model/bench.py now keeps each tool's standard error in a file of its own, reads 
 from standard output only, and still stops on any error line in either (``signoff run
 signoff/cosqef.toml`` and ``signoff sim signoff/cosqef.toml model --corner slow_cold
 --samples 0``, 2026-12-23).
+
+Tank wiring far from the spiral's feeds
+---------------------------------------
+
+The core drawn for its DC currents read 41.1 mOhm a side of tank wiring at f = 15 on its
+resistance-and-capacitance extraction (tank_loss bench, tt, q = 6), against the 25 mOhm
+that the stand-in allows. The fixed capacitors, two thirds of the tank's capacitance, sat
+at the bank's far edge from the feeds, so their current ran the length of the rails, and
+each top plate reached its rail through a TopMetal1 band across the axis that landed on
+29 TopVia2 cuts. Moving only the port labels to the fixed capacitors' edge read 25.6 mOhm,
+so the bank is now mirrored with its fixed capacitors at the feeds. Each top plate takes
+TopVia2 from its own rail over its whole area, each bottom plate crosses the axis on
+Metal3 to Metal5 to a landing under the other rail, and the two capacitors sit
+point-symmetric about the centre. The bank's bottom plates from bit 1 up are doubled in
+Metal3 and Metal4. The figure is now 21.7 mOhm (``signoff sim signoff/cosqef_core_rc.toml
+tank_loss --corner tt --samples 0``).
+
+Switch-node resistors left open by the taller bank
+--------------------------------------------------
+
+The first mirrored bank failed LVS with two rppd ends off vss and bit 3's switch nodes
+unmatched. The fixed capacitors' rows made the bank 21 um taller, so the switches moved up
+while the 80 um rppd that hold the switch nodes at vss stayed put. Bit 3's Metal2 jog then
+missed its spine, and bit 2's jog ran over bit 3's resistor contact. The resistors now
+start a fixed distance below the unit array, as they did before. The same run failed
+TM2.a, because the rails' slits started 1 um from the feed edge, and they now start at
+2.5 um.
+
+Bank step at the slow corner after the redraw
+---------------------------------------------
+
+With less fixed parasitic capacitance the bank's share of the tank rose, and the step from
+f = 2 to f = 1 at slow_cold read 22.0 MHz against at most 22. Doubling bit 0's long plate
+strap in Metal3 and Metal4 had also added capacitance to its switch nodes and weakened its
+step against bit 1's. Bit 0 keeps Metal5 alone, the unit capacitor went from 10.35 um to
+10.2 um, and the fixed capacitors from 38.8 um to 39.0 um wide, so typical trims at
+f = 7 (6.9) and the largest step at the corners is 21 MHz (``signoff sim
+signoff/cosqef.toml ac --corner X --samples 0`` at the five corners, extracted core).
+
+Via fields read as one node
+---------------------------
+
+With the fixed capacitors redrawn, the tank_loss bench read 24.4 mOhm a side, and the loss
+sat between each bottom plate's terminal and a single node of the landing's via field.
+Magic's resistance extraction joins an unbroken via array into one contact node, so the
+current was modelled as crossing the whole landing in Metal5 before it rose. The TopVia1
+and TopVia2 fields over the fixed capacitors are now cut into columns 8 um apart, which
+gives the extraction a node in each column at the cost of a fifth of the cuts, and the
+figure is 21.7 mOhm. Columns 4 um apart read 22.8 mOhm, because the cuts lost outweighed
+the nodes gained.
+
+The note on a bench's exit code above describes the Makefile before ``make`` ran its
+benches in one ``signoff sim`` call; benches/typical.py now reads that one run's table and
+logs and names the bench of each row that was not measured.
+
+Switch strips doubled in Metal2
+-------------------------------
+
+The bank switches' source and drain strips are 8 um of 0.16 um Metal1 fed from one end,
+and merging their resistors away took 42 uS off the tank_loss figure, so each strip was
+doubled in Metal2 to its spine and the code lines moved up to Metal3. The wiring then read
+19.2 mOhm a side, but the Metal2 strips of sp and sn lie side by side 0.3 um apart over the
+whole finger, and their coupling across each switch raised every bit's off capacitance.
+The steps fell to 15 to 17 MHz at tt, typical trimmed at 6.14 and slow_cold at f = 0,
+outside the bank's code range (``signoff sim signoff/cosqef.toml ac --corner X --samples
+0``). The strips were left in Metal1.

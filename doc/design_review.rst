@@ -258,3 +258,65 @@ extraction merged finger by finger. L1 to L4 came from those runs of the landed 
        pairs, in a GDS of their own for the chip to merge before fill, because Magic drops
        the wiring capacitance under them; the antenna deck run on the core
      - ``make antenna`` in CI; the fill and density rows in signoff/pending
+
+Review of the redrawn core
+--------------------------
+
+The core drawn for its DC currents was then run at 2.44 GHz on its
+resistance-and-capacitance extraction, and CI was timed on a clean clone. R1 and C1 came
+from those runs, and P1 to P3 from a reading of the plan for the tank's plate paths
+before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - the tank's own wiring took loaded Q from 32.8 to 28.0 at tt (f = 7, q = 6), where the
+       stand-in of the capacitance-only sign-off took it only to 29.1; the tank_loss bench
+       read 41.1 mOhm a side at f = 15, most of it in the TopMetal1 band that carried each
+       fixed capacitor's top plate across the axis, far from the spiral's feeds
+     - risks q_loaded, gain and q_reach on silicon; sign-off optimistic
+     - the bank is mirrored so that its fixed capacitors sit at the feeds; each top plate
+       takes TopVia2 from its own rail over its whole area and each bottom plate crosses
+       the axis on Metal3 to Metal5; the bank's bottom plates are doubled in Metal3 and
+       Metal4; rwindp and rwindn hold 25 mOhm a side for the core's wiring at +3800 ppm/K
+     - the own row tank_wiring of signoff/cosqef_core_rc.toml at tt, f = 15 (21.7 mOhm a
+       side); the known answers in tests/test_core_tank_loss.py
+   * - C1
+     - ``make`` ran its nine typical benches one after another at two cores each, about
+       10 minutes on 8 cores, and ``.ci/run``'s pip install fails where the system's
+       Python is externally managed
+     - user friendliness; CI headroom
+     - ``make`` hands every typical bench to one ``signoff sim`` call on every core and
+       prints its wall time; ``.ci/run`` prints its CPU time and installs pytest and NumPy
+       from Debian's packages where pip is refused
+     - ``make`` on a clean clone, with its printed wall time (a benchmark, not a timed test)
+   * - P1
+     - a drive into one tank node with the other at AC ground puts both halves' plate paths
+       in series against the capacitance of both, so the figure reads about 1.5 times the
+       stand-in and hides which half is lossy
+     - bench reads wrong
+     - the bench drives +1 A into tankp and -1 A into tankn and reads the loop's series
+       resistance divided by two
+     - tests/test_core_tank_loss.py: 25 mOhm on each side reads 25 within 2 %, 50 mOhm on
+       one side reads 25
+   * - P2
+     - a reference copy with its resistors set to 0 Ohm keeps 1 mOhm each, and shorting the
+       DC rails as well moves the tails by up to 2 %
+     - bench reads wrong
+     - the reference copy merges the nodes across the wire resistors of the tank and bank
+       nets only, and the bench stops unless both copies' tails agree within 0.1 %
+     - tests/test_core_tank_loss.py; the tails printed by the tank_loss bench
+   * - P3
+     - a stand-in equal to the limit at f = 7 and 27 C is no upper bound, because bit 3's
+       plates are on where the fast corners trim and the metal rises about 20 % at 85 C
+     - sign-off optimistic
+     - the row is judged at f = 15, and rwindp and rwindn carry TopMetal2's temperature
+       coefficient
+     - the row tank_wiring; spice/cosqef.spice

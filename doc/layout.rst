@@ -10,9 +10,11 @@ which writes ``build/gds/cosqef_core.gds`` and prints the core's area and its ta
 
 .. image:: cosqef_core_layout.png
 
-The core is 194.0 um by 199.0 um (0.0386 mm^2) and is symmetric about its vertical axis
-at x = 0. From the top down it contains the capacitor bank (placed at y = 97 um), the
-negative-gm pair, the strap that carries its tail, the input pair with its tail halves and
+The core is 194.0 um by 214.9 um (0.0417 mm^2) and is symmetric about its vertical axis
+at x = 0, except for the two fixed capacitors, which are point-symmetric about the bank's
+centre. From the top down it contains the capacitor bank (from y = 97 um up, mirrored so
+that its fixed capacitors meet the spiral's feeds at the top edge and its switches face the
+pairs), the negative-gm pair, the strap that carries its tail, the input pair with its tail halves and
 bias resistors, the Q DAC's unit array with its switches on the left and reference devices
 on the right, and the PMOS loop of the slope stage along the bottom edge. tankp and tankn
 run down the axis on 8 um wide TopMetal2 rails, 5 um apart, from the bank's lower edge to
@@ -118,7 +120,7 @@ Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as p
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
-tankp, tankn            TopMetal2      bank's rails at (-34.35, 195.75), (34.35, 195.75)
+tankp, tankn            TopMetal2      top edge over the fixed capacitors at (-22.15, 213.90), (22.15, 213.90)
 inp, inn                Metal2         bias resistors' pads at (-10.65, 78.90), (10.65, 78.90)
 vss                     Metal5         bottom edge at x = -41.38, 15.50, 72.38
 vdd                     Metal4         bottom edge at x = -66.28, 56.58
@@ -135,27 +137,66 @@ chip's rail.
 Tank paths
 ----------
 
-Extraction is capacitance only, so the script counts the squares and vias of each tank
-path and prices them with the typical sheet and via resistances of the SG13G2 Process
-Specification Rev. 1.2 (sections 2.13 and 2.14). The table is one half of the tank
-(tankp); the other half mirrors it. The figures are printed by ``make layout`` on the
-drawn layout. The bank's paths are counted by ``bank.py``.
+The fixed capacitors carry two thirds of the tank's capacitance, so they sit at the bank's
+top edge, under the spiral's feeds. The one under tankp's rail has its top plate on tankp
+and the one under tankn's rail its top plate on tankn, and each top plate takes TopVia2
+from its own rail over its whole area. Each bottom plate is a Metal3, Metal4 and Metal5
+plate that crosses the axis, under the other capacitor's row, to a TopMetal1 landing under
+the other rail, so the crossing is 1.8 um long and as wide as the capacitor. The two
+capacitors (39.0 um by 28.0 um) are point-symmetric about the bank's centre, and each plate
+stays under the kit's 30 um slit width. The via fields over them are cut into columns 8 um
+apart, because Magic's resistance extraction joins an unbroken via field into one node.
+The bank's unit plates from bit 1 up are doubled in Metal3 and Metal4 from the units to
+their switches' spines. The LSB keeps Metal5 alone, because the doubling's plate
+capacitance weakened its step against bit 1's.
+
+``signoff/cosqef_core_rc.toml`` judges the wiring at 2.44 GHz with ``benches/core_tank_loss.py``
+on the resistance-and-capacitance extraction. The bench holds the tank at vdd through
+chokes, drives +1 A into tankp and -1 A into tankn, and takes the loss conductance as the
+real part of 1 / (v(tankp) - v(tankn)) on the extraction less that on a copy whose tank and
+bank nets have their wire resistors merged away. It prints that conductance as a series
+resistance per side, Re(Y) / (omega C)^2 / 2.
+
+=========  ==============  ===================  ===================
+code       limit           core drawn for DC    plate paths redrawn
+=========  ==============  ===================  ===================
+f = 15     at most 25      41.1 mOhm (431 uS)   21.7 mOhm (226 uS)
+f = 7      printed         41.7 mOhm (349 uS)   16.6 mOhm (139 uS)
+=========  ==============  ===================  ===================
+
+The figures are at tt with q = 6 (``signoff sim signoff/cosqef_core_rc.toml tank_loss
+--corner tt --samples 0``, 2026-12-23). Magic's extraction is not exactly repeatable, and
+four extractions of one GDS read within 0.3 mOhm of each other. At tt with f = 7 and
+q = 6 the whole filter reads loaded Q 30.7 and 14.60 dB on the resistance-and-capacitance
+extraction (fingers unmerged, spiral feeds alone outside the core), against 31.0 and
+14.81 dB on the capacitance-only sign-off netlist with its 25 mOhm stand-in (throwaway
+AC decks on the same header). Before the redraw the same comparison read 28.0 and 29.1.
+The spice/cosqef.spice stand-in, rwindp and rwindn, holds 0.05 Ohm for the spiral's
+feeds and 0.025 Ohm for the core's wiring, the row's limit, with TopMetal2's +3800 ppm/K
+from the SG13G2 Process Specification Rev. 1.2 (section 2.13), because Magic's figures are
+at 27 C.
+
+``make layout`` also prints a hand estimate of each tank path from its squares and vias,
+priced with the typical sheet and via resistances of the same specification (sections
+2.13 and 2.14). The table is one half of the tank (tankp); the other half mirrors it, and
+``bank.py`` counts the bank's paths. The estimate is a guide while drawing; the bench above
+judges the wiring.
 
 =======================================  =======================================  ========================================  ======
 path                                     squares                                  vias                                      mOhm
 =======================================  =======================================  ========================================  ======
 bank edge to input pair                  TopMetal2 2.29, Metal3 0.71              Via3 28, Via4 280, TopVia1 70, TopVia2 12  565
 bank edge to negative-gm pair            TopMetal2 0.79, Metal3 0.56              Via3 56, Via4 56, TopVia1 56, TopVia2 9    541
-tankp to C1 top plate                    TopMetal2 1.20, TopMetal1 1.35           TopVia2 29                                76
-C2 bottom plate to tankp                 TopMetal2 1.07                           TopVia1 672, TopVia2 66                   32
-tankp to CP0 top plates                  TopMetal2 1.64                           TopVia2 25                                62
-tankp to CP1 top plates                  TopMetal2 1.64                           TopVia2 50                                40
-tankp to CP2 top plates                  TopMetal2 1.89                           TopVia2 100                               32
-tankp to CP3 top plates                  TopMetal2 2.27                           TopVia2 200                               31
-CP0 bottom plates to switch              Metal5 7.45, Metal3 to Metal5 2.17       Via4 290, Via3 290, Via2 56, Via1 56      1102
-CP1 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 1.45       Via4 435, Via3 435, Via2 105, Via1 105    316
-CP2 bottom plates to switch              Metal5 1.39, Metal3 to Metal5 0.91       Via4 696, Via3 696, Via2 210, Via1 210    260
-CP3 bottom plates to switch              Metal5 0.68, Metal3 to Metal5 0.38       Via4 1682, Via3 1682, Via2 420, Via1 420  124
+tankp to CL top plate                    TopMetal2 0.25                           TopVia2 183                               9
+CR bottom plate to tankp                 Metal3 to Metal5 0.52, TopMetal2 0.75    TopVia1 1496, TopVia2 185                 31
+tankp to CP0 top plates                  TopMetal2 1.22                           TopVia2 25                                57
+tankp to CP1 top plates                  TopMetal2 1.22                           TopVia2 50                                35
+tankp to CP2 top plates                  TopMetal2 1.47                           TopVia2 100                               27
+tankp to CP3 top plates                  TopMetal2 1.85                           TopVia2 200                               26
+CP0 bottom plates to switch              Metal5 7.36, Metal3 to Metal5 2.17       Via4 290, Via3 290, Via2 56, Via1 56      1095
+CP1 bottom plates to switch              Metal3 to Metal5 2.32                    Via4 435, Via3 435, Via2 105, Via1 105    281
+CP2 bottom plates to switch              Metal3 to Metal5 2.46                    Via4 667, Via3 667, Via2 210, Via1 210    185
+CP3 bottom plates to switch              Metal3 to Metal5 1.12                    Via4 1653, Via3 1653, Via2 420, Via1 420  87
 =======================================  =======================================  ========================================  ======
 
 The paths to the pairs are in series with the pairs' drains, where half an ohm moves
@@ -171,7 +212,7 @@ Simulated netlist
 ``make core-extracted`` has ``signoff extract`` write Magic's flat netlist of the drawn
 core (from ``layout/extract.toml``, which names the cell and nothing else) and then runs
 ``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of its own,
-1037 in all, and its netlist does not say which PCell a finger came from. ``make layout``
+1053 in all, and its netlist does not say which PCell a finger came from. ``make layout``
 therefore also writes ``build/gds/cosqef_core.devices``, one line for each of the 130 MOS
 PCells that ``dac.py``, ``pairs.py`` and ``bank.py`` place, with its kind, w, l, ng, drain,
 gate and source nets and its drawn source and drain areas and perimeters. A strip of diffusion
@@ -226,13 +267,11 @@ f = 7 (7.08) with f0 at 2441.6 MHz and loaded Q at 29.6 on this netlist, against
 2445.5 MHz and 29.96 on the netlist merged across PCells (``signoff sim
 signoff/cosqef.toml ac --corner tt --samples 0``, extracted core, 2026-12-23).
 
-The bank was centred on the netlist merged across PCells, with the fixed capacitors at
-32.75 um and the unit at 10.35 um. They were not changed for the core drawn for its DC
-currents, on which typical trims at f = 7 (7.00), the slow corners at 2 (1.77) and the fast
-at 14 (13.52), with every crossing between 1.77 and 13.54 and no step over 21 MHz
-(``signoff run signoff/cosqef.toml`` and ``signoff run signoff/cosqef_crossings.toml``,
-2026-12-23; doc/corners.rst). Centring typical a quarter code higher would leave the fast
-corners 0.2 codes from the bank's top.
+The bank was re-centred for the redrawn plate paths, with the fixed capacitors at 39.0 um
+by 28.0 um and the unit at 10.2 um. Typical trims at f = 7 (6.90), the slow corners at 1
+(1.41) and the fast at 14 (13.77), and no step to a neighbouring code is over 21 MHz
+(``signoff sim signoff/cosqef.toml ac --corner X --samples 0`` at the five corners,
+extracted core, 2026-12-23; the crossings are in doc/corners.rst).
 
 On the per-finger netlist one ac run at typical took 46 s, a stability run 10 to 12
 minutes and a p1db run over 30 minutes; on the merged netlist they take 7 s to 8 s, 45 s
@@ -245,7 +284,7 @@ Sign-off
 ``signoff run signoff/cosqef_core.toml`` runs DRC, LVS against ``build/cosqef_core.spice``
 (made by ``make core-netlist`` from ``spice/cosqef_core.spice`` and the four leaf netlists),
 capacitance extraction and the row tank_balance on the extracted core. The row compares
-the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.14 % to 0.16 % at
+the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.02 % to 0.05 % at
 the five corners (merged extraction, ``signoff run signoff/cosqef_core.toml`` on
 2026-12-23, SIGNOFF PASS). The planted fault
 ``negative_gm_uncrossed`` wires the negative-gm pair's gates to its own drains and is

@@ -411,13 +411,12 @@ def draw_bank(layout):
     land = (-fixed_edge, land_x, y_mim - PLATE, y_mim + FIXED_H + PLATE)
     land_tv1 = inside(tv1, *land)
     land_tv2 = inside(tv2, *land)
-    x_tv1, _ = centre(land_tv1)
-    x_tv2, y_tv2 = centre(land_tv2)
-    # Current enters the bottom plate evenly over the capacitor, so a third of its squares count.
+    _, y_tv2 = centre(land_tv2)
+    # Current enters the bottom plate evenly over the capacitor, so a third of its squares
+    # count, and then crosses the axis to the landing's first TopVia1 column.
     TANK_PATHS.append(("CR bottom plate to tankp", {
-        "Metal3-5": (FIXED_W / 3 + FIXED_AXIS - x_tv1) / (FIXED_H + 2 * PLATE),
-        "TopVia1": land_tv1.count(), "TopMetal1": (x_tv1 - x_tv2) / (FIXED_H + 2 * PLATE),
-        "TopVia2": land_tv2.count(), "TopMetal2": rail_squares(y_tv2)}))
+        "Metal3-5": (FIXED_W / 3 + FIXED_AXIS - land_x + 0.42) / (FIXED_H + 2 * PLATE),
+        "TopVia1": land_tv1.count(), "TopVia2": land_tv2.count(), "TopMetal2": rail_squares(y_tv2)}))
     for bit in range(BITS):
         x1, y1, x2, y2 = groups[bit]
         units = 2 ** bit
