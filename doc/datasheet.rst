@@ -141,9 +141,10 @@ W = 20 um and L = 0.13 um (4 fingers each), two on each output, reached over 100
 estimated wire. iref is the PTAT current of the Ports table. Every figure comes from
 ngspice with the kit's models, on the whole filter with the core from its extraction
 (capacitance only, the fingers of each PCell merged) and the buffer from its schematic. The
-spiral is its lumped differential pi-model. The tank-path resistance that the extraction
-cannot see (0.08 Ohm a side, the spiral's feeds and the core's paths) stands outside the
-core as an estimate.
+spiral is its lumped differential pi-model. The tank resistance that the extraction cannot
+see stands outside the core: 0.05 Ohm a side for the spiral's feeds and 0.025 Ohm a side
+for the core's own wiring, at +3800 ppm/K. The core's wiring reads 21.7 mOhm a side with
+every bank bit on, on its resistance-and-capacitance extraction (doc/layout.rst).
 
 Results
 -------
@@ -270,7 +271,7 @@ against the available input power, at each corner. The crosses are the interpola
 Area
 ----
 
-The drawn core is 194.0 um by 199.0 um (0.0386 mm^2), as ``layout/core.py`` printed it
+The drawn core is 194.0 um by 214.3 um (0.0416 mm^2), as ``layout/core.py`` printed it
 on 2026-12-23 (the script that ``make layout`` runs). The spiral and the buffer lie
 outside it. Its DC paths are drawn for their current at no more than 1.5 mA/um, and its
 operating point holds on a resistance-and-capacitance extraction within 1.8 % of each
@@ -280,7 +281,9 @@ tail's current (doc/layout.rst).
 
 The core's layout (``make plot``, 2026-12-23). The capacitor bank is at the top next to
 the spiral's feeds, then the negative-gm pair and the input pair, with the Q DAC and the
-slope stage at the bottom. The core is symmetric about its vertical axis. The fill
+slope stage at the bottom. The bank's fixed capacitors meet the spiral's feeds at the top
+edge, where the tank ports are. The core is symmetric about its vertical axis, except for
+the two fixed capacitors, which are point-symmetric about the bank's centre. The fill
 exclusion over the bank, the tank rails and the pairs comes in its own GDS
 (``build/gds/cosqef_core_nofill.gds``), to be merged with the core before the chip's fill.
 

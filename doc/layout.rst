@@ -10,7 +10,7 @@ which writes ``build/gds/cosqef_core.gds`` and prints the core's area and its ta
 
 .. image:: cosqef_core_layout.png
 
-The core is 194.0 um by 214.9 um (0.0417 mm^2) and is symmetric about its vertical axis
+The core is 194.0 um by 214.3 um (0.0416 mm^2) and is symmetric about its vertical axis
 at x = 0, except for the two fixed capacitors, which are point-symmetric about the bank's
 centre. From the top down it contains the capacitor bank (from y = 97 um up, mirrored so
 that its fixed capacitors meet the spiral's feeds at the top edge and its switches face the
@@ -120,7 +120,7 @@ Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as p
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
-tankp, tankn            TopMetal2      top edge over the fixed capacitors at (-22.15, 213.90), (22.15, 213.90)
+tankp, tankn            TopMetal2      top edge over the fixed capacitors at (-22.50, 213.30), (22.50, 213.30)
 inp, inn                Metal2         bias resistors' pads at (-10.65, 78.90), (10.65, 78.90)
 vss                     Metal5         bottom edge at x = -41.38, 15.50, 72.38
 vdd                     Metal4         bottom edge at x = -66.28, 56.58
@@ -307,15 +307,15 @@ its limits. The core is a block that is filled at chip level, so its own figures
 ===========  ========  ============
 layer        density   limits
 ===========  ========  ============
-Activ        19.20 %   35 % to 55 %
-GatPoly      10.76 %   at least 15 %
-Metal1       7.51 %    35 % to 60 %
-Metal2       5.78 %    35 % to 60 %
-Metal3       12.09 %   35 % to 60 %
-Metal4       7.30 %    35 % to 60 %
-Metal5       56.59 %   35 % to 60 %
-TopMetal1    18.94 %   25 % to 70 %
-TopMetal2    28.64 %   25 % to 70 %
+Activ        17.94 %   35 % to 55 %
+GatPoly      9.99 %    at least 15 %
+Metal1       7.18 %    35 % to 60 %
+Metal2       5.16 %    35 % to 60 %
+Metal3       32.44 %   35 % to 60 %
+Metal4       27.99 %   35 % to 60 %
+Metal5       54.69 %   35 % to 60 %
+TopMetal1    19.27 %   25 % to 70 %
+TopMetal2    31.19 %   25 % to 70 %
 ===========  ========  ============
 
 These come from ``make density`` on 2026-12-23. The misses are listed in

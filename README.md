@@ -31,7 +31,7 @@ a 5-bit code sets the loaded Q near 30 and a 4-bit code sets the centre frequenc
 
 The figures below are from the whole filter with the extracted core (ngspice, kit models,
 capacitance-only extraction of build/gds/cosqef_core.gds with the fingers of each PCell
-merged, estimated loads and tank-path resistance outside it; the buffer from its
+merged, estimated loads and the tank wiring's stand-in outside it; the buffer from its
 schematic), after the trim search, at typical and at the worst of the five corners. None
 comes from the model, except the model rows. They come from `signoff run
 signoff/cosqef.toml` in `.ci/run` on a clean clone on 2026-12-23, with the ten mismatch
@@ -73,10 +73,11 @@ tt: the input tail is 0.34 % under the schematic's, the negative-gm tail 1.77 % 
 and no piece of vss rises more than 3.3 mV above the pin (`signoff run
 signoff/cosqef_core_rc.toml`, 2026-12-23). Every DC path of the core is drawn for its
 current at no more than 1.5 mA/um, as `make layout` prints (doc/layout.rst). In the same
-run the tank's wiring adds 41.1 mOhm a side at 2.44 GHz with every bank bit on (431 uS
-across 4.72 pF), against the own row's 25 mOhm. Magic's extraction differs slightly from
-run to run, and four extractions read 41.1 to 41.4 mOhm. Most of the loss lies in the capacitor plate paths, and the row stands in `signoff/pending` until
-they are redrawn.
+run the tank's wiring inside the core adds 21.7 mOhm a side at 2.44 GHz with every bank
+bit on (226 uS across 4.71 pF), against the own row's 25 mOhm, and the top level's
+stand-in for it (inside rwindp and rwindn) holds the full 25 mOhm with the metal's
+temperature coefficient. Magic's extraction differs slightly from run to run, by about
+0.3 mOhm over four extractions.
 
 The datasheet is doc/datasheet.rst, and the model's two-tone and adjacent-channel records
 are in doc/records.rst. The crossings of the specification's ranges and the mismatch
@@ -104,7 +105,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | configuration | what it judges |
 |---|---|
 | `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
-| `signoff/cosqef_core_rc.toml` | the drawn core at tt on its resistance-and-capacitance extraction, where each tail's current must stay within 2% of the schematic's, no piece of vss may rise 5 mV above the pin, and the tank's wiring may add at most 25 mOhm a side at 2.44 GHz with every bank bit on (own rows, the last listed in `signoff/pending`) |
+| `signoff/cosqef_core_rc.toml` | the drawn core at tt on its resistance-and-capacitance extraction, where each tail's current must stay within 2% of the schematic's, no piece of vss may rise 5 mV above the pin, and the tank's wiring may add at most 25 mOhm a side at 2.44 GHz with every bank bit on (own rows) |
 | `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples; the model against the transistors; the control logic's testbench and flow; four planted faults |
 | `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
 
