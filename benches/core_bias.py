@@ -409,16 +409,25 @@ def measure(work, header, schematic, extraction):
     return tails, highest
 
 
-def main(arguments):
-    schematic = Path(arguments[0]) if arguments else SCHEMATIC
+def signoff_environment():
+    """Return the run folder, header and netlist that signoff hands a command bench, or None."""
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         extraction = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         print(f"Error: {missing.args[0]} is not set, so this bench runs only from signoff")
-        return 1
+        return None
     work.mkdir(parents=True, exist_ok=True)
+    return work, header, extraction
+
+
+def main(arguments):
+    schematic = Path(arguments[0]) if arguments else SCHEMATIC
+    found = signoff_environment()
+    if found is None:
+        return 1
+    work, header, extraction = found
 
     # measure both netlists at the corner
     try:

@@ -1,7 +1,6 @@
 """COSQEF core tank wiring loss"""
 
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -164,14 +163,10 @@ def check_tails(results):
 
 
 def main():
-    try:
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        extraction = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"Error: {missing.args[0]} is not set, so this bench runs only from signoff")
+    found = core_bias.signoff_environment()
+    if found is None:
         return 1
-    work.mkdir(parents=True, exist_ok=True)
+    work, header, extraction = found
     start = time.monotonic()
 
     # measure both copies at both codes
