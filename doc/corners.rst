@@ -6,11 +6,12 @@ held while supply, temperature and the passives move. This note gives the trimme
 at the five corners of the specification, at the ten crossings of its ranges that the
 corners leave out, and under mismatch. Every figure here comes from the whole filter with
 the extracted core (``build/gds/cosqef_core.gds``, capacitance only, the fingers of each
-PCell merged by ``make core-extracted``) and the tank-path resistance estimate of 0.08 Ohm
-a side in spice/cosqef.spice; the buffer is simulated from its schematic. The runs were
-made on 2026-12-23 on the core drawn for its DC currents (doc/layout.rst), with the fixed
-capacitors at 32.75 um and the unit at 10.35 um, and are those of ``signoff run
-signoff/cosqef.toml`` and ``signoff run signoff/cosqef_crossings.toml``, which CI makes.
+PCell merged by ``make core-extracted``) and the tank resistance stand-in of 0.075 Ohm a
+side in spice/cosqef.spice (the spiral's feeds and the core's wiring, at +3800 ppm/K); the
+buffer is simulated from its schematic. The runs were made on 2026-12-23 on the core with
+its plate paths redrawn (doc/layout.rst), with the fixed capacitors at 39.0 um by 28.0 um
+and the unit at 10.2 um, and are those of ``signoff run signoff/cosqef.toml`` and
+``signoff run signoff/cosqef_crossings.toml`` in ``.ci/run`` on a clean clone.
 
 Targets
 -------
@@ -29,11 +30,11 @@ gives the trimmed code with the interpolated code (f_code_exact) in brackets.
 ============ =========== ====== ========== ======== ========= ===================
 corner       f code      q code f0 (MHz)   loaded Q gain (dB) f step down, up (MHz)
 ============ =========== ====== ========== ======== ========= ===================
-tt           7 (7.00)    6      2440.0     30.5     14.67     18.5, 20
-slow_cold    2 (1.77)    9      2441.9     26.0     13.03     21, 20.5
-slow_hot     2 (1.77)    9      2428.1     22.6     12.02     21, 20.5
-fast_cold    14 (13.52)  3      2438.0     29.7     14.31     16, 16
-fast_hot     14 (13.52)  3      2424.0     27.8     14.23     16, 16
+tt           7 (6.90)    6      2438.3     31.0     14.81     16.5, 20.5
+slow_cold    1 (1.41)    9      2455.7     28.9     13.97     21, 21
+slow_hot     1 (1.41)    9      2441.2     22.8     12.16     21, 21
+fast_cold    14 (13.77)  3      2442.1     32.4     15.09     16, 14.5
+fast_hot     14 (13.77)  3      2427.5     27.1     14.03     16, 14.5
 ============ =========== ====== ========== ======== ========= ===================
 
 The reach bench of the same run, at the trim condition (extracted core), gives:
@@ -41,9 +42,9 @@ The reach bench of the same run, at the trim condition (extracted core), gives:
 ========== ====== ============== ============= ================
 process    q code Q step         q_max_tank6   loaded Q, q = 0
 ========== ====== ============== ============= ================
-ss         9      8.8 %          34.8          15.8
-tt         6      12.0 %         116.4         17.6
-ff         3      14.5 %         1121.7        20.5
+ss         9      9.5 %          38.5          16.4
+tt         6      12.2 %         123.4         17.7
+ff         3      15.1 %         551.0         21.0
 ========== ====== ============== ============= ================
 
 The Q step misses its own limit of 10 % at typical and at the fast process. The reason
@@ -51,17 +52,16 @@ and the attempts are in the design-failure notes, and the row is listed in
 signoff/pending. Loaded Q at q = 0 now lies above the stretch row's 15 at typical, because
 the base current was raised for reach and for the Q step.
 
-Tank-path resistance
---------------------
+Tank resistance
+---------------
 
-The drawn core's tank paths add an estimated 0.03 Ohm a side to the 0.05 Ohm of the
-spiral's feeds (the squares and vias printed by ``make layout``, priced at the process
-specification's sheet and via values). With the estimate, the reach bench reads
-q_max_tank6 = 34.8 at slow_cold (above). On the core as first drawn the same bench read
-41.0, and with twice the core's part, 0.11 Ohm a side, 35.3 (``signoff sim
-signoff/cosqef.toml reach --corner slow_cold --samples 0`` on a copy with rwindp and
-rwindn at 0.11 Ohm). That run with twice the estimate was not repeated on the redrawn
-core.
+The core's own tank wiring reads 21.7 mOhm a side at f = 15 on its
+resistance-and-capacitance extraction (``signoff run signoff/cosqef_core_rc.toml``, row
+tank_wiring), and rwindp and rwindn hold the row's limit of 25 mOhm a side for it beside
+the spiral's 0.05 Ohm feeds, with TopMetal2's temperature coefficient. With that stand-in
+the reach bench reads q_max_tank6 = 38.5 at the slow process (above), where the core drawn
+for its DC currents read 34.8 with a 0.03 Ohm estimate. The run with twice the core's part
+was not repeated on the redrawn core.
 
 Crossings
 ---------
@@ -74,26 +74,28 @@ the bench counts to 32.
 ========================== =========== ====== ========== ======== ========= ======
 crossing                   f code      q code f0 (MHz)   loaded Q gain (dB) margin
 ========================== =========== ====== ========== ======== ========= ======
-slow_high_hot              2 (1.77)    9      2427.0     25.8     13.46     23
-fast_low_cold              14 (13.52)  3      2438.7     25.7     12.83     13
-fast_low_hot               14 (13.52)  3      2424.9     24.4     12.88     13
-typical_high               7 (7.00)    6      2439.6     33.2     15.53     11
-slow_high                  2 (1.77)    9      2434.8     32.5     15.44     14
-fast_high                  14 (13.52)  3      2431.9     31.2     15.11     9
-slow_cold_best_passives    14 (13.54)  16     2439.4     25.6     12.90     16
-slow_hot_best_passives     14 (13.54)  16     2425.9     22.7     12.11     16
-fast_cold_worst_passives   2 (1.77)    0      2441.2     32.2     15.01     8
-fast_hot_worst_passives    2 (1.77)    0      2426.4     30.7     15.05     8
+slow_high_hot              1 (1.41)    9      2440.1     26.1     13.61     23
+fast_low_cold              14 (13.77)  3      2442.8     27.7     13.50     12
+fast_low_hot               14 (13.77)  3      2428.4     23.9     12.71     13
+typical_high               7 (6.90)    6      2437.9     33.8     15.68     10
+slow_high                  1 (1.41)    9      2448.3     35.1     16.16     13
+fast_high                  14 (13.77)  3      2435.9     32.4     15.45     9
+slow_cold_best_passives    14 (13.81)  15     2443.7     26.2     13.13     17
+slow_hot_best_passives     14 (13.81)  15     2429.9     21.3     11.60     17
+fast_cold_worst_passives   1 (1.41)    0      2455.0     36.7     16.17     7
+fast_hot_worst_passives    1 (1.41)    0      2439.6     31.1     15.22     7
 ========================== =========== ====== ========== ======== ========= ======
 
-Every crossing meets the targets above; the thinnest are slow_hot_best_passives in loaded
-Q and gain (22.7, 12.11 dB), the two crossings with ff and worst-case passives in margin
-(8 codes), and fast_low_hot in f0 (15.1 MHz below 2.44 GHz). Before the
+Every crossing meets the specification's rows. Against the design targets above,
+slow_hot_best_passives reads loaded Q 21.3 and 11.60 dB, under the target's 22 and 12 dB,
+and the two crossings with ff and worst-case passives hold 7 codes of margin; the
+farthest f0 is fast_cold_worst_passives, 15.0 MHz above 2.44 GHz. Before the
 slope stage was reworked, ss with best-case passives at 1.14 V and -20 C trimmed at q = 21
 and read loaded Q 15.5 and 8.6 dB on the schematic. The crossings with ff and worst-case
-passives trim at q = 0, the lowest code, and read the highest loaded Q (32). The frequency
-code follows the MIM corner more than the MOS corner: ss with best-case passives trims at
-f = 14 and ff with worst-case passives at f = 2.
+passives trim at q = 0, the lowest code, and read the highest loaded Q (36.7). The
+frequency code follows the MIM corner more than the MOS corner: ss with best-case passives
+trims at f = 14 and ff with worst-case passives at f = 1. Every corner and crossing trims
+between the interpolated codes 1.41 and 13.81.
 
 Mismatch
 --------
@@ -106,13 +108,13 @@ signoff/cosqef.toml``, extracted core, samples 1 to 10 of signoff's fixed seeds)
 ============== ============== ============ =================
 figure         least          greatest     standard deviation
 ============== ============== ============ =================
-q code         4              7            0.97 codes
-f0             2439.7 MHz     2440.6 MHz   0.26 MHz
-loaded Q       28.6           31.6         0.85
-gain           13.87 dB       14.92 dB     0.32 dB
-margin         10 codes       14 codes
+q code         3              9            1.72 codes
+f0             2438.0 MHz     2439.0 MHz   0.33 MHz
+loaded Q       29.2           31.4         0.71
+gain           14.19 dB       15.03 dB     0.29 dB
+margin         11 codes       14 codes
 ============== ============== ============ =================
 
 Every sample trims at f = 7, as the nominal one does. Mismatch moves f0 by under 1 MHz,
 far less than a code's step, and the Q trim absorbs the spread of the negative-gm pair
-and its DAC, so loaded Q stays within 1.9 of the nominal 30.5.
+and its DAC, so loaded Q stays within 1.9 of the nominal 31.0.

@@ -113,7 +113,7 @@ Trim each part once at 1.2 V and 27 C, in this order:
 Then load the word and leave it while supply and temperature move. The testbenches run
 the same search, and tell an oscillating code from a stable one by the sign of the real
 part of the response at the peak, which turns when the net tank conductance does.
-A frequency code is about 16 MHz to 22 MHz wide, so the nearest code leaves at most
+A frequency code is about 14 MHz to 21 MHz wide, so the nearest code leaves at most
 11 MHz of trim error.
 
 The codes found at each process corner are:
@@ -121,11 +121,11 @@ The codes found at each process corner are:
 =========== ======= ======== ======= ================= ====================== ======
 corner      process supply   temp    passives          f code (interpolated)  q code
 =========== ======= ======== ======= ================= ====================== ======
-tt          tt      1.2 V    27 C    typical           7 (7.00)               6
-slow_cold   ss      1.14 V   -20 C   worst case        2 (1.77)               9
-slow_hot    ss      1.14 V   85 C    worst case        2 (1.77)               9
-fast_cold   ff      1.26 V   -20 C   best case         14 (13.52)             3
-fast_hot    ff      1.26 V   85 C    best case         14 (13.52)             3
+tt          tt      1.2 V    27 C    typical           7 (6.90)               6
+slow_cold   ss      1.14 V   -20 C   worst case        1 (1.41)               9
+slow_hot    ss      1.14 V   85 C    worst case        1 (1.41)               9
+fast_cold   ff      1.26 V   -20 C   best case         14 (13.77)             3
+fast_hot    ff      1.26 V   85 C    best case         14 (13.77)             3
 =========== ======= ======== ======= ================= ====================== ======
 
 Each corner is trimmed at 1.2 V and 27 C of its process and passives, then measured at
@@ -159,18 +159,18 @@ Binding rows
 ====================================== ============ ========== ========= ======== ========= ======== ========= ================================
 row                                    limit        tt         slow_cold slow_hot fast_cold fast_hot bench     netlist
 ====================================== ============ ========== ========= ======== ========= ======== ========= ================================
-centre frequency (MHz)                 2410 to 2470 2440.0     2441.9    2428.1   2438.0    2424.0   ac        extracted core, buffer schematic
-loaded Q                               18 to 45     30.5       26.0      22.6     29.7      27.8     ac        extracted core, buffer schematic
-peak gain (dB)                         at least 10  14.67      13.03     12.02    14.31     14.23    ac        extracted core, buffer schematic
-noise figure (dB)                      at most 11   6.44       5.71      7.55     5.62      7.28     noise     extracted core, buffer schematic
-stability margin (codes)               at least 2   12         20        23       11        10       stability extracted core, buffer schematic
-stability margin, mismatch (codes)     at least 2   10                                               stability extracted core, buffer schematic
-input 1 dB compression (dBm)           at least -34 -25.8      -24.4     -19.6    -26.3     -23.9    p1db      extracted core, buffer schematic
+centre frequency (MHz)                 2410 to 2470 2438.3     2455.7    2441.2   2442.1    2427.5   ac        extracted core, buffer schematic
+loaded Q                               18 to 45     31.0       28.9      22.8     32.4      27.1     ac        extracted core, buffer schematic
+peak gain (dB)                         at least 10  14.81      13.97     12.16    15.09     14.03    ac        extracted core, buffer schematic
+noise figure (dB)                      at most 11   6.43       5.63      7.53     5.57      7.29     noise     extracted core, buffer schematic
+stability margin (codes)               at least 2   12         19        23       10        11       stability extracted core, buffer schematic
+stability margin, mismatch (codes)     at least 2   11                                               stability extracted core, buffer schematic
+input 1 dB compression (dBm)           at least -34 -26.0      -25.7     -19.8    -27.4     -23.7    p1db      extracted core, buffer schematic
 supply power (mW)                      at most 16   14.9                                             power     extracted core, buffer schematic
-loaded Q reach, tank's Q at 6          at least 30  116        34.8      34.8     1122      1122     reach     extracted core, buffer schematic
-gain of a -50 dBm tone (dB)            at least 10  14.66      13.04     11.78    14.29     13.63    tone      extracted core, buffer schematic
-model less transistors, Icarus (dB)    -1 to 1      0.04       0.02      0.06     0.02      0.04     model     model, extracted core
-model less transistors, Verilator (dB) -1 to 1      0.04       0.02      0.06     0.02      0.04     model     model, extracted core
+loaded Q reach, tank's Q at 6          at least 30  123        38.5      38.5     551       551      reach     extracted core, buffer schematic
+gain of a -50 dBm tone (dB)            at least 10  14.79      13.49     12.16    15.08     13.67    tone      extracted core, buffer schematic
+model less transistors, Icarus (dB)    -1 to 1      0.04       0.04      0.06     0.03      0.04     model     model, extracted core
+model less transistors, Verilator (dB) -1 to 1      0.04       0.04      0.06     0.03      0.04     model     model, extracted core
 control logic testbench failures       0            0                                                logic     RTL
 setup slack (ns)                       at least 0   5.960                                            flow      routed control logic
 hold slack (ns)                        at least 0   0.119                                            flow      routed control logic
@@ -209,18 +209,18 @@ the buffer schematic.
 ====================================== ========== ==== ========= ======== ========= ======== =======
 row                                    limit      tt   slow_cold slow_hot fast_cold fast_hot bench
 ====================================== ========== ==== ========= ======== ========= ======== =======
-f0 step to the code below (MHz)        at most 22 18.5 21.0      21.0     16.0      16.0     ac
-f0 step to the code above (MHz)        at most 22 20.0 20.5      20.5     16.0      16.0     ac
-trimmed frequency code                 1 to 14    7    2         2        14        14       ac
+f0 step to the code below (MHz)        at most 22 16.5 21.0      21.0     16.0      16.0     ac
+f0 step to the code above (MHz)        at most 22 20.5 21.0      21.0     14.5      14.5     ac
+trimmed frequency code                 1 to 14    7    1         1        14        14       ac
 trimmed frequency code at tt           6 or 7     7                                          ac
-Q step at the trimmed code (%)         at most 10 12.0 8.8       8.8      14.5      14.5     reach
-f0 after a supply ramp, error (MHz)    at most 5  0.29 1.11      0.26     0.04      0.60     startup
+Q step at the trimmed code (%)         at most 10 12.2 9.5       9.5      15.1      15.1     reach
+f0 after a supply ramp, error (MHz)    at most 5  0.28 1.09      0.24     0.12      0.48     startup
 ====================================== ========== ==== ========= ======== ========= ======== =======
 
 The Q step is measured at 1.2 V and 27 C. It misses its limit at tt and at the fast
 process and stands as out of reach, because a 5-bit DAC cannot cover today's corner
 spread of the tail in steps of under 10 % of loaded Q. At tt one Q code moves the loaded
-Q by 12.0 %, so the trim lands within about 6 % of 30 there.
+Q by 12.2 %, so the trim lands within about 6 % of 30 there.
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -231,9 +231,9 @@ buffer schematic.
 ====================================== =========== ==== ========= ======== ========= ======== =====
 row                                    limit       tt   slow_cold slow_hot fast_cold fast_hot bench
 ====================================== =========== ==== ========= ======== ========= ======== =====
-noise figure (dB)                      at most 9   6.44 5.71      7.55     5.62      7.28     noise
-loaded Q at q = 0                      at most 15  17.6                                       reach
-highest stable loaded Q                at least 60 447                                        reach
+noise figure (dB)                      at most 9   6.43 5.63      7.53     5.57      7.29     noise
+loaded Q at q = 0                      at most 15  17.7                                       reach
+highest stable loaded Q                at least 60 586                                        reach
 ====================================== =========== ==== ========= ======== ========= ======== =====
 
 The loaded Q at q = 0 misses the stretch row, because the DAC's base current was raised

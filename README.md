@@ -40,25 +40,25 @@ a schematic cell.
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| centre frequency f0 | 2410 to 2470 MHz | 2440.0 MHz (f = 7) | 2424.0 MHz (fast_hot) |
-| loaded Q | 18 to 45 | 30.5 (q = 6) | 22.6 (slow_hot) |
-| peak gain, input gates to mixer gates | at least 10 dB | 14.7 dB | 12.0 dB (slow_hot) |
+| centre frequency f0 | 2410 to 2470 MHz | 2438.3 MHz (f = 7) | 2455.7 MHz (slow_cold) |
+| loaded Q | 18 to 45 | 31.0 (q = 6) | 22.8 (slow_hot) |
+| peak gain, input gates to mixer gates | at least 10 dB | 14.8 dB | 12.2 dB (slow_hot) |
 | noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.4 dB | 7.5 dB (slow_hot) |
-| stability margin to the first growing Q code | at least 2 codes | 12 codes | 10 codes (fast_hot) |
-| stability margin under ten mismatch samples | at least 2 codes | 10 codes (least sample) | |
-| highest stable loaded Q with the tank's Q at 6 | at least 30 | 116 | 34.8 (slow) |
-| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.0 % | 14.5 % (fast) |
-| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 18.5 and 20.0 MHz | 21.0 MHz (slow) |
-| trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 2 (slow) and 14 (fast) |
-| loaded Q at q = 0 (stretch, tt only) | at most 15 | 17.6 | |
-| gain of a -50 dBm tone, transient, word loaded through cosqef_ctrl | at least 10 dB | 14.7 dB | 11.8 dB (slow_hot) |
-| input 1 dB compression, available source power | at least -34 dBm | -25.8 dBm | -26.3 dBm (fast_cold) |
+| stability margin to the first growing Q code | at least 2 codes | 12 codes | 10 codes (fast_cold) |
+| stability margin under ten mismatch samples | at least 2 codes | 11 codes (least sample) | |
+| highest stable loaded Q with the tank's Q at 6 | at least 30 | 123 | 38.5 (slow) |
+| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.2 % | 15.1 % (fast) |
+| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 16.5 and 20.5 MHz | 21.0 MHz (slow) |
+| trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 1 (slow) and 14 (fast) |
+| loaded Q at q = 0 (stretch, tt only) | at most 15 | 17.7 | |
+| gain of a -50 dBm tone, transient, word loaded through cosqef_ctrl | at least 10 dB | 14.8 dB | 12.2 dB (slow_hot) |
+| input 1 dB compression, available source power | at least -34 dBm | -26.0 dBm | -27.4 dBm (fast_cold) |
 | supply power | at most 16 mW | 14.9 mW | (typical only) |
-| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.29 MHz | 1.11 MHz (slow_cold) |
+| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.28 MHz | 1.09 MHz (slow_cold) |
 | model's peak gain less the transistors', Icarus and Verilator | -1 to 1 dB | 0.04 dB | 0.06 dB (slow_hot) |
-| model's f0 less the transistors' (own row) | -5 to 5 MHz | 0.07 MHz | -0.13 MHz (slow_hot) |
-| least and largest f0 step over the bank (own rows) | at least 10, at most 30 MHz | 15.7 and 23.6 MHz | 15.3 (slow_hot) and 24.2 MHz (fast_hot) |
-| least Gneg step over the Q DAC (own row) | at least 25 uS | 116 uS | 51 uS (slow_hot) |
+| model's f0 less the transistors' (own row) | -5 to 5 MHz | 0.06 MHz | 0.13 MHz (slow_cold) |
+| least and largest f0 step over the bank (own rows) | at least 10, at most 30 MHz | 14.3 and 22.8 MHz | 14.0 (slow_hot) and 23.6 MHz (fast_hot) |
+| least Gneg step over the Q DAC (own row) | at least 25 uS | 115 uS | 51 uS (slow_hot) |
 
 The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
 both ends of the bank, and show that the capacitor bank's switches conduct after
