@@ -522,3 +522,36 @@ whole finger, and their coupling across each switch raised every bit's off capac
 The steps fell to 15 to 17 MHz at tt, typical trimmed at 6.14 and slow_cold at f = 0,
 outside the bank's code range (``signoff sim signoff/cosqef.toml ac --corner X --samples
 0``). The strips were left in Metal1.
+
+DAC diode grown to a unit without widening the loop output
+----------------------------------------------------------
+
+MD was first made one whole unit with MPD left at 200 um. The loop still put out about
+30 uA, so each unit carried an eighth of its former current and the tail at q = 6 fell
+from 4.9 mA to 0.52 mA. MPD is now eight times MPC (1600 um), so that it feeds one unit
+at MPC's current density, and MP0 grew to 3000 um because it carries MPD's current too.
+The figures came from scratch operating points of the core at tt, 27 C and 1.2 V, not kept
+in the project.
+
+Loop output in moderate inversion
+---------------------------------
+
+Widening MPD only to 800 um and narrowing MPC to 100 um gave the same ratio with less
+area, but both then ran near moderate inversion and the tail's 85 C ratio fell 9 % to 16 %
+under the need at tt, ss and ff. Raising the sinks' current to 34 uA with RF at 4.7 kOhm
+made the stage flatter still (15 % to 21 % under the need at 85 C), even with the MPB to
+MPA ratio cut to 2. The loop devices were kept at the former current densities (scratch
+operating points of the core at -20, 27 and 85 C, not kept in the project).
+
+Negative-gm tail's mismatch still above its row
+-----------------------------------------------
+
+The reference chain at L = 2 um (nbias diode 16 um, sinks 5.3 um, DAC diode one unit,
+RF 1 um wide) takes the negative-gm tail's sigma/mean from 9.8 % to 2.19 % at tt over 30
+samples, over the row's 2 %. The remainder is mostly MD against the units (about 1.2 %),
+then the nbias diode and the sinks, whose offsets the loop counts about 2.7 and 1.7 times
+because the tail goes as I(MA) I(MC) / (I(RF) - I(MC)). Larger sinks at this length carry
+more current and flatten the slope (entry above), and a longer nbias diode would lengthen
+the 5.4 mA input tail with it. The next step is a loop whose output is not a difference of
+I(RF) and I(MC) (``signoff sim signoff/cosqef.toml tails --corner tt --samples 30
+--schematic``).

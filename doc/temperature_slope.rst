@@ -84,9 +84,18 @@ MA and MC have cascodes (MCA, MCC) whose gates sit on the iref pin, 50 mV above 
 through RS. MP0 is wide so that node x keeps about 0.3 V at ss, -20 C and 1.14 V, which
 the cascoded sinks need.
 
-Operating point at tt, 27 C and 1.2 V: I(MA) = I(MC) = 16.8 uA, I(RF) = 40.9 uA,
-I(MPB) = 24.1 uA, I(MPD) = 32.7 uA, Vgs(MP0) = 0.35 V. The stage and the nbias
-reference draw about 0.16 mA.
+The reference chain is sized for matching. Every nbias mirror has L = 2 um: the nbias
+diode M1 is 16 um wide (32 um2), the sinks MA and MC 5.3 um with cascodes of 10.6 um, the
+input tail 1408 um and its gate-bias sink 8 um. The loop counts the nbias diode's offset
+about 2.7 times (once through MA, 1.7 times through MC), so it has the largest area. RF
+is 1 um wide and 36 um long, so its value is unchanged and its mismatch halved. The
+buffer's sinks keep L = 0.3 um on a local diode fed 1:1 from nbias, because at 2 um they
+would load outp and outn.
+
+The DAC diode MD is one whole unit, so MPD is eight times MPC (1600 um) and feeds one
+unit's current at MPC's current density, and MP0 is 3000 um wide because it carries
+MPD's current as well. The stage, the nbias reference and the buffer's local bias add
+about 0.3 mA to the supply against the former stage.
 
 Tail DAC
 --------
@@ -94,8 +103,8 @@ Tail DAC
 The tail is 13 base units and a 5-bit binary array of the same unit (W = 32 um,
 L = 0.5 um, ng = 8), 44 units at the top code. Each unit is a separate instance, so that
 the layout is one array. Every unit has 12 um of switch (L = 0.13 um), the base units too
-through an always-on switch, so that every unit sees the same drain voltage. MD is 1/8
-of a unit, so one unit carries about 250 uA at typical and 27 C.
+through an always-on switch, so that every unit sees the same drain voltage. MD is one
+unit, so one unit carries the loop's output, about 154 uA at typical and 27 C.
 
 The figures below were simulated with the sizing that came first, 16 base units and MD
 at 1/6.7 of a unit, before the core was drawn. The ratios belong to the loop and do not
@@ -106,40 +115,57 @@ in corners.rst.
 Simulated tail ratios
 ---------------------
 
-The netlisted block (build/xschem/cosqef_q_dac.spice) was run alone at q = 5 with the
-tail node held 0.75 V below vdd, as in the filter, and iref PTAT from an ideal source.
-The ratios are to the tail at 27 C and 1.2 V of the same corner; the bracket holds the
-spread over 1.14 V, 1.2 V and 1.26 V at that temperature:
+The core's schematic (build/cosqef_core.spice) was run alone at f = 7 and q = 6 with the
+tank at vdd, iref PTAT from an ideal source and 1.2 V, in scratch operating-point decks
+that use the fixture of the tails bench. The ratios are of the negative-gm tail to its
+value at 27 C of the same corner, with matched passives:
 
-======= ========= ========== ===================== =====================
-process rppd      tail 27 C  -20 C / 27 C          85 C / 27 C
-======= ========= ========== ===================== =====================
-ss      worst     3.81 mA    0.599 (0.558..0.638)  1.689 (1.601..1.766)
-ss      typical   3.41 mA    0.596 (0.553..0.636)  1.697 (1.609..1.775)
-ss      best      3.03 mA    0.591 (0.548..0.632)  1.707 (1.619..1.787)
-tt      worst     4.90 mA    0.617 (0.580..0.653)  1.652 (1.579..1.718)
-tt      typical   4.40 mA    0.615 (0.577..0.652)  1.655 (1.582..1.722)
-tt      best      3.92 mA    0.611 (0.572..0.649)  1.661 (1.587..1.731)
-ff      worst     6.36 mA    0.634 (0.600..0.667)  1.619 (1.554..1.678)
-ff      typical   5.72 mA    0.633 (0.598..0.667)  1.619 (1.554..1.679)
-ff      best      5.11 mA    0.631 (0.595..0.666)  1.621 (1.556..1.682)
-======= ========= ========== ===================== =====================
+======= ======================= ======================= =====================
+process former stage            this stage              need
+======= ======================= ======================= =====================
+tt      0.633, 1.605            0.637, 1.581            0.656, 1.690
+ss      0.618, 1.635            0.625, 1.606            0.634, 1.830
+ff      0.649, 1.573            0.650, 1.558            0.664, 1.651
+======= ======================= ======================= =====================
 
-At 1.2 V every ratio lies within 9 % of the need in the first table (ss -1 % to -8 %,
-tt -6 % and -2 %, ff -5 % to -2 %), and the rppd corner moves a ratio by 1 % at most.
-The former slope stage, a difference of two currents, gave 0.44 to 0.61 and 1.45 to
-1.73 over the same corners.
+Each pair is -20 C / 27 C and 85 C / 27 C. This stage lies -2.9 % and -6.4 % from the need
+at tt, -1.4 % and -12.3 % at ss and -2.2 % and -5.6 % at ff, so the ss ratio at 85 C is
+outside 10 %, as it was with the former stage (-10.7 %) on the same decks.
 
-The tail moves -5 % and +5 % at the supply ends at 27 C. About 2 % of that comes from
-the loop, the rest from the DAC units, whose drains follow vdd through the pair's Vgs
-and sit at 0.26 V to 0.37 V at the slow corners, where a unit moves about 5 % per 0.1 V.
-With the supply included, the -20 C ratio at ss and 1.14 V is about 14 % under the need,
-and the slow corners read the lowest loaded Q.
+Unit current at the trim condition
+----------------------------------
 
-The stage's absolute tail moves over the corners by 0.87 (ss) to 1.15 (ff) at matched
-passives and by 0.69 to 1.44 at the crossings of MOS and resistor corners, because
-Vgs(MP0) and the sinks follow the MOS corner and RF scales the output. The trim absorbs
-this, but it spreads the trimmed codes (table below).
+The DAC's unit current is the negative-gm tail at q = 6 divided by its 19 units, from the
+same decks at 27 C and 1.2 V:
+
+======= ============= ============= ============= ============= ============= =============
+process former, typ   former, wcs   former, bcs   this, typ     this, wcs     this, bcs
+======= ============= ============= ============= ============= ============= =============
+tt      257.1 uA      284.3 uA      230.5 uA      153.6 uA      169.7 uA      137.6 uA
+ss      199.6 uA      221.3 uA      178.3 uA      123.7 uA      137.3 uA      110.3 uA
+ff      334.2 uA      369.0 uA      300.4 uA      191.6 uA      211.1 uA      172.4 uA
+======= ============= ============= ============= ============= ============= =============
+
+The spread is 2.07 : 1 for the former stage and 1.91 : 1 for this one. The scale still
+follows Vgs(MP0)/RF, so the rppd corner moves it about 10 % either way and the MOS corner
+20 % to 25 %.
+
+Mismatch
+--------
+
+The tails bench reads both tails on the core at f = 7, q = 6, 1.2 V and 27 C (``signoff
+sim signoff/cosqef.toml tails --corner CORNER --samples 30 --schematic``). The core's
+layout is not yet redrawn for this stage, so the runs use the schematic:
+
+===================================== ============ ============ ============ ============
+row                                   former, tt   former, ss   this, tt     this, ss
+===================================== ============ ============ ============ ============
+negative-gm tail sigma/mean           9.80 %       10.15 %      2.19 %       2.25 %
+input tail sigma/mean                 3.59 %       3.51 %       0.58 %       0.58 %
+===================================== ============ ============ ============ ============
+
+The ss columns come from the slow_cold corner at the trim condition. The input tail meets
+its 1.5 %, and the negative-gm tail misses its 2 % (design failures).
 
 Whole filter
 ------------
@@ -185,6 +211,13 @@ at fast_cold.
 
 Known limits
 ------------
+
+The whole-filter tables above were run with the former stage and the 1/8-unit DAC diode.
+With this stage the power bench trims tt at f = 9 and q = 20 on the schematic and reads
+15.31 mW (``signoff sim signoff/cosqef.toml power --corner tt --samples 0 --schematic``);
+the ac bench stops on the schematic, because it probes xgm_common, a net of the flattened
+extraction. The DAC's base and bit counts are to be placed again from the unit current
+above.
 
 The trim must keep ss at or below q = 9 for the reach at the slow corners, while ff
 needs at least 23 units on for a 10 % step. With the stage's spread of 0.87 to 1.15

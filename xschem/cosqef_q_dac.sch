@@ -30,32 +30,32 @@ C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS w=0.5u l=2u model=rppd body=vss spice
 C {lab_pin.sym} 0 -230 0 0 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -170 0 0 {name=l22 sig_type=std_logic lab=nbias}
 T {1 kOhm: the iref pin, 50 mV above nbias, biases the cascodes and leaves x and z room at 1.14 V} 90 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=l24 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {unit of every nbias mirror: 50 uA PTAT} 90 -10 0 0 0.2 0.2 {}
+T {unit of every nbias mirror: 50 uA PTAT. 32 um2, because its offset reaches the negative-gm tail through both MA and MC; L = 2 um sets every nbias mirror's length} 90 -10 0 0 0.2 0.2 {}
 T {loop currents} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=2u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} -20 400 0 0 {name=l28 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {about 17 uA PTAT out of x; 1 um fingers, since 0.5 um ones spread 10% over the corners} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCA l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 17 uA PTAT out of x; 10.6 um2 at M1's length, a third of M1's width for a third of its current} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCA l=2u w=10.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l32 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} 20 200 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {cascode: holds MA off the supply; twice as wide so that it needs little headroom} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=2u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l35 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 580 400 0 0 {name=l36 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 430 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {matches MA: out of loop node z} 690 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MCC l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MA: out of loop node z. I_B is I(RF) less I(MC), so its offset counts 1.7 times} 690 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MCC l=2u w=10.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l39 sig_type=std_logic lab=z}
 C {lab_pin.sym} 580 200 0 0 {name=l40 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=sinkc}
@@ -63,15 +63,15 @@ C {lab_pin.sym} 620 200 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {matches MCA} 690 190 0 0 0.2 0.2 {}
 T {slope loop} 0 540 0 0 0.3 0.3 {}
 T {MPA to MPD run near weak inversion, so I(MPD) = 3 I(MA) I(MC) / I(MPB), a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
-T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC).} 0 590 0 0 0.2 0.2 {}
+T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD is 8 x MPC, so the output feeds one DAC unit.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=1000u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=3000u ng=150 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 830 0 1 {name=l45 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 800 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {level shift: its Vgs, falling with temperature, lies across RF; wide, so that x keeps 0.3 V at ss, -20 C, 1.14 V} 90 790 0 0 0.2 0.2 {}
+T {level shift: its Vgs, falling with temperature, lies across RF; 3000 um wide, so that it carries MPD's 0.15 mA near weak inversion and x keeps its headroom} 90 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPA l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l47 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1000 0 0 {name=l48 sig_type=std_logic lab=x}
@@ -90,24 +90,24 @@ C {lab_pin.sym} -20 1400 0 0 {name=l56 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1430 0 1 {name=l57 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1400 0 1 {name=l58 sig_type=std_logic lab=s}
 T {matches MPA} 90 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=1u w=1600u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1600 0 1 {name=l62 sig_type=std_logic lab=y}
-T {loop output into the DAC diode, 33 uA at 27 C} 90 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=0.5u l=18u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loop output into the DAC diode: 8 x MPC, so that it feeds a whole unit (0.15 mA at 27 C) at MPC's current density} 90 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=1u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
-T {9.4 kOhm: 41 uA at 27 C, of which MC takes 40%} 690 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {9.4 kOhm: 41 uA at 27 C, of which MC takes 40%; 1 um wide to halve its mismatch} 690 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l65 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} -20 1800 0 0 {name=l66 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {DAC diode: 1/8 of a unit, so that ss keeps reach with the tank-path resistance of the drawn core} 90 1790 0 0 0.2 0.2 {}
+T {DAC diode: exactly one unit, so that its offset against the units spreads the tail little; belongs in the array's centroid} 90 1790 0 0 0.2 0.2 {}
 T {DAC: 13 base units and q[4:0] over 31 more, every unit W = 32 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
-T {A unit draws about 250 uA at typical and 27 C, so one code is 4 to 6% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
+T {A unit draws about 150 uA at typical and 27 C, so one code is 3 to 4% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
 T {Wide units keep Vdsat under 0.15 V. Near 0.35 V a unit still moves about 5% per 0.1 V of drain, and the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
 T {Every switch, the base's too, is 12 um per unit and drops under 50 mV at ss and 85 C, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=156u ng=39 m=1 model=sg13_lv_nmos spiceprefix=X}

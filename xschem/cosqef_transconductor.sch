@@ -31,17 +31,17 @@ C {lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=common}
 C {lab_pin.sym} 20 200 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {matches M1} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.3u w=176u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=2u w=1408u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l23 sig_type=std_logic lab=common}
 C {lab_pin.sym} -20 400 0 0 {name=l24 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {88 x the reference diode: 5.6 mA, Vds 0.45 V lifts the ratio} 90 390 0 0 0.2 0.2 {}
+T {88 x the reference diode at its length: 5.4 mA, Vds 0.45 V lifts the ratio} 90 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l28 sig_type=std_logic lab=gatebias}
 T {4 kOhm: 25 uA drops 0.1 V below vdd} 690 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l29 sig_type=std_logic lab=gatebias}
 C {lab_pin.sym} 580 200 0 0 {name=l30 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 230 0 1 {name=l31 sig_type=std_logic lab=vss}
