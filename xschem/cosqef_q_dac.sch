@@ -106,11 +106,11 @@ C {lab_pin.sym} -20 1800 0 0 {name=l66 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {DAC diode: exactly one unit, so that its offset against the units spreads the tail little; belongs in the array's centroid} 90 1790 0 0 0.2 0.2 {}
-T {DAC: 13 base units and q[4:0] over 31 more, every unit W = 32 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
+T {DAC: 8 base units and q[4:0] over 31 more, every unit W = 32 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
 T {A unit draws about 150 uA at typical and 27 C, so one code is 3 to 4% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
 T {Wide units keep Vdsat under 0.15 V. Near 0.35 V a unit still moves about 5% per 0.1 V of drain, and the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
 T {Every switch, the base's too, is 12 um per unit and drops under 50 mV at ss and 85 C, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=156u ng=39 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l71 sig_type=std_logic lab=base}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l73 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 200 0 0 {name=l74 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 230 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {base unit: 13 of them keep Q under 40 at q = 0 with ff and worst-case passives} 890 190 0 0 0.2 0.2 {}
+T {base unit: 8 of them keep loaded Q under 30 at q = 0 with the tank at Q 9 at ff and worst-case passives} 890 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MB1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l77 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 400 0 0 {name=l78 sig_type=std_logic lab=ndac}
@@ -157,31 +157,6 @@ C {lab_pin.sym} 820 1570 0 1 {name=l101 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 1600 0 0 {name=l102 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 1630 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1600 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MB8 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1770 0 1 {name=l105 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 1800 0 0 {name=l106 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 1830 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 1800 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=MB9 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1970 0 1 {name=l109 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 2000 0 0 {name=l110 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 2030 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 2000 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2200 0 0 {name=MB10 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2170 0 1 {name=l113 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 2200 0 0 {name=l114 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 2230 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 2200 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MB11 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 1 {name=l117 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 2400 0 0 {name=l118 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 2430 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 2400 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2600 0 0 {name=MB12 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2570 0 1 {name=l121 sig_type=std_logic lab=base}
-C {lab_pin.sym} 780 2600 0 0 {name=l122 sig_type=std_logic lab=ndac}
-C {lab_pin.sym} 820 2630 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 2600 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MS0 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l149 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l150 sig_type=std_logic lab=q0}
