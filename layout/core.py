@@ -138,53 +138,62 @@ def slit_places(x0, x1, y_top, busy=(), pitch=27.0):
 def run():
     out = os.environ.get("out") or (len(sys.argv) > 1 and sys.argv[1]) or "build/gds/cosqef_core.gds"
 
-    # slope stage and Q DAC along the bottom edge, the pairs above them
+    # slope stage and Q DAC along the bottom edge, the input tail and the pairs above them
     q_dac = dac.draw()
     pair = pairs.draw(q_dac.upper_ring_y + 3.3)
     gm, neg = pair.gm, pair.neg
     array_top = q_dac.array_top
     switch_rows = q_dac.switch_rows
+    pmos_rows = q_dac.pmos_rows
 
-    # links between the rows and the slope stage's ground line, with a vss column right of them
-    keepout, kelvin = dac.draw_links(q_dac, gm)
+    # links between the rows and the reference's ground line, with a vss column right of them
+    keepout, kelvin = dac.draw_links(q_dac, pair)
     vss_x = kelvin[1] + 1.6
     keepout.append((vss_x - 0.3, vss_x + 0.3))
+    keepout += pair.common_x
 
-    # vss plane in Metal5 over the array, the smalls and the bottom edge, with ears up to the
-    # input tail's halves; every unit's sources rise to it straight from their strips
+    # The vss plane in Metal5 covers the array, the reference row and the input tail, and
+    # widens over the loop's rows along the bottom edge. Every unit's and the tail's sources
+    # rise to it straight from their strips, and an ear reaches up to the input pair's row.
+    plane_left = q_dac.array_left - 0.4
+    plane_right = vss_x + 1.0
+    plane_top = pair.tail_top + 0.5
+    wide = [min(row.at(row.span()[0] - 1.0, 0)[0] for row in pmos_rows) - 1.0,
+            max(row.at(row.span()[1] + 1.0, 0)[0] for row in pmos_rows) + 1.0]
+    wide = [min(wide[0], plane_left), max(wide[1], plane_right)]
+    wide_top = q_dac.pmos_top + 0.6
     keepout = merged(keepout)
-    for row in (q_dac.pmos, gm):
+    for row in pmos_rows:
+        row.rise_all(keepout + [(-1e6, wide[0] + 0.6), (wide[1] - 0.6, 1e6)])
+    for row in pair.tail_rows + [gm]:
         row.rise_all(keepout)
 
     vss_y = gm.track_y("vss")
     vss_half = gm.tracks["vss"][1] / 2
-    plane_left = q_dac.array_left - 0.4
-    plane_right = max(q_dac.smalls.at(q_dac.smalls.span()[1], 0)[0], vss_x) + 1.0
-    ears = []
-    for x0, x1 in pair.halves:
-        xs = [x for x in gm.risen if x * x0 > 0] + [x0, x1]
-        x0, x1 = min(xs) - 0.6, max(xs) + 0.6
-        rect("Metal5", x0, array_top - 1.0, x1, vss_y + vss_half)
-        ears.append((x0, x1))
+    xs = gm.risen
+    ear = (min(xs) - 0.6, max(xs) + 0.6)
+    rect("Metal5", ear[0], plane_top - 1.0, ear[1], vss_y + vss_half)
     rect("Metal4", vss_x - 0.3, array_top - 8.0, vss_x + 0.3, pair.neg_y + pair.neg_top + 3.3)
     cuts("Via4", vss_x - 0.2, array_top - 7.8, vss_x + 0.2, array_top - 1.5)
 
     # The strips join along the bottom edge, where the pins are; a slit closed at both ends
     # would be a hole, which the wide-metal space rule reads as a 0.22 um gap.
     bar = 2.0
-    slits = slit_places(plane_left, plane_right, array_top + 0.1, [(x0 - 0.4, x1 + 0.4) for x0, x1 in ears])
-    edges = [plane_left] + [x for slit, width in slits for x in (slit - width / 2, slit + width / 2)] + [plane_right]
+    slits = slit_places(wide[0], wide[1], plane_top + 0.1, [(ear[0] - 0.4, ear[1] + 0.4)])
+    edges = [wide[0]] + [x for slit, width in slits for x in (slit - width / 2, slit + width / 2)] + [wide[1]]
     for x0, x1 in zip(edges[0::2], edges[1::2]):
-        rect("Metal5", x0, 0.0, x1, array_top)
-    rect("Metal5", plane_left, 0.0, plane_right, bar)
+        rect("Metal5", x0, 0.0, x1, wide_top)
+        if x1 > plane_left and x0 < plane_right:
+            rect("Metal5", max(x0, plane_left), 0.0, min(x1, plane_right), plane_top)
+    rect("Metal5", wide[0], 0.0, wide[1], bar)
 
     for x in (plane_left + 12.0, (plane_left + plane_right) / 2, plane_right - 12.0):
         label("Metal5", "vss", x, 0.3)
-    strap("input tail, each half to the vss plane (Metal5 ear)", INPUT_TAIL_MA / 2, {"Metal5": ears[0][1] - ears[0][0]})
-    via_array("input tail, each half's vss track to its ear", INPUT_TAIL_MA / 2,
-              pair.tail_cuts)
+    tail_rises = {name: sum(row.rises.get(name, 0) for row in pair.tail_rows) for name in ("Via3", "Via4")}
+    via_array("input tail sources to the vss plane", INPUT_TAIL_MA, tail_rises)
     rows = q_dac.rows
-    via_array("DAC unit sources to the vss plane", dac.DAC_BASE_UNITS * UNIT_MA + sum(dac.DAC_BITS) * UNIT_MA,
+    units = dac.DAC_BASE_UNITS + sum(dac.DAC_BITS) + dac.DAC_DIODE_UNITS
+    via_array("DAC unit sources to the vss plane", units * UNIT_MA,
               {"Via2": sum(row.rises["Via2"] for row in rows), "Via3": sum(row.rises["Via3"] for row in rows),
                "Via4": sum(row.rises["Via4"] for row in rows)})
     strap("vss plane, array to the bottom edge (Metal5)", INPUT_TAIL_MA + NEGATIVE_TAIL_MA + BIAS_MA,

@@ -5,42 +5,49 @@
 # bottom edge and its NMOS reference devices in one row on the right. The tables follow
 # xschem/cosqef_q_dac.sch, with sizes in um.
 
+import math
 import sys
 from types import SimpleNamespace
 
-from devices import BIAS_MA, UNIT_MA, label, rect, strap, via, via_array, width_for
+from devices import BIAS_MA, CUT_MAX, UNIT_MA, label, rect, strap, via, via_array, width_for
 from rows import Row, interval, link
 
-# name, w, l, ng, drain, gate, source
-SLOPE_NMOS = [
-    ("M1", 2, 0.3, 1, "nbias", "nbias", "vss_bias"),
-    ("MA", 1, 0.3, 1, "sinka", "nbias", "vss_bias"),
-    ("MCA", 2, 0.3, 1, "x", "iref", "sinka"),
-    ("MC", 1, 0.3, 1, "sinkc", "nbias", "vss_bias"),
-    ("MCC", 2, 0.3, 1, "z", "iref", "sinkc"),
-    ("MD", 4, 0.5, 1, "ndac", "ndac", "vss"),
+# name, w, l, ng, drain, gate, source; each reference device is drawn in two halves
+# mirrored about the row's centre, in this order from the outside in
+REFERENCE = [
+    ("MCA", 10.6, 2, 1, "x", "iref", "sinka"),
+    ("MCC", 10.6, 2, 1, "z", "iref", "sinkc"),
+    ("MA", 5.3, 2, 1, "sinka", "nbias", "vss_bias"),
+    ("MC", 5.3, 2, 1, "sinkc", "nbias", "vss_bias"),
+    ("M1", 16, 2, 2, "nbias", "nbias", "vss_bias"),
 ]
+REFERENCE_DUMMY = (8, 2)    # finger height and length of the dummy at each end
+REFERENCE_UA = 50           # iref, which M1 carries
 # name, w, l, ng, drain, gate, source, well
 SLOPE_PMOS = [
-    ("MP0", 1000, 1, 50, "y", "y", "vdd", "vdd"),
+    ("MP0", 3000, 1, 150, "y", "y", "vdd", "vdd"),
     ("MPA", 200, 1, 10, "x", "x", "y", "y"),
-    ("MPD", 200, 1, 10, "ndac", "z", "y", "y"),
+    ("MPD", 1600, 1, 80, "ndac", "z", "y", "y"),
     ("MPC", 200, 1, 10, "z", "z", "s", "s"),
     ("MPB", 600, 1, 30, "vss", "x", "s", "s"),
 ]
+# The loop is folded into rows of about this length, each device split where a row ends
+PMOS_ROW_LENGTH = 160.0
+PMOS_FINGER = 20.0
 # name, w, l, first net, second net
 SLOPE_RPPD = [
     ("RS", 0.5, 2, "iref", "nbias"),
-    ("RF", 0.5, 18, "vdd", "s"),
+    ("RF", 1, 36, "vdd", "s"),
 ]
-# one unit device (MB and MU): w, l, ng; drain to its net, gate ndac, source vss
+# one unit device (MB, MU and the diode MD): w, l, ng; drain to its net, gate ndac, source vss
 DAC_UNIT = (32, 0.5, 8)
-DAC_BASE_UNITS = 13
+DAC_BASE_UNITS = 8
+DAC_DIODE_UNITS = 1
 DAC_BITS = [1, 2, 4, 8, 16]
 # name, w, l, ng, drain, gate, source, switch row; an odd switch ends on its drain, so
 # MS0 is drawn reversed at the start of its row
 DAC_SWITCHES = [
-    ("MSB", 156, 0.13, 39, "base", "vdd", "tail", 0),
+    ("MSB", 96, 0.13, 24, "base", "vdd", "tail", 0),
     ("MS4", 192, 0.13, 48, "bit4", "q4", "tail", 1),
     ("MS0", 12, 0.13, 3, "tail", "q0", "bit0", 2),
     ("MS1", 24, 0.13, 6, "bit1", "q1", "tail", 2),
@@ -64,6 +71,9 @@ def centroid_grid(counts, rows=4):
     if len(singles) % 2:
         singles.append("dummy")
     columns = -(-(2 * len(pairs) + len(singles)) // rows)
+    if singles and columns % 2 == 0:
+        # an odd column count puts the odd units in the middle column, one above the other
+        columns += 1
     grid = [[None] * columns for _ in range(rows)]
     inner = rows // 2 - 1
     middle = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
@@ -100,18 +110,106 @@ def array_row(nets, dummy=False, riser_left=False):
     return row
 
 
+def fold(devices, length, finger):
+    """Pieces of the devices in rows of about length um, split where a row fills up.
+
+    Each piece keeps an even finger count where it can, so that it ends on its source and
+    the next device of its well shares that strip.
+    """
+    wells = []
+    total = 0.0
+    for name, w, l, ng, drain, gate, source, well in devices:
+        fingers = round(w / finger)
+        if abs(fingers * finger - w) > 1e-6:
+            print(f"{name}: {w} um is not a whole number of {finger} um fingers")
+            sys.exit(1)
+        if not wells or wells[-1] != well:
+            total += 6.6
+            wells.append(well)
+        total += fingers * (l + 0.38)
+    count = max(1, -(-total // length))
+    target = total / count
+    rows = [[]]
+    used = 0.0
+    previous = None
+    for name, w, l, ng, drain, gate, source, well in devices:
+        fingers = round(w / finger)
+        pitch = l + 0.38
+        while fingers:
+            if well != previous:
+                used += 6.6
+                previous = well
+            room = int((target - used) / pitch)
+            room -= room % 2
+            if room < 2 and len(rows) < count:
+                rows.append([])
+                used, previous = 6.6, well
+                continue
+            take = fingers if len(rows) == count or fingers <= room else room
+            rows[-1].append((name, take * finger, l, take, drain, gate, source, well))
+            used += take * pitch
+            fingers -= take
+    return rows
+
+
+def slope_row(pieces, resistors):
+    """One row of the PMOS loop: each well's devices side by side in their own n-well."""
+    row = Row(up=("vss",))
+    wells = []
+    previous = None
+    for name, w, l, ng, drain, gate, source, well in pieces:
+        x = row.device("pmos", w, l, ng, drain, gate, source, share=(well == previous), gap=6.6)
+        if well != previous:
+            wells.append([well, x, row.cursor])
+        wells[-1][2] = row.cursor
+        previous = well
+    for name, w, l, first_net, second_net in resistors:
+        row.resistor(w, l, first_net, second_net, 10.0, gap=3.0)
+    finger = max(w / ng for _, w, _, ng, *_ in pieces)
+    for net, y, width in (("vdd", 1.0, 1.0), ("y", 2.6, 1.0), ("s", 4.2, 1.0), ("vss", 5.6, 0.8),
+                          ("ndac", 6.8, 0.6), ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
+        row.track(net, y, width)
+
+    # well ties above and below: the fingers are taller than the latch-up distance allows
+    for well, x0, x1 in wells:
+        row.tap(finger + 0.7, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        left, right = row.tap(-1.5, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        row.well(left - 0.3, -1.8, right + 0.3, finger + 2.0)
+    row.height = finger + 2.0
+    return row
+
+
+def reference_row():
+    """M1, MA, MC and the cascodes in halves mirrored about the row's centre, RS beside them."""
+    row = Row({"vss": "bottom"})
+    dummy_finger, dummy_length = REFERENCE_DUMMY
+    row.device("nmos", dummy_finger, dummy_length, 1, "vss", "vss", "vss")
+    for entry in REFERENCE + REFERENCE[::-1]:
+        name, w, l, ng, drain, gate, source = entry
+        row.device("nmos", w / 2, l, max(1, ng // 2), drain, gate, source)
+    row.device("nmos", dummy_finger, dummy_length, 1, "vss", "vss", "vss")
+    for name, w, l, first_net, second_net in SLOPE_RPPD:
+        if "s" not in (first_net, second_net):
+            row.resistor(w, l, first_net, second_net, 0.6)
+    for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "vss_bias", "vss"]):
+        row.track(net, 0.4 + index * 0.62, 0.4)
+    row.tap(-1.4)
+    row.height = max([w / ng for _, w, _, ng, *_ in REFERENCE] + [dummy_finger]) + 0.6
+    return row
+
+
 def draw():
     """Draw the slope stage, the unit array, the switch rows and the reference row."""
     unit_finger = DAC_UNIT[0] / DAC_UNIT[2]
     unit_pitch = DAC_UNIT[1] + 0.38
 
     # Q DAC placement and the currents of its channel tracks
-    counts = [("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
+    counts = ([("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
+              + [("ndac", DAC_DIODE_UNITS)])
     grid = centroid_grid(counts)
     channel = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
     channel_units = [grid[0] + grid[1], grid[2] + grid[3]]
-    channel_width = {net: 0.5 if net == "ndac" else width_for(max(units.count(net) for units in channel_units) * UNIT_MA)
-                     for net in channel}
+    channel_width = {net: width_for(max(units.count(net) for units in channel_units) * UNIT_MA) for net in channel}
     offsets = {}
     edge = unit_finger + 0.55
     for net in channel:
@@ -119,32 +217,24 @@ def draw():
         edge += channel_width[net] + 0.3
     pitch = edge - 0.3 + 0.55 + unit_finger
 
-    # slope stage: PMOS loop in three wells, RF beside it
-    pmos = Row(up=("vss",))
-    wells = {}
-    previous = None
-    for name, w, l, ng, drain, gate, source, well in SLOPE_PMOS:
-        x = pmos.device("pmos", w, l, ng, drain, gate, source, share=(well == previous), gap=6.6)
-        low, high = wells.get(well, (x, x))
-        wells[well] = (min(low, x), max(high, pmos.cursor))
-        previous = well
-    for name, w, l, first_net, second_net in SLOPE_RPPD:
-        if "s" in (first_net, second_net):
-            pmos.resistor(w, l, first_net, second_net, 10.0, gap=3.0)
-    finger = max(w / ng for _, w, _, ng, *_ in SLOPE_PMOS)
-    for net, y, width in (("vdd", 1.0, 1.0), ("y", 2.6, 1.0), ("s", 4.2, 1.0), ("vss", 5.6, 0.8),
-                          ("ndac", 6.8, 0.6), ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
-        pmos.track(net, y, width)
+    # slope stage: the PMOS loop folded into rows from the bottom edge up, RF at the end
+    pieces = fold(SLOPE_PMOS, PMOS_ROW_LENGTH, PMOS_FINGER)
+    pmos_rows = []
+    pmos_top = 1.8
+    for index, row_pieces in enumerate(pieces):
+        last = index == len(pieces) - 1
+        row = slope_row(row_pieces, [entry for entry in SLOPE_RPPD if last and "s" in entry[3:]])
+        low, high = row.span()
+        if pmos_rows:
+            pmos_top += 3.6
+        row.draw(-(low + high) / 2, pmos_top)
+        pmos_top += row.height
+        pmos_rows.append(row)
 
-    # well ties above and below: the fingers are taller than the latch-up distance allows
-    for well, (x0, x1) in wells.items():
-        pmos.tap(finger + 0.7, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
-        left, right = pmos.tap(-1.5, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
-        pmos.well(left - 0.3, -1.8, right + 0.3, finger + 2.0)
-    pmos_y = 1.8
-    pmos_top = pmos_y + finger + 2.0
-    low, high = pmos.span()
-    pmos.draw(-(low + high) / 2, pmos_y)
+    # reference row between the loop and the array, under the array's right half
+    smalls = reference_row()
+    smalls_y = pmos_top + 3.2
+    array_y = smalls_y + smalls.height + 4.2 + unit_finger
 
     # Q DAC array: four rows in a ring of dummies, each pair of rows sharing one channel
     rows = []
@@ -159,7 +249,6 @@ def draw():
         row.tap(-1.4)
     low, high = rows[0].span()
     array_x = -(low + high) / 2
-    array_y = pmos_top + 7.4
 
     # The rows of a pair sit half a strip pitch apart, so that their strips pass each other
     # in the channel; shifting each by a quarter keeps every pair point-symmetric.
@@ -183,7 +272,7 @@ def draw():
         points = [(row.at(x, 0)[0], row.at(0, unit_finger / 2)[1]) for row in rows for name, x in row.units if name == net]
         dx = sum(x for x, _ in points) / len(points) - centre_x
         dy = sum(y for _, y in points) / len(points) - centre_y
-        print(f"  {net:5s} {len(points):3d} units  dx {dx:6.2f}  dy {dy:6.2f}")
+        print(f"  {'MD' if net == 'ndac' else net:5s} {len(points):3d} units  dx {dx:6.2f}  dy {dy:6.2f}")
         if len(points) != count:
             print(f"{net} has {len(points)} units in the array, not {count}")
             sys.exit(1)
@@ -192,7 +281,11 @@ def draw():
     left_links = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["vdd"]
     link_current = {"base": DAC_BASE_UNITS * UNIT_MA, "vdd": BIAS_MA}
     link_current.update({f"bit{bit}": units * UNIT_MA for bit, units in enumerate(DAC_BITS)})
-    link_width = {net: max(0.6, width_for(current)) for net, current in link_current.items()}
+    # a link is wide enough for the cuts onto a one-row track, half its current at each end
+    link_width = {}
+    for net, current in link_current.items():
+        columns = math.ceil(current / 2 / (CUT_MAX * 0.9))
+        link_width[net] = max(0.6, width_for(current), math.ceil((0.4 + columns * 0.41) * 10) / 10)
     link_x = {}
     edge = array_left - 0.8
     for net in left_links:
@@ -226,41 +319,33 @@ def draw():
         row.draw(switch_right - high, bands[index] + 3.1)
         switch_rows.append(row)
 
-    # reference devices right of the array, below its first channel
-    smalls = Row()
-    for name, w, l, ng, drain, gate, source in SLOPE_NMOS:
-        smalls.device("nmos", w, l, ng, drain, gate, source)
-    for name, w, l, first_net, second_net in SLOPE_RPPD:
-        if "s" not in (first_net, second_net):
-            smalls.resistor(w, l, first_net, second_net, 0.6)
-    for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "ndac", "vss_bias", "vss"]):
-        smalls.track(net, 0.4 + index * 0.62, 0.4)
-    smalls.tap(-1.4)
+    # reference row under the array's right half
     low, high = smalls.span()
-    smalls.draw(array_right + 8.0 - low, array_bottom + 1.2)
+    smalls.draw(array_right - 1.0 - high, smalls_y)
 
-    return SimpleNamespace(pmos=pmos, rows=rows, switch_rows=switch_rows, smalls=smalls,
+    return SimpleNamespace(pmos_rows=pmos_rows, rows=rows, switch_rows=switch_rows, smalls=smalls,
                            array_left=array_left, array_right=array_right, array_top=array_top,
-                           upper_ring_y=bases[3] + unit_finger + 1.0, switch_right=switch_right,
+                           upper_ring_y=bases[3] + unit_finger + 1.0, switch_right=switch_right, pmos_top=pmos_top,
                            left_links=left_links, link_x=link_x, link_width=link_width,
                            link_current=link_current, channel=channel, channel_units=channel_units,
                            channel_width=channel_width)
 
 
-def draw_links(q_dac, gm):
+def draw_links(q_dac, pair):
     """Join the rows' tracks with Metal4 lines and ground the reference row at the input tail.
 
     Returns the lines' x intervals, where no source may rise to the vss plane, and the
     ground line's interval.
     """
-    pmos, rows, switch_rows, smalls = q_dac.pmos, q_dac.rows, q_dac.switch_rows, q_dac.smalls
+    pmos, rows, switch_rows, smalls = q_dac.pmos_rows, q_dac.rows, q_dac.switch_rows, q_dac.smalls
+    gm, tail = pair.gm, pair.tail_rows
     link_x, link_width, link_current = q_dac.link_x, q_dac.link_width, q_dac.link_current
     array_right = q_dac.array_right
 
     # Metal4 lines joining the rows
     keepout = []
     for net in q_dac.left_links:
-        joined = switch_rows + rows if net.startswith("b") else [pmos] + switch_rows + [gm]
+        joined = switch_rows + rows if net.startswith("b") else pmos + switch_rows + [gm]
         x = link_x[net]
         counts_left = link(net, x, joined, bottom=0.0 if net == "vdd" else None, width=link_width[net])
         keepout.append((x - link_width[net] / 2, x + link_width[net] / 2))
@@ -269,8 +354,9 @@ def draw_links(q_dac, gm):
             via_array(f"{net} link at each track", link_current[net] / 2, {"Via3": min(counts_left)})
         else:
             label("Metal4", net, x, 0.3)
-    right_links = [("ndac", [pmos, smalls] + rows), ("x", [pmos, smalls]), ("z", [pmos, smalls]), ("vdd", [pmos]),
-                   ("nbias", [smalls, gm]), ("iref", [smalls])]
+    right_links = [("ndac", pmos + [smalls] + rows), ("x", pmos + [smalls]), ("z", pmos + [smalls]), ("vdd", pmos),
+                   ("nbias", [smalls] + tail + [gm]), ("iref", [smalls])]
+    right_links += [(net, pmos) for net in ("y", "s") if sum(net in row.track_ends for row in pmos) > 1]
     for index, (net, joined) in enumerate(right_links):
         x = array_right + 0.9 + index * 0.9
         pin = net in ("vdd", "nbias", "iref")
@@ -287,27 +373,30 @@ def draw_links(q_dac, gm):
     kelvin = (array_right + 0.6 + len(right_links) * 0.9, array_right + 2.2 + len(right_links) * 0.9)
     keepout.append(kelvin)
 
-    # The diode M1 and its mirrors MA and MC take their ground from the right tail half's vss
+    # The diode M1 and its mirrors MA and MC take their ground from the input tail's vss
     # track over their own Metal4 line, so that nbias holds the tail's current; MD's source
-    # rises to the plane beside the array it mirrors.
-    vss_y = gm.track_y("vss")
-    vss_half = gm.tracks["vss"][1] / 2
+    # rises to the plane inside the array it mirrors.
+    vss_y = tail[0].track_y("vss")
+    vss_half = tail[0].tracks["vss"][1] / 2
     small_y = smalls.track_y("vss")
     small_half = smalls.tracks["vss"][1] / 2
-    x0, x1 = interval(smalls, *smalls.track_ends["vss"])
-    rect("Metal4", x0, small_y - small_half, x1, small_y + small_half)
-    for lower in ("Metal3", "Metal4"):
-        via(lower, x0 + 0.1, small_y - small_half + 0.06, x1 - 0.1, small_y + small_half - 0.06)
+    # the reference row's own vss, which carries only its dummies and tap, rises at both ends
+    left, right = interval(smalls, *smalls.track_ends["vss"])
+    for x0, x1 in ((left, left + 1.0), (right - 1.0, right)):
+        rect("Metal4", x0, small_y - small_half, x1, small_y + small_half)
+        for lower in ("Metal3", "Metal4"):
+            via(lower, x0 + 0.1, small_y - small_half + 0.06, x1 - 0.1, small_y + small_half - 0.06)
     bias_y = smalls.track_y("vss_bias")
     bias_half = smalls.tracks["vss_bias"][1] / 2
     x0, _ = interval(smalls, *smalls.track_ends["vss_bias"])
-    rect("Metal3", kelvin[0], bias_y - bias_half, x0 + 0.3, bias_y + bias_half)
+    rect("Metal3", x0 + 0.3, bias_y - bias_half, kelvin[1], bias_y + bias_half)
     via("Metal3", kelvin[0] + 0.1, bias_y - bias_half + 0.06, kelvin[1] - 0.1, bias_y + bias_half - 0.06)
-    _, x1 = interval(gm, *gm.track_ends["vss"])
+    _, x1 = interval(tail[0], *tail[0].track_ends["vss"])
     rect("Metal3", x1 - 0.3, vss_y - vss_half, kelvin[1], vss_y + vss_half)
     via("Metal3", kelvin[0] + 0.1, vss_y - vss_half + 0.06, kelvin[1] - 0.1, vss_y + vss_half - 0.06)
     rect("Metal4", kelvin[0], bias_y - bias_half, kelvin[1], vss_y + vss_half)
-    strap("slope stage's ground line from the input tail (Metal4)", BIAS_MA, {"Metal4": kelvin[1] - kelvin[0]})
+    reference_ma = sum(entry[1] for entry in REFERENCE if entry[6] == "vss_bias") / REFERENCE[-1][1] * REFERENCE_UA / 1000
+    strap("reference's ground line from the input tail (Metal4)", reference_ma, {"Metal4": kelvin[1] - kelvin[0]})
     return keepout, kelvin
 
 

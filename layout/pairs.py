@@ -1,19 +1,23 @@
 # Transconductor and negative-gm pair layout
 
 # Both pairs are common-centroid rows on the core's axis, their units ABBA between two
-# dummy fingers. The input pair's row also holds its tail halves, gate bias device and
-# bias resistors, and the negative-gm pair sits above it, past a gap for its tail's strap.
-# The sizes follow the two schematics, in um.
+# dummy fingers. The input pair's row also holds its gate bias device and bias resistors,
+# its tail lies in rows of its own below it, and the negative-gm pair sits above it, past
+# a gap for its tail's strap. The sizes follow the two schematics, in um.
 
 from types import SimpleNamespace
 
-from devices import INPUT_TAIL_MA, NEGATIVE_TAIL_MA, VIA_ABOVE, label, rect, strap, via
-from rows import Row, interval
+import sys
+
+from devices import INPUT_TAIL_MA, NEGATIVE_TAIL_MA, label, rect, strap, via_array, width_for
+from rows import Row, link
 
 INPUT_UNIT = (16, 0.13, 2)      # M1 and M2 are 8 units each
 INPUT_UNITS = 8
-INPUT_TAIL = (88, 0.3, 11)      # M3 in two halves beside the pair
-GATE_BIAS = (1, 0.3, 1)         # M4
+INPUT_TAIL = (1408, 2, 88)      # M3
+TAIL_FINGER = 22.0              # drawn finger height of M3
+TAIL_ROWS = 2
+GATE_BIAS = (8, 2, 1)           # M4
 # name, w, l, nets from left to right as drawn
 INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 19, "gatebias", "inp"), "R3": (0.5, 19, "inn", "gatebias")}
 NEGATIVE_UNIT = (10, 0.13, 4)   # M1 and M2 are 4 units each
@@ -43,20 +47,48 @@ def pair_row(unit, units, first, second, tracks, sides, left=(), right=(), **opt
     return row, (start + end) / 2
 
 
-def draw(gm_y):
-    """Draw the input pair at gm_y and the negative-gm pair above it."""
-    # transconductor: tail halves, resistors and the input pair
-    tail_w, tail_l, tail_ng = INPUT_TAIL
+def tail_row(fingers):
+    """One row of the input tail: sources and drains on tracks across the active."""
+    w, l, ng = INPUT_TAIL
+    row = Row({"nbias": "top"}, up=("vss",))
+    row.device("nmos", fingers * TAIL_FINGER, l, fingers, "common", "nbias", "vss")
+    width = width_for(INPUT_TAIL_MA / TAIL_ROWS)
+    row.track("common", 1.0 + width / 2, width)
+    row.track("vss", TAIL_FINGER - 1.0 - width / 2, width)
+    row.track("nbias", TAIL_FINGER + 0.95, 0.5)
+    row.tap(-1.4)
+    row.tap(TAIL_FINGER + 0.7, height=1.0)
+    return row
+
+
+def draw(tail_y):
+    """Draw the input tail's rows from tail_y up, the input pair above and the negative-gm pair."""
+    # input tail, folded into rows of whole fingers
+    w, l, ng = INPUT_TAIL
+    fingers = round(w / TAIL_FINGER)
+    if abs(fingers * TAIL_FINGER - w) > 1e-6 or fingers % TAIL_ROWS:
+        print(f"M3: {w} um does not fold into {TAIL_ROWS} rows of {TAIL_FINGER} um fingers")
+        sys.exit(1)
+    tail_rows = []
+    y = tail_y
+    for _ in range(TAIL_ROWS):
+        row = tail_row(fingers // TAIL_ROWS)
+        low, high = row.span()
+        row.draw(-(low + high) / 2, y)
+        tail_rows.append(row)
+        y += TAIL_FINGER + 4.6
+    tail_top = y - 4.6 + 1.7
+    gm_y = tail_top + 2.6
+
+    # transconductor: bias resistors, the input pair and the gate bias device
     gm_tracks = {"tankp": (0.9, 1.2), "tankn": (2.4, 1.2), "common": (4.3, 2.0), "vss": (6.25, 1.3),
                  "gatebias": (7.45, 0.4), "vdd": (7.45, 0.4), "nbias": (8.33, 0.3)}
     left = [
         lambda r: r.resistor(*INPUT_RPPD["R1"], 4.0),
-        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "common", "nbias", "vss"),
         lambda r: r.resistor(*INPUT_RPPD["R2"], 4.0),
     ]
     right = [
         lambda r: r.resistor(*INPUT_RPPD["R3"], 4.0),
-        lambda r: r.device("nmos", tail_w, tail_l, tail_ng, "vss", "nbias", "common"),
         lambda r: r.device("nmos", *GATE_BIAS, "gatebias", "nbias", "vss"),
     ]
     gm, centre = pair_row(INPUT_UNIT, INPUT_UNITS, ("tankn", "inp", "common"), ("tankp", "inn", "common"),
@@ -86,27 +118,31 @@ def draw(gm_y):
     neg_y = strap_y1 + 0.5 - neg_low
     neg.draw(-centre, neg_y)
 
-    # a via plate on the vss track over each tail half, up to the vss plane's ear
-    vss_y = gm.track_y("vss")
-    vss_half = gm.tracks["vss"][1] / 2
-    halves = []
-    tail_cuts = {"Via3": 0, "Via4": 0}
-    for kind, w, l, ng, dx, *nets in gm.devices:
-        if w == tail_w:
-            x0, x1 = interval(gm, dx, dx + ng * (l + 0.38) + 0.3)
-            rect("Metal4", x0, vss_y - vss_half, x1, vss_y + vss_half)
-            for lower in ("Metal3", "Metal4"):
-                tail_cuts[VIA_ABOVE[lower]] = via(lower, x0 + 0.1, vss_y - vss_half + 0.06, x1 - 0.1, vss_y + vss_half - 0.06)
-            halves.append((x0, x1))
+    # the tail's drains up to the pair's common track over a Metal4 line at each end
+    width = width_for(INPUT_TAIL_MA / 2)
+    common_x = []
+    common_cuts = []
+    for end in (0, 1):
+        row = tail_rows[0]
+        x = row.at(row.span()[end], 0)[0] + (width / 2 + 0.4) * (1 if end else -1)
+        common_cuts.append(min(link("common", x, tail_rows + [gm], width=width)))
+        common_x.append((x - width / 2, x + width / 2))
 
     return SimpleNamespace(gm=gm, neg=neg, gm_top=gm_top, neg_y=neg_y, neg_low=neg_low, neg_top=neg_top,
-                           strap_y0=strap_y0, strap_y1=strap_y1, halves=halves, tail_cuts=tail_cuts)
+                           strap_y0=strap_y0, strap_y1=strap_y1, tail_rows=tail_rows, tail_top=tail_top,
+                           common_x=common_x, common_width=width, common_cuts=common_cuts)
 
 
 def record_straps(pair):
     """Record the input pair's common node and the finger strips that carry a tail."""
-    strap("input pair common node, to each tail half (Metal3)", INPUT_TAIL_MA / 2, {"Metal3": pair.gm.tracks["common"][1]})
-    strap("input tail finger strip, two fingers (Metal1, Metal2)", INPUT_TAIL_MA / INPUT_TAIL[2], {"Metal1": 0.21, "Metal2": 0.21})
+    tail = pair.tail_rows[0]
+    fingers = round(INPUT_TAIL[0] / TAIL_FINGER)
+    strap("input pair common node, to each tail line (Metal3)", INPUT_TAIL_MA / 2, {"Metal3": pair.gm.tracks["common"][1]})
+    strap("input tail common line, each end (Metal4)", INPUT_TAIL_MA / 2, {"Metal4": pair.common_width})
+    via_array("input tail common line at each track", INPUT_TAIL_MA / 2, {"Via3": min(pair.common_cuts)})
+    strap("input tail row, common track to each end (Metal3)", INPUT_TAIL_MA / TAIL_ROWS / 2,
+          {"Metal3": tail.tracks["common"][1]})
+    strap("input tail finger strip, two fingers (Metal1, Metal2)", 2 * INPUT_TAIL_MA / fingers, {"Metal1": 0.21, "Metal2": 0.21})
     neg_fingers = NEGATIVE_UNITS * NEGATIVE_UNIT[2]
     strap("negative-gm drain strip, two fingers (Metal1, Metal2)", NEGATIVE_TAIL_MA / neg_fingers,
           {"Metal1": 0.21, "Metal2": pair.neg.strip_width})
