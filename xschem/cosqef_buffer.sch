@@ -52,15 +52,15 @@ C {lab_pin.sym} 620 230 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {matches the reference diode: 50 uA PTAT} 690 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l35 sig_type=std_logic lab=pfeed}
+C {lab_pin.sym} 620 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l36 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} 620 30 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 30 0 1 {name=l37 sig_type=std_logic lab=pfeed}
 C {lab_pin.sym} 620 0 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {PMOS diode} 690 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M8 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l39 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 620 370 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 400 0 0 {name=l40 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} 620 430 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 430 0 1 {name=l41 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 620 400 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {matches M7} 690 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -37,69 +37,69 @@ C {lab_pin.sym} 20 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {unit of every nbias mirror: 50 uA PTAT. 32 um2, because its offset reaches the negative-gm tail through both MA and MC; L = 2 um sets every nbias mirror's length} 90 -10 0 0 0.2 0.2 {}
 T {loop currents} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=2u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} -20 400 0 0 {name=l28 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {about 17 uA PTAT out of x; 10.6 um2 at M1's length, a third of M1's width for a third of its current} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCA l=2u w=10.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {50 uA PTAT out of x: a copy of M1, because equal devices at equal current match best} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCA l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l32 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} 20 200 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {cascode: holds MA off the supply; twice as wide so that it needs little headroom} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=2u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode: holds MA off the supply. Short and eight times MA's W/L, so that its Vgs sits well under the 50 mV that RS gives and MA stays saturated} 90 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l35 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 580 400 0 0 {name=l36 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 430 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {matches MA: out of loop node z. I_B is I(RF) less I(MC), so its offset counts 1.7 times} 690 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MCC l=2u w=10.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MA: out of loop node z. I(MPB) is I(RF) less I(MC), so its offset counts about 1 + I(MC)/I(MPB) times} 690 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MCC l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l39 sig_type=std_logic lab=z}
 C {lab_pin.sym} 580 200 0 0 {name=l40 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 620 200 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {matches MCA} 690 190 0 0 0.2 0.2 {}
 T {slope loop} 0 540 0 0 0.3 0.3 {}
-T {MPA to MPD run near weak inversion, so I(MPD) = 3 I(MA) I(MC) / I(MPB), a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
-T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD is 8 x MPC, so the output feeds one DAC unit.} 0 590 0 0 0.2 0.2 {}
+T {MPA to MPD run in moderate inversion, so I(MPD) follows 8.7 I(MA) I(MC) / I(MPB) only roughly, a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
+T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.27 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=3000u ng=150 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 830 0 1 {name=l45 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 800 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {level shift: its Vgs, falling with temperature, lies across RF; 3000 um wide, so that it carries MPD's 0.15 mA near weak inversion and x keeps its headroom} 90 790 0 0 0.2 0.2 {}
+T {level shift: its Vgs, falling with temperature, lies across RF; carries MPA's and MPD's current, and x keeps 0.3 V at typical} 90 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPA l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l47 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1000 0 0 {name=l48 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1030 0 1 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1000 0 1 {name=l50 sig_type=std_logic lab=y}
 T {loop input diode, L = 1 um for low DIBL} 90 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=1u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=1u w=300u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l51 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1200 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1230 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l54 sig_type=std_logic lab=s}
-T {3 x MPA: adds a PTAT part to the voltage across RF; the ratio sets how steep the tail is} 90 1190 0 0 0.2 0.2 {}
+T {1.5 x MPA: adds a PTAT part to the voltage across RF; a lower ratio makes the tail steeper} 90 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPC l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l55 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1400 0 0 {name=l56 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1430 0 1 {name=l57 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1400 0 1 {name=l58 sig_type=std_logic lab=s}
 T {matches MPA} 90 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=1u w=1600u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=1u w=1160u ng=58 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1600 0 1 {name=l62 sig_type=std_logic lab=y}
-T {loop output into the DAC diode: 8 x MPC, so that it feeds a whole unit (0.15 mA at 27 C) at MPC's current density} 90 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=1u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {loop output into the DAC diode, 0.27 mA at 27 C; its width sets the unit current} 90 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=1u l=18.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
-T {9.4 kOhm: 41 uA at 27 C, of which MC takes 40%; 1 um wide to halve its mismatch} 690 990 0 0 0.2 0.2 {}
+T {4.8 kOhm: about 90 uA at 27 C, of which MC takes about half; 1 um wide for matching} 690 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l65 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} -20 1800 0 0 {name=l66 sig_type=std_logic lab=ndac}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 20 1830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {DAC diode: exactly one unit, so that its offset against the units spreads the tail little; belongs in the array's centroid} 90 1790 0 0 0.2 0.2 {}
 T {DAC: 8 base units and q[4:0] over 31 more, every unit W = 32 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
-T {A unit draws about 150 uA at typical and 27 C, so one code is 3 to 4% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
+T {A unit draws about 270 uA at typical and 27 C, so one code is 5 to 7% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
 T {Wide units keep Vdsat under 0.15 V. Near 0.35 V a unit still moves about 5% per 0.1 V of drain, and the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
 T {Every switch, the base's too, is 12 um per unit and drops under 50 mV at ss and 85 C, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
