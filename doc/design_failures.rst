@@ -555,3 +555,25 @@ more current and flatten the slope (entry above), and a longer nbias diode would
 the 5.4 mA input tail with it. The next step is a loop whose output is not a difference of
 I(RF) and I(MC) (``signoff sim signoff/cosqef.toml tails --corner tt --samples 30
 --schematic``).
+
+Loop output steepness at a 0.27 mA unit within 2500 um of PMOS
+---------------------------------------------------------------
+
+With the loop cut to 2460 um of PMOS width at L = 1 um and the output raised to 0.27 mA,
+every loop device runs in moderate inversion, and the 85 C ratio fell to 1.54 at tt and
+1.53 at ss (need 1.69 and 1.83). Lowering the MPB to MPA ratio to 1 raised the 85 C ratio
+to 1.61 but took the -20 C ratio 9 % under the need, and a longer RF moved both ratios the
+other way. Narrowing MP0 from 1000 um to 600 um or widening MPD changed neither ratio by
+more than 1 %. The stage kept MPB at 1.5 times MPA with RF at 18.5 um, which holds tt and
+ff within 9 % and leaves ss at 85 C 16.5 % under the need. The figures came from scratch
+operating points of the core at -20, 27 and 85 C, not kept in the project.
+
+Input tail's local diode at 1:1
+-------------------------------
+
+A local diode for M3 fed 1:1 from nbias (M6 the size of M1, M5 at 6 um2) gave the input
+tail 2.2 % sigma/mean at tt over 30 samples, over its 1.5 % row. Feeding M5 four times
+the current lowered it to 1.57 %, and doubling M6 with a 1:2 PMOS mirror brought it to
+1.43 %, which is what the schematic now holds. The 1.3 % aim was not reached, because
+M5's area is M3's divided by the current ratio and M3 is held to about 700 um2 (scratch
+mismatch runs of the core at tt, not kept in the project).

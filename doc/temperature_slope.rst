@@ -60,15 +60,15 @@ Slope stage
 -----------
 
 The stage is a translinear loop of four PMOS devices (MPA, MPB, MPC, MPD, L = 1 um) that
-run near weak inversion. MPA and MPB share their gate, as do MPC and MPD. MPA and MPD
+run in moderate inversion, so the product law below holds only roughly. MPA and MPB share their gate, as do MPC and MPD. MPA and MPD
 have their sources on node y, and MPB and MPC on node s. Each pair sits in its own n-well
 tied to its sources, so no loop device sees body effect, and
 
-   I(MPD) = 3 I(MA) I(MC) / I(MPB)
+   I(MPD) = 8.7 I(MA) I(MC) / I(MPB)
 
-where 3 is the width ratio of MPB to MPA. MA and MC sink PTAT copies of iref (about 17 uA
-at 27 C) out of the two diodes MPA and MPC. Node y sits one Vgs of the wide diode MP0 below
-vdd, and RF (rppd, 9.4 kOhm) feeds node s from vdd. The current of RF is therefore about
+where 8.7 is the width ratio of MPB to MPA (1.5) times that of MPD to MPC (5.8). MA and MC
+sink PTAT copies of iref (50 uA at 27 C) out of the two diodes MPA and MPC. Node y sits one
+Vgs of the diode MP0 below vdd, and RF (rppd, 4.8 kOhm) feeds node s from vdd. The current of RF is therefore about
 Vgs(MP0)/RF, plus a PTAT part from the width ratio of MPB to MPA, and it falls with
 temperature. MPB takes that current less I(MC). The output is a product of two PTAT
 currents over a current that falls with temperature, which gives the convex ratio that
@@ -76,35 +76,49 @@ the tank needs.
 
 RF's absolute value only scales the tail, which the 27 C trim absorbs. Its temperature
 coefficient is small (170 ppm/K), so the rppd corner leaves the temperature ratio within
-1 % (table below). The width ratio of MPB to MPA sets how steep the tail is, and raising
-it from 3 to 4 lowered the 85 C ratio at tt from 1.65 to 1.60. The loop output feeds the
+1 % (table below). The width ratio of MPB to MPA sets how steep the tail is. A lower ratio
+raises the 85 C ratio and lowers the -20 C ratio together, so it cannot fix the curvature
+alone. The loop output feeds the
 DAC diode MD directly, so no mirror lies between the loop and the DAC.
 
 MA and MC have cascodes (MCA, MCC) whose gates sit on the iref pin, 50 mV above nbias
-through RS. MP0 is wide so that node x keeps about 0.3 V at ss, -20 C and 1.14 V, which
-the cascoded sinks need.
+through RS. The cascodes are short (32 um by 0.5 um) so that their Vgs stays well under
+that 50 mV step plus nbias, and the sinks keep about 0.13 V of drain at typical.
 
-The reference chain is sized for matching. Every nbias mirror has L = 2 um: the nbias
-diode M1 is 16 um wide (32 um2), the sinks MA and MC 5.3 um with cascodes of 10.6 um, the
-input tail 1408 um and its gate-bias sink 8 um. The loop counts the nbias diode's offset
-about 2.7 times (once through MA, 1.7 times through MC), so it has the largest area. RF
-is 1 um wide and 36 um long, so its value is unchanged and its mismatch halved. The
-buffer's sinks keep L = 0.3 um on a local diode fed 1:1 from nbias, because at 2 um they
-would load outp and outn.
+The reference chain is sized for matching. The nbias diode M1 and the sinks MA and MC are
+the same device (16 um by 2 um, ng = 2) at the same 50 uA, because equal devices at equal
+current match best. I(MC) is about half of I(RF), so the loop counts MC's offset about
+twice. RF is 1 um wide and 18.5 um long. The gate-bias sink M4 stays on nbias at 2 um.
 
-The DAC diode MD is one whole unit, so MPD is eight times MPC (1600 um) and feeds one
-unit's current at MPC's current density, and MP0 is 3000 um wide because it carries
-MPD's current as well. The stage, the nbias reference and the buffer's local bias add
-about 0.3 mA to the supply against the former stage.
+The input tail M3 (1280 um by 0.5 um) takes a local diode M5 at its own length, fed
+from nbias through M6 (twice M1, 100 uA) and the PMOS mirror M7 and M8 (1:2), so that M5
+carries 200 uA and has 29 um2 of gate. The buffer's sinks keep L = 0.3 um on their own
+local diode fed 1:1 from nbias, because at 2 um they would load outp and outn.
+
+The DAC diode MD is one whole unit, and the loop output I(MPD) sets the unit current, so
+MPD's width sets the scale (1160 um for 0.27 mA). MP0 is 600 um wide and carries I(MPA)
+and I(MPD).
+
+======================== ========================================= ============
+group                    devices                                   gate area
+======================== ========================================= ============
+PMOS loop, L = 1 um      MP0 600, MPA 200, MPB 300, MPC 200,       2460 um2
+                         MPD 1160 um
+input tail               M3                                        640 um2
+rest of the reference    M1, MA, MC, MCA, MCC, M4, the input's      410 um2
+                         M5 to M8, the buffer's M5 to M8
+======================== ========================================= ============
+
+Of the last group, 140 um2 is PMOS (the two local mirrors) and 270 um2 NMOS.
 
 Tail DAC
 --------
 
-The tail is 13 base units and a 5-bit binary array of the same unit (W = 32 um,
-L = 0.5 um, ng = 8), 44 units at the top code. Each unit is a separate instance, so that
+The tail is 8 base units and a 5-bit binary array of the same unit (W = 32 um,
+L = 0.5 um, ng = 8), 39 units at the top code. Each unit is a separate instance, so that
 the layout is one array. Every unit has 12 um of switch (L = 0.13 um), the base units too
 through an always-on switch, so that every unit sees the same drain voltage. MD is one
-unit, so one unit carries the loop's output, about 154 uA at typical and 27 C.
+unit, so one unit carries the loop's output, about 0.27 mA at typical and 27 C.
 
 The figures below were simulated with the sizing that came first, 16 base units and MD
 at 1/6.7 of a unit, before the core was drawn. The ratios belong to the loop and do not
@@ -118,35 +132,40 @@ Simulated tail ratios
 The core's schematic (build/cosqef_core.spice) was run alone at f = 7 and q = 6 with the
 tank at vdd, iref PTAT from an ideal source and 1.2 V, in scratch operating-point decks
 that use the fixture of the tails bench. The ratios are of the negative-gm tail to its
-value at 27 C of the same corner, with matched passives:
+value at 27 C of the same corner, with typical passives at tt, worst-case at ss and
+best-case at ff. The first-cut column is the stage sized at L = 2 um with sinks of a third
+of M1 and the 3000 um MP0, and this stage is the one drawn in the schematic now:
 
 ======= ======================= ======================= =====================
-process former stage            this stage              need
+process first cut               this stage              need
 ======= ======================= ======================= =====================
-tt      0.633, 1.605            0.637, 1.581            0.656, 1.690
-ss      0.618, 1.635            0.625, 1.606            0.634, 1.830
-ff      0.649, 1.573            0.650, 1.558            0.664, 1.651
+tt      0.637, 1.581            0.634, 1.540            0.656, 1.690
+ss      0.625, 1.606            0.615, 1.528            0.634, 1.830
+ff      0.650, 1.558            0.655, 1.507            0.664, 1.651
 ======= ======================= ======================= =====================
 
-Each pair is -20 C / 27 C and 85 C / 27 C. This stage lies -2.9 % and -6.4 % from the need
-at tt, -1.4 % and -12.3 % at ss and -2.2 % and -5.6 % at ff, so the ss ratio at 85 C is
-outside 10 %, as it was with the former stage (-10.7 %) on the same decks.
+Each pair is -20 C / 27 C and 85 C / 27 C. This stage lies -3.4 % and -8.9 % from the need
+at tt, -3.0 % and -16.5 % at ss and -1.3 % and -8.7 % at ff, so the ss ratio at 85 C is
+outside 10 % by more than before (design failures).
 
 Unit current at the trim condition
 ----------------------------------
 
-The DAC's unit current is the negative-gm tail at q = 6 divided by its 19 units, from the
-same decks at 27 C and 1.2 V:
+The DAC's unit current is the negative-gm tail at q = 6 divided by its units, from the
+same decks at 27 C and 1.2 V. The former and first-cut columns had 13 base units (19 at
+q = 6), and this stage has 8 (14 at q = 6):
 
-======= ============= ============= ============= ============= ============= =============
-process former, typ   former, wcs   former, bcs   this, typ     this, wcs     this, bcs
-======= ============= ============= ============= ============= ============= =============
-tt      257.1 uA      284.3 uA      230.5 uA      153.6 uA      169.7 uA      137.6 uA
-ss      199.6 uA      221.3 uA      178.3 uA      123.7 uA      137.3 uA      110.3 uA
-ff      334.2 uA      369.0 uA      300.4 uA      191.6 uA      211.1 uA      172.4 uA
-======= ============= ============= ============= ============= ============= =============
+======= ========== ========== ========== ========== ========== ========== ========== ========== ==========
+process former,    former,    former,    first cut, first cut, first cut, this,      this,      this,
+        typ        wcs        bcs        typ        wcs        bcs        typ        wcs        bcs
+======= ========== ========== ========== ========== ========== ========== ========== ========== ==========
+tt      257.1 uA   284.3 uA   230.5 uA   153.6 uA   169.7 uA   137.6 uA   273.8 uA   305.6 uA   242.2 uA
+ss      199.6 uA   221.3 uA   178.3 uA   123.7 uA   137.3 uA   110.3 uA   214.1 uA   240.5 uA   187.7 uA
+ff      334.2 uA   369.0 uA   300.4 uA   191.6 uA   211.1 uA   172.4 uA   344.3 uA   381.3 uA   307.4 uA
+======= ========== ========== ========== ========== ========== ========== ========== ========== ========== ==========
 
-The spread is 2.07 : 1 for the former stage and 1.91 : 1 for this one. The scale still
+The spread is 2.07 : 1 for the former stage, 1.91 : 1 for the first cut and 2.03 : 1 for
+this stage, from ss with best-case passives (187.7 uA) to ff with worst-case (381.3 uA). The scale still
 follows Vgs(MP0)/RF, so the rppd corner moves it about 10 % either way and the MOS corner
 20 % to 25 %.
 
@@ -157,15 +176,16 @@ The tails bench reads both tails on the core at f = 7, q = 6, 1.2 V and 27 C (``
 sim signoff/cosqef.toml tails --corner CORNER --samples 30 --schematic``). The core's
 layout is not yet redrawn for this stage, so the runs use the schematic:
 
-===================================== ============ ============ ============ ============
-row                                   former, tt   former, ss   this, tt     this, ss
-===================================== ============ ============ ============ ============
-negative-gm tail sigma/mean           9.80 %       10.15 %      2.19 %       2.25 %
-input tail sigma/mean                 3.59 %       3.51 %       0.58 %       0.58 %
-===================================== ============ ============ ============ ============
+============================= ========== ========== ============ ============ ========== ==========
+row                           former, tt former, ss first cut, tt first cut, ss this, tt   this, ss
+============================= ========== ========== ============ ============ ========== ==========
+negative-gm tail sigma/mean   9.80 %     10.15 %    2.19 %       2.25 %       1.68 %     1.70 %
+input tail sigma/mean         3.59 %     3.51 %     0.58 %       0.58 %       1.43 %     1.46 %
+============================= ========== ========== ============ ============ ========== ==========
 
-The ss columns come from the slow_cold corner at the trim condition. The input tail meets
-its 1.5 %, and the negative-gm tail misses its 2 % (design failures).
+The ss columns come from the slow_cold corner at the trim condition. Both tails meet their
+rows (2 % and 1.5 %). The input tail's local diode costs it most of its margin, because
+M5 and the M7 and M8 mirror add their offsets to that of M6 against M1.
 
 Whole filter
 ------------
@@ -213,11 +233,12 @@ Known limits
 ------------
 
 The whole-filter tables above were run with the former stage and the 1/8-unit DAC diode.
-With this stage the power bench trims tt at f = 9 and q = 20 on the schematic and reads
-15.31 mW (``signoff sim signoff/cosqef.toml power --corner tt --samples 0 --schematic``);
-the ac bench stops on the schematic, because it probes xgm_common, a net of the flattened
-extraction. The DAC's base and bit counts are to be placed again from the unit current
-above.
+With this stage and the 8-unit base, the power bench trims tt at f = 9 and q = 10 on the
+schematic and reads 15.93 mW against the specification's 16 mW (``signoff sim
+signoff/cosqef.toml power --corner tt --samples 0 --schematic``). The first cut read
+15.31 mW, and the larger loop currents and the input tail's local bias take most of the
+margin. The ac bench stops on the schematic, because it probes xgm_common, a net of the
+flattened extraction.
 
 The trim must keep ss at or below q = 9 for the reach at the slow corners, while ff
 needs at least 23 units on for a 10 % step. With the stage's spread of 0.87 to 1.15

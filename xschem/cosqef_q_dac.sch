@@ -99,7 +99,7 @@ T {loop output into the DAC diode, 0.27 mA at 27 C; its width sets the unit curr
 C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=1u l=18.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
-T {4.8 kOhm: about 90 uA at 27 C, of which MC takes about half; 1 um wide for matching} 690 990 0 0 0.2 0.2 {}
+T {4.8 kOhm: about 100 uA at 27 C, of which MC takes half; 1 um wide for matching} 690 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MD l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l65 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} -20 1800 0 0 {name=l66 sig_type=std_logic lab=ndac}

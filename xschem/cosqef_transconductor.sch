@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l23 sig_type=std_logic lab=common}
 C {lab_pin.sym} -20 400 0 0 {name=l24 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 20 430 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {about 23 x the local diode M5: 5.4 mA, Vds 0.45 V lifts the ratio} 90 390 0 0 0.2 0.2 {}
+T {about 22 x the local diode M5: 5.4 mA, Vds 0.45 V lifts the ratio} 90 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l28 sig_type=std_logic lab=gatebias}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=pfeed}
 C {lab_pin.sym} 1220 430 0 1 {name=l47 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1220 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {2 x M7: 200 uA into M5, so that M5 has the area to match M3} 1290 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M5 l=0.5u w=56u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M5 l=0.5u w=58u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l49 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1180 600 0 0 {name=l50 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1220 630 0 1 {name=l51 sig_type=std_logic lab=vss}
