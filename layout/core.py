@@ -256,7 +256,7 @@ def run():
         strap(f"switch row {name}, tail track (Metal3)", row.current, {"Metal3": 2 * half})
         via_array(f"switch row {name}, tail track to the column", row.current, stacks)
         for net in row.tracks:
-            if net in q_dac.link_current:
+            if net in q_dac.link_current and net != "vdd":
                 strap(f"switch row {name}, {net} track (Metal3)", q_dac.link_current[net], {"Metal3": row.tracks[net][1]})
 
     # straps inside the blocks, listed after the column's

@@ -13,37 +13,45 @@ from devices import BIAS_MA, CUT_MAX, UNIT_MA, label, rect, strap, via, via_arra
 from rows import Row, interval, link
 
 # name, w, l, ng, drain, gate, source; each reference device is drawn in two halves
-# mirrored about the row's centre, in this order from the outside in
+# mirrored about the row's centre, in this order from the outside in, and the nbias
+# diode M1 comes last
 REFERENCE = [
-    ("MCA", 10.6, 2, 1, "x", "iref", "sinka"),
-    ("MCC", 10.6, 2, 1, "z", "iref", "sinkc"),
-    ("MA", 5.3, 2, 1, "sinka", "nbias", "vss_bias"),
-    ("MC", 5.3, 2, 1, "sinkc", "nbias", "vss_bias"),
+    ("MCA", 32, 0.5, 4, "x", "iref", "sinka"),
+    ("MCC", 32, 0.5, 4, "z", "iref", "sinkc"),
+    ("MA", 16, 2, 2, "sinka", "nbias", "vss_bias"),
+    ("M6", 32, 2, 4, "pfeed", "nbias", "vss_bias"),
+    ("MC", 16, 2, 2, "sinkc", "nbias", "vss_bias"),
     ("M1", 16, 2, 2, "nbias", "nbias", "vss_bias"),
 ]
 REFERENCE_DUMMY = (8, 2)    # finger height and length of the dummy at each end
 REFERENCE_UA = 50           # iref, which M1 carries
-# name, w, l, ng, drain, gate, source, well
+# name, w, l, ng, drain, gate, source, well; the input tail's feed mirror M7 and M8 has
+# a vdd well of its own beside MP0's
 SLOPE_PMOS = [
-    ("MP0", 3000, 1, 150, "y", "y", "vdd", "vdd"),
+    ("MP0", 600, 1, 30, "y", "y", "vdd", "vdd"),
+    ("M7", 40, 1, 4, "pfeed", "pfeed", "vdd", "feed"),
+    ("M8", 80, 1, 8, "ntail", "pfeed", "vdd", "feed"),
     ("MPA", 200, 1, 10, "x", "x", "y", "y"),
-    ("MPD", 1600, 1, 80, "ndac", "z", "y", "y"),
+    ("MPD", 1160, 1, 58, "ndac", "z", "y", "y"),
     ("MPC", 200, 1, 10, "z", "z", "s", "s"),
-    ("MPB", 600, 1, 30, "vss", "x", "s", "s"),
+    ("MPB", 300, 1, 15, "vss", "x", "s", "s"),
 ]
+WELL_NET = {"feed": "vdd"}
 # The loop is folded into rows of about this length, each device split where a row ends
 PMOS_ROW_LENGTH = 160.0
 PMOS_FINGER = 20.0
 # name, w, l, first net, second net
 SLOPE_RPPD = [
     ("RS", 0.5, 2, "iref", "nbias"),
-    ("RF", 1, 36, "vdd", "s"),
+    ("RF", 1, 18.5, "vdd", "s"),
 ]
 # one unit device (MB, MU and the diode MD): w, l, ng; drain to its net, gate ndac, source vss
 DAC_UNIT = (32, 0.5, 8)
 DAC_BASE_UNITS = 8
 DAC_DIODE_UNITS = 1
 DAC_BITS = [1, 2, 4, 8, 16]
+# the array sits this far right of the axis, so that the switch rows stay inside the core
+ARRAY_OFFSET = 2.0
 # name, w, l, ng, drain, gate, source, switch row; an odd switch ends on its drain, so
 # MS0 is drawn reversed at the start of its row
 DAC_SWITCHES = [
@@ -167,13 +175,15 @@ def slope_row(pieces, resistors):
         row.resistor(w, l, first_net, second_net, 10.0, gap=3.0)
     finger = max(w / ng for _, w, _, ng, *_ in pieces)
     for net, y, width in (("vdd", 1.0, 1.0), ("y", 2.6, 1.0), ("s", 4.2, 1.0), ("vss", 5.6, 0.8),
-                          ("ndac", 6.8, 0.6), ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
+                          ("ndac", 6.8, 0.6), ("pfeed", 7.9, 0.5), ("ntail", 8.9, 0.5),
+                          ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
         row.track(net, y, width)
 
     # well ties above and below: the fingers are taller than the latch-up distance allows
     for well, x0, x1 in wells:
-        row.tap(finger + 0.7, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
-        left, right = row.tap(-1.5, x0, x1, net=well, kind="ntap1", height=1.0, margin=1.0)
+        net = WELL_NET.get(well, well)
+        row.tap(finger + 0.7, x0, x1, net=net, kind="ntap1", height=1.0, margin=1.0)
+        left, right = row.tap(-1.5, x0, x1, net=net, kind="ntap1", height=1.0, margin=1.0)
         row.well(left - 0.3, -1.8, right + 0.3, finger + 2.0)
     row.height = finger + 2.0
     return row
@@ -191,7 +201,7 @@ def reference_row():
     for name, w, l, first_net, second_net in SLOPE_RPPD:
         if "s" not in (first_net, second_net):
             row.resistor(w, l, first_net, second_net, 0.6)
-    for index, net in enumerate(["sinka", "sinkc", "x", "z", "iref", "nbias", "vss_bias", "vss"]):
+    for index, net in enumerate(["sinka", "sinkc", "x", "z", "pfeed", "iref", "nbias", "vss_bias", "vss"]):
         row.track(net, 0.4 + index * 0.62, 0.4)
     row.tap(-1.4)
     row.height = max([w / ng for _, w, _, ng, *_ in REFERENCE] + [dummy_finger]) + 0.6
@@ -248,7 +258,7 @@ def draw():
     for row in ring:
         row.tap(-1.4)
     low, high = rows[0].span()
-    array_x = -(low + high) / 2
+    array_x = -(low + high) / 2 + ARRAY_OFFSET
 
     # The rows of a pair sit half a strip pitch apart, so that their strips pass each other
     # in the channel; shifting each by a quarter keeps every pair point-symmetric.
@@ -355,7 +365,7 @@ def draw_links(q_dac, pair):
         else:
             label("Metal4", net, x, 0.3)
     right_links = [("ndac", pmos + [smalls] + rows), ("x", pmos + [smalls]), ("z", pmos + [smalls]), ("vdd", pmos),
-                   ("nbias", [smalls] + tail + [gm]), ("iref", [smalls])]
+                   ("nbias", [smalls, gm]), ("iref", [smalls]), ("pfeed", pmos + [smalls]), ("ntail", pmos + tail)]
     right_links += [(net, pmos) for net in ("y", "s") if sum(net in row.track_ends for row in pmos) > 1]
     for index, (net, joined) in enumerate(right_links):
         x = array_right + 0.9 + index * 0.9

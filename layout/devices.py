@@ -23,10 +23,10 @@ POLY = (LAYERS["GatPoly"], 0)
 
 # DC currents of the schematic core at tt (1.2 V, 27 C, f = 7), from an operating point of
 # build/cosqef_core.spice with both tank nodes at vdd and 50 uA into iref (mA)
-INPUT_TAIL_MA = 5.35        # xgm.xm3, the same at every Q code
-NEGATIVE_TAIL_MA = 5.75     # xneg.xm1 and xm2 together at q = 31, the largest tail
-UNIT_MA = 0.158             # one DAC unit at q = 0, where the tail node sits highest
-BIAS_MA = 0.28              # slope stage with its DAC diode, gate bias divider and nbias diode
+INPUT_TAIL_MA = 5.36        # xgm.xm3, the same at every Q code
+NEGATIVE_TAIL_MA = 10.04    # xneg.xm1 and xm2 together at q = 31, the largest tail
+UNIT_MA = 0.279             # one DAC unit at q = 0, where the tail node sits highest
+BIAS_MA = 0.82              # slope stage, tail feed, gate bias divider and nbias diode together
 # Straps are drawn for at most this density, against 2 mA/um for Metal2 to Metal5 and
 # 0.4 mA per Via1 to Via4 cut in the kit's technology LEF
 DENSITY_MAX = 1.5           # mA/um
@@ -90,12 +90,13 @@ def cuts(name, x0, y0, x1, y1, size=0.19, space=0.22, trans=pya.DTrans()):
         # a cut array of more than three rows and columns needs the wider space
         space = max(space, ARRAY_SPACE[name])
         count_x, count_y = fit(space)
-    start_x = (x0 + x1) / 2 - (count_x - 1) * (size + space) / 2
-    start_y = (y0 + y1) / 2 - (count_y - 1) * (size + space) / 2
+    # snap the first cut alone, so that every space stays exactly as wide as asked
+    start_x = round(((x0 + x1) / 2 - (count_x - 1) * (size + space) / 2 - size / 2) / 0.005) * 0.005
+    start_y = round(((y0 + y1) / 2 - (count_y - 1) * (size + space) / 2 - size / 2) / 0.005) * 0.005
     for i in range(count_x):
         for j in range(count_y):
-            x = round((start_x + i * (size + space) - size / 2) / 0.005) * 0.005
-            y = round((start_y + j * (size + space) - size / 2) / 0.005) * 0.005
+            x = start_x + i * (size + space)
+            y = start_y + j * (size + space)
             rect(name, x, y, x + size, y + size, trans)
     return count_x * count_y
 
