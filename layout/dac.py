@@ -25,14 +25,16 @@ REFERENCE = [
 ]
 REFERENCE_DUMMY = (8, 2)    # finger height and length of the dummy at each end
 REFERENCE_UA = 50           # iref, which M1 carries
-# name, w, l, ng, drain, gate, source, well; the input tail's feed mirror M7 and M8 has
-# a vdd well of its own beside MP0's
+# name, w, l, ng, drain, gate, source, well, in drawing order. MPD is drawn in two parts
+# either side of MPA, so that both take their sources from the same stretch of y. The input
+# tail's feed mirror M7 and M8 has a vdd well of its own beside MP0's.
 SLOPE_PMOS = [
+    ("MPD", 560, 1, 28, "ndac", "z", "y", "y"),
+    ("MPA", 200, 1, 10, "x", "x", "y", "y"),
+    ("MPD", 600, 1, 30, "ndac", "z", "y", "y"),
     ("MP0", 600, 1, 30, "y", "y", "vdd", "vdd"),
     ("M7", 40, 1, 4, "pfeed", "pfeed", "vdd", "feed"),
     ("M8", 80, 1, 8, "ntail", "pfeed", "vdd", "feed"),
-    ("MPA", 200, 1, 10, "x", "x", "y", "y"),
-    ("MPD", 1160, 1, 58, "ndac", "z", "y", "y"),
     ("MPC", 200, 1, 10, "z", "z", "s", "s"),
     ("MPB", 300, 1, 15, "vss", "x", "s", "s"),
 ]
@@ -52,6 +54,7 @@ DAC_DIODE_UNITS = 1
 DAC_BITS = [1, 2, 4, 8, 16]
 # the array sits this far right of the axis, so that the switch rows stay inside the core
 ARRAY_OFFSET = 2.0
+NDAC_TRACK = 1.6
 # name, w, l, ng, drain, gate, source, switch row; an odd switch ends on its drain, so
 # MS0 is drawn reversed at the start of its row
 DAC_SWITCHES = [
@@ -105,12 +108,13 @@ def array_row(nets, dummy=False, riser_left=False):
     row.units = []
     row.device("nmos", w, l, ng, "vss", "vss", "vss")
     for index, net in enumerate(nets):
-        gap = 1.6 if index == 0 else 0.6
+        # a filler keeps the wide gap, where the gate line leaves for its track
+        gap = 1.6 if index == 0 or "dummy" in (net, nets[index - 1]) else 0.6
         if dummy:
             row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=gap)
         elif net == "dummy":
-            # a filler for an odd unit count: every terminal on ndac, so the gate line runs on
-            row.device("nmos", w, l, ng, "ndac", "ndac", "ndac", gap=gap)
+            # a filler where the units leave a slot, at a row's end, tied to vss like the ring
+            row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=gap)
         else:
             x = row.device("nmos", w, l, ng, net, "ndac", "vss", gap=gap)
             row.units.append((net, x + ng * (l + 0.38) / 2))
@@ -172,10 +176,10 @@ def slope_row(pieces, resistors):
         wells[-1][2] = row.cursor
         previous = well
     for name, w, l, first_net, second_net in resistors:
-        row.resistor(w, l, first_net, second_net, 10.0, gap=3.0)
+        row.resistor(w, l, first_net, second_net, 13.0, gap=3.0)
     finger = max(w / ng for _, w, _, ng, *_ in pieces)
-    for net, y, width in (("vdd", 1.0, 1.0), ("y", 2.6, 1.0), ("s", 4.2, 1.0), ("vss", 5.6, 0.8),
-                          ("ndac", 6.8, 0.6), ("pfeed", 7.9, 0.5), ("ntail", 8.9, 0.5),
+    for net, y, width in (("vdd", 1.1, 1.4), ("y", 3.4, 2.4), ("s", 5.6, 1.2), ("vss", 7.0, 0.8),
+                          ("ndac", 8.2, 0.8), ("pfeed", 9.2, 0.5), ("ntail", 10.1, 0.5),
                           ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
         row.track(net, y, width)
 
@@ -201,8 +205,12 @@ def reference_row():
     for name, w, l, first_net, second_net in SLOPE_RPPD:
         if "s" not in (first_net, second_net):
             row.resistor(w, l, first_net, second_net, 0.6)
-    for index, net in enumerate(["sinka", "sinkc", "x", "z", "pfeed", "iref", "nbias", "vss_bias", "vss"]):
-        row.track(net, 0.4 + index * 0.62, 0.4)
+    # vss_bias carries the reference's whole current to its ground line, so it is wider
+    y = 0.2
+    for net in ["sinka", "sinkc", "x", "z", "pfeed", "iref", "nbias", "vss_bias", "vss"]:
+        width = 1.2 if net == "vss_bias" else 0.4
+        row.track(net, y + width / 2, width)
+        y += width + 0.22
     row.tap(-1.4)
     row.height = max([w / ng for _, w, _, ng, *_ in REFERENCE] + [dummy_finger]) + 0.6
     return row
@@ -220,6 +228,9 @@ def draw():
     channel = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
     channel_units = [grid[0] + grid[1], grid[2] + grid[3]]
     channel_width = {net: width_for(max(units.count(net) for units in channel_units) * UNIT_MA) for net in channel}
+    # ndac's track carries MD's current past the gate taps of the other channel's rows, so
+    # it is wide enough to hold them within a millivolt of MD's gate
+    channel_width["ndac"] = NDAC_TRACK
     offsets = {}
     edge = unit_finger + 0.55
     for net in channel:
@@ -404,9 +415,11 @@ def draw_links(q_dac, pair):
     _, x1 = interval(tail[0], *tail[0].track_ends["vss"])
     rect("Metal3", x1 - 0.3, vss_y - vss_half, kelvin[1], vss_y + vss_half)
     via("Metal3", kelvin[0] + 0.1, vss_y - vss_half + 0.06, kelvin[1] - 0.1, vss_y + vss_half - 0.06)
-    rect("Metal4", kelvin[0], bias_y - bias_half, kelvin[1], vss_y + vss_half)
+    for metal in ("Metal3", "Metal4"):
+        rect(metal, kelvin[0], bias_y - bias_half, kelvin[1], vss_y + vss_half)
     reference_ma = sum(entry[1] for entry in REFERENCE if entry[6] == "vss_bias") / REFERENCE[-1][1] * REFERENCE_UA / 1000
-    strap("reference's ground line from the input tail (Metal4)", reference_ma, {"Metal4": kelvin[1] - kelvin[0]})
+    strap("reference's ground line from the input tail (Metal3, Metal4)", reference_ma,
+          {"Metal3": kelvin[1] - kelvin[0], "Metal4": kelvin[1] - kelvin[0]})
     return keepout, kelvin
 
 
