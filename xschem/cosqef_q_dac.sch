@@ -66,31 +66,31 @@ T {MPA to MPD run in moderate inversion, so I(MPD) follows 8.7 I(MA) I(MC) / I(M
 T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.27 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=1u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=0.5u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 830 0 1 {name=l45 sig_type=std_logic lab=y}
 C {lab_pin.sym} 20 800 0 1 {name=l46 sig_type=std_logic lab=vdd}
 T {level shift: its Vgs, falling with temperature, lies across RF; carries MPA's and MPD's current, and x keeps 0.3 V at typical} 90 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPA l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPA l=0.5u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l47 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1000 0 0 {name=l48 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1030 0 1 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1000 0 1 {name=l50 sig_type=std_logic lab=y}
-T {loop input diode, L = 1 um for low DIBL} 90 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=1u w=300u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {loop input diode; the loop's L = 0.5 um doubles every device's W/L in the same area, which keeps the loop nearer weak inversion and the tail as steep as the slow corner needs} 90 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=0.5u w=300u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l51 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1200 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1230 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l54 sig_type=std_logic lab=s}
 T {1.5 x MPA: adds a PTAT part to the voltage across RF; a lower ratio makes the tail steeper} 90 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPC l=1u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPC l=0.5u w=200u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l55 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 1400 0 0 {name=l56 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1430 0 1 {name=l57 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1400 0 1 {name=l58 sig_type=std_logic lab=s}
 T {matches MPA} 90 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=1u w=1160u ng=58 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=0.5u w=1080u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}
