@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 600 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {matches M3} 90 590 0 0 0.2 0.2 {}
 T {local bias} 600 -100 0 0 0.3 0.3 {}
 T {The sinks keep L = 0.3 um and take a local diode fed 1:1 from nbias, because at nbias's 2 um length they would hang about seven times the drain capacitance on outp and outn, which drive the mixer quad at 2.44 GHz.} 600 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M6 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M6 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l31 sig_type=std_logic lab=pfeed}
 C {lab_pin.sym} 580 200 0 0 {name=l32 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 230 0 1 {name=l33 sig_type=std_logic lab=vss}

@@ -30,14 +30,14 @@ C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS w=0.5u l=2u model=rppd body=vss spice
 C {lab_pin.sym} 0 -230 0 0 {name=l21 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 -170 0 0 {name=l22 sig_type=std_logic lab=nbias}
 T {1 kOhm: the iref pin, 50 mV above nbias, biases the cascodes and leaves x and z room at 1.14 V} 90 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -20 0 0 0 {name=l24 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {unit of every nbias mirror: 50 uA PTAT. 32 um2, because its offset reaches the negative-gm tail through both MA and MC; L = 2 um sets every nbias mirror's length} 90 -10 0 0 0.2 0.2 {}
+T {unit of every nbias mirror: 50 uA PTAT. 32 um2 in one 16 um finger, as wide as every finger that mirrors it, because its offset reaches the negative-gm tail through both MA and MC; L = 2 um sets every nbias mirror's length} 90 -10 0 0 0.2 0.2 {}
 T {loop currents} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MA l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l27 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} -20 400 0 0 {name=l28 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l29 sig_type=std_logic lab=vss}
@@ -49,7 +49,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l32 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} 20 200 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {cascode: holds MA off the supply. Short and eight times MA's W/L, so that its Vgs sits well under the 50 mV that RS gives and MA stays saturated} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MC l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l35 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 580 400 0 0 {name=l36 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 430 0 1 {name=l37 sig_type=std_logic lab=vss}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 620 200 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {matches MCA} 690 190 0 0 0.2 0.2 {}
 T {slope loop} 0 540 0 0 0.3 0.3 {}
-T {MPA to MPD run in moderate inversion, so I(MPD) follows 8.7 I(MA) I(MC) / I(MPB) only roughly, a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
+T {MPA to MPD run in moderate inversion, so I(MPD) follows 8.7 I(MA) I(MC) / I(MPB) only roughly; L = 0.5 um keeps them nearer weak inversion in the area, which the slow corner's 85 C ratio needs, a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
 T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.27 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
@@ -90,7 +90,7 @@ C {lab_pin.sym} -20 1400 0 0 {name=l56 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1430 0 1 {name=l57 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1400 0 1 {name=l58 sig_type=std_logic lab=s}
 T {matches MPA} 90 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=0.5u w=1080u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=0.5u w=1160u ng=58 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}

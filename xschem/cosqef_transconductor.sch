@@ -31,12 +31,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=common}
 C {lab_pin.sym} 20 200 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {matches M1} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.5u w=1280u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=2u w=1664u ng=104 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l23 sig_type=std_logic lab=common}
-C {lab_pin.sym} -20 400 0 0 {name=l24 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} -20 400 0 0 {name=l24 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {about 22 x the local diode M5: 5.4 mA, Vds 0.45 V lifts the ratio} 90 390 0 0 0.2 0.2 {}
+T {104 x the reference diode, its 16 um fingers at its 2 um length: 5.4 mA with its Vds of 0.45 V. A local diode at a shorter length would save gate area but cost 0.3 mA.} 90 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l28 sig_type=std_logic lab=gatebias}
@@ -55,29 +55,3 @@ C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R3 w=0.5u l=19u model=rppd body=vss spi
 C {lab_pin.sym} 600 570 0 0 {name=l35 sig_type=std_logic lab=gatebias}
 C {lab_pin.sym} 600 630 0 0 {name=l36 sig_type=std_logic lab=inn}
 T {matches R2} 690 590 0 0 0.2 0.2 {}
-T {local bias} 1200 -100 0 0 0.3 0.3 {}
-T {The input tail takes a local diode at L = 0.5 um, because at nbias's 2 um length it would need about 2800 um2 of gate.} 1200 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M6 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l37 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} 1180 200 0 0 {name=l38 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1220 230 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {twice the reference diode: 100 uA PTAT} 1290 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M7 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l42 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} 1220 30 0 1 {name=l43 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} 1220 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {PMOS diode} 1290 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M8 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=pfeed}
-C {lab_pin.sym} 1220 430 0 1 {name=l47 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1220 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {2 x M7: 200 uA into M5, so that M5 has the area to match M3} 1290 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M5 l=0.5u w=58u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l49 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1180 600 0 0 {name=l50 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1220 630 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {local diode at the input tail's length} 1290 590 0 0 0.2 0.2 {}
