@@ -12,33 +12,29 @@ from types import SimpleNamespace
 from devices import BIAS_MA, CUT_MAX, UNIT_MA, label, rect, strap, via, via_array, width_for
 from rows import Row, interval, link
 
-# name, w, l, ng, drain, gate, source; each reference device is drawn in two halves
-# mirrored about the row's centre, in this order from the outside in, and the nbias
-# diode M1 comes last
+# name, w, l, ng, drain, gate, source; each cascode is drawn in two halves mirrored about
+# the row's centre, and the single-finger mirrors MA, M1 and MC sit between them in this
+# order, M1 at the centre
 REFERENCE = [
     ("MCA", 32, 0.5, 4, "x", "iref", "sinka"),
     ("MCC", 32, 0.5, 4, "z", "iref", "sinkc"),
-    ("MA", 16, 2, 2, "sinka", "nbias", "vss_bias"),
-    ("M6", 32, 2, 4, "pfeed", "nbias", "vss_bias"),
-    ("MC", 16, 2, 2, "sinkc", "nbias", "vss_bias"),
-    ("M1", 16, 2, 2, "nbias", "nbias", "vss_bias"),
+    ("MA", 16, 2, 1, "sinka", "nbias", "vss_bias"),
+    ("M1", 16, 2, 1, "nbias", "nbias", "vss_bias"),
+    ("MC", 16, 2, 1, "sinkc", "nbias", "vss_bias"),
 ]
 REFERENCE_DUMMY = (8, 2)    # finger height and length of the dummy at each end
 REFERENCE_UA = 50           # iref, which M1 carries
 # name, w, l, ng, drain, gate, source, well, in drawing order. MPD is drawn in two parts
-# either side of MPA, so that both take their sources from the same stretch of y. The input
-# tail's feed mirror M7 and M8 has a vdd well of its own beside MP0's.
+# either side of MPA, so that both take their sources from the same stretch of y.
 SLOPE_PMOS = [
-    ("MPD", 560, 1, 28, "ndac", "z", "y", "y"),
-    ("MPA", 200, 1, 10, "x", "x", "y", "y"),
-    ("MPD", 600, 1, 30, "ndac", "z", "y", "y"),
-    ("MP0", 600, 1, 30, "y", "y", "vdd", "vdd"),
-    ("M7", 40, 1, 4, "pfeed", "pfeed", "vdd", "feed"),
-    ("M8", 80, 1, 8, "ntail", "pfeed", "vdd", "feed"),
-    ("MPC", 200, 1, 10, "z", "z", "s", "s"),
-    ("MPB", 300, 1, 15, "vss", "x", "s", "s"),
+    ("MPD", 580, 0.5, 29, "ndac", "z", "y", "y"),
+    ("MPA", 200, 0.5, 10, "x", "x", "y", "y"),
+    ("MPD", 580, 0.5, 29, "ndac", "z", "y", "y"),
+    ("MP0", 600, 0.5, 30, "y", "y", "vdd", "vdd"),
+    ("MPC", 200, 0.5, 10, "z", "z", "s", "s"),
+    ("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
 ]
-WELL_NET = {"feed": "vdd"}
+WELL_NET = {}
 # The loop is folded into rows of about this length, each device split where a row ends
 PMOS_ROW_LENGTH = 160.0
 PMOS_FINGER = 20.0
@@ -179,7 +175,7 @@ def slope_row(pieces, resistors):
         row.resistor(w, l, first_net, second_net, 13.0, gap=3.0)
     finger = max(w / ng for _, w, _, ng, *_ in pieces)
     for net, y, width in (("vdd", 1.1, 1.4), ("y", 3.4, 2.4), ("s", 5.6, 1.2), ("vss", 7.0, 0.8),
-                          ("ndac", 8.2, 0.8), ("pfeed", 9.2, 0.5), ("ntail", 10.1, 0.5),
+                          ("ndac", 8.2, 0.8),
                           ("x", finger + 0.95, 0.5), ("z", finger + 1.7, 0.5)):
         row.track(net, y, width)
 
@@ -194,20 +190,25 @@ def slope_row(pieces, resistors):
 
 
 def reference_row():
-    """M1, MA, MC and the cascodes in halves mirrored about the row's centre, RS beside them."""
+    """The cascodes in halves mirrored about the row's centre, MA, M1 and MC whole between them."""
     row = Row({"vss": "bottom"})
     dummy_finger, dummy_length = REFERENCE_DUMMY
+    halves = [entry for entry in REFERENCE if entry[3] > 1]
+    whole = [entry for entry in REFERENCE if entry[3] == 1]
     row.device("nmos", dummy_finger, dummy_length, 1, "vss", "vss", "vss")
-    for entry in REFERENCE + REFERENCE[::-1]:
-        name, w, l, ng, drain, gate, source = entry
-        row.device("nmos", w / 2, l, max(1, ng // 2), drain, gate, source)
+    for name, w, l, ng, drain, gate, source in halves:
+        row.device("nmos", w / 2, l, ng // 2, drain, gate, source)
+    for name, w, l, ng, drain, gate, source in whole:
+        row.device("nmos", w, l, ng, drain, gate, source)
+    for name, w, l, ng, drain, gate, source in halves[::-1]:
+        row.device("nmos", w / 2, l, ng // 2, drain, gate, source)
     row.device("nmos", dummy_finger, dummy_length, 1, "vss", "vss", "vss")
     for name, w, l, first_net, second_net in SLOPE_RPPD:
         if "s" not in (first_net, second_net):
             row.resistor(w, l, first_net, second_net, 0.6)
     # vss_bias carries the reference's whole current to its ground line, so it is wider
     y = 0.2
-    for net in ["sinka", "sinkc", "x", "z", "pfeed", "iref", "nbias", "vss_bias", "vss"]:
+    for net in ["sinka", "sinkc", "x", "z", "iref", "nbias", "vss_bias", "vss"]:
         width = 1.2 if net == "vss_bias" else 0.4
         row.track(net, y + width / 2, width)
         y += width + 0.22
@@ -376,7 +377,7 @@ def draw_links(q_dac, pair):
         else:
             label("Metal4", net, x, 0.3)
     right_links = [("ndac", pmos + [smalls] + rows), ("x", pmos + [smalls]), ("z", pmos + [smalls]), ("vdd", pmos),
-                   ("nbias", [smalls, gm]), ("iref", [smalls]), ("pfeed", pmos + [smalls]), ("ntail", pmos + tail)]
+                   ("nbias", [smalls, gm] + tail), ("iref", [smalls])]
     right_links += [(net, pmos) for net in ("y", "s") if sum(net in row.track_ends for row in pmos) > 1]
     for index, (net, joined) in enumerate(right_links):
         x = array_right + 0.9 + index * 0.9

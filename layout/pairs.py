@@ -14,10 +14,9 @@ from rows import Row, link
 
 INPUT_UNIT = (16, 0.13, 2)      # M1 and M2 are 8 units each
 INPUT_UNITS = 8
-INPUT_TAIL = (1280, 0.5, 80)    # M3
+INPUT_TAIL = (1680, 2, 105)     # M3
 TAIL_FINGER = 16.0              # drawn finger height of M3
-TAIL_ROWS = 1
-TAIL_DIODE = (58, 0.5, 4)       # M5, between the halves of the first row
+TAIL_ROWS = 3
 GATE_BIAS = (8, 2, 1)           # M4
 # name, w, l, nets from left to right as drawn
 INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 19, "gatebias", "inp"), "R3": (0.5, 19, "inn", "gatebias")}
@@ -48,19 +47,17 @@ def pair_row(unit, units, first, second, tracks, sides, left=(), right=(), **opt
     return row, (start + end) / 2
 
 
-def tail_row(fingers, diode):
+def tail_row(fingers):
     """One row of the input tail in two halves, sources and drains on tracks across the active."""
     w, l, ng = INPUT_TAIL
-    row = Row({"ntail": "top"}, up=("vss",))
+    row = Row({"nbias": "top"}, up=("vss",))
     half = fingers // 2
-    for index, count in enumerate((half, fingers - half)):
-        if index and diode:
-            row.device("nmos", *TAIL_DIODE, "ntail", "ntail", "vss")
-        row.device("nmos", count * TAIL_FINGER, l, count, "common", "ntail", "vss")
+    for count in (half, fingers - half):
+        row.device("nmos", count * TAIL_FINGER, l, count, "common", "nbias", "vss")
     width = width_for(INPUT_TAIL_MA / TAIL_ROWS)
     row.track("common", 1.0 + width / 2, width)
     row.track("vss", TAIL_FINGER - 3.0 - width / 2, width)
-    row.track("ntail", TAIL_FINGER + 0.95, 0.5)
+    row.track("nbias", TAIL_FINGER + 0.95, 0.5)
     row.tap(-1.4)
     row.tap(TAIL_FINGER + 0.7, height=1.0)
     return row
@@ -77,7 +74,7 @@ def draw(tail_y):
     tail_rows = []
     y = tail_y
     for index in range(TAIL_ROWS):
-        row = tail_row(fingers // TAIL_ROWS, index == 0)
+        row = tail_row(fingers // TAIL_ROWS)
         low, high = row.span()
         row.draw(-(low + high) / 2, y)
         tail_rows.append(row)

@@ -31,12 +31,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=common}
 C {lab_pin.sym} 20 200 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {matches M1} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=2u w=1664u ng=104 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=2u w=1680u ng=105 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l23 sig_type=std_logic lab=common}
 C {lab_pin.sym} -20 400 0 0 {name=l24 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 430 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {104 x the reference diode, its 16 um fingers at its 2 um length: 5.4 mA with its Vds of 0.45 V. A local diode at a shorter length would save gate area but cost 0.3 mA.} 90 390 0 0 0.2 0.2 {}
+T {105 x the reference diode, its 16 um fingers at its 2 um length: 5.4 mA with its Vds of 0.45 V. A local diode at a shorter length would save gate area but cost 0.3 mA.} 90 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l28 sig_type=std_logic lab=gatebias}
