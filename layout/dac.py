@@ -25,14 +25,17 @@ REFERENCE = [
 REFERENCE_DUMMY = (8, 2)    # finger height and length of the dummy at each end
 REFERENCE_UA = 50           # iref, which M1 carries
 # name, w, l, ng, drain, gate, source, well, in drawing order. MPD is drawn in two parts
-# either side of MPA, so that both take their sources from the same stretch of y.
+# either side of MPA, so that both take their sources from the same stretch of y. The x
+# and z links leave the row at its right end, so MPB sits left of MPA and MPD left of MPC:
+# their gates then tap x and z where no drain current flows, because a millivolt between
+# MPA's drain and MPB's gate moves the tail by about 3 %. MPB and MPC have a well each.
 SLOPE_PMOS = [
+    ("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
     ("MPD", 580, 0.5, 29, "ndac", "z", "y", "y"),
     ("MPA", 200, 0.5, 10, "x", "x", "y", "y"),
     ("MPD", 580, 0.5, 29, "ndac", "z", "y", "y"),
-    ("MP0", 600, 0.5, 30, "y", "y", "vdd", "vdd"),
     ("MPC", 200, 0.5, 10, "z", "z", "s", "s"),
-    ("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
+    ("MP0", 600, 0.5, 30, "y", "y", "vdd", "vdd"),
 ]
 WELL_NET = {}
 # The loop is folded into rows of about this length, each device split where a row ends
@@ -223,8 +226,11 @@ def draw():
     unit_pitch = DAC_UNIT[1] + 0.38
 
     # Q DAC placement and the currents of its channel tracks
-    counts = ([("base", DAC_BASE_UNITS)] + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)]
-              + [("ndac", DAC_DIODE_UNITS)])
+    # MD comes before bit 0, so that it takes the middle of the lower inner row, whose
+    # channel the loop's current reaches first; the upper channel's gates then carry no
+    # current and sit at MD's own gate voltage
+    counts = ([("base", DAC_BASE_UNITS), ("ndac", DAC_DIODE_UNITS)]
+              + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)])
     grid = centroid_grid(counts)
     channel = ["base"] + [f"bit{bit}" for bit in range(len(DAC_BITS))] + ["ndac"]
     channel_units = [grid[0] + grid[1], grid[2] + grid[3]]
