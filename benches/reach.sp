@@ -47,6 +47,15 @@ echo "code_max_tank6 = $&code_max_tank6"
 echo "q_min = $&q_min"
 echo "q_max = $&q_max"
 echo "q_max_tank6 = $&q_max_tank6"
+
+* loaded Q at q code 0 with the tank at Q 9
+* A tank that already oscillates at q code 0 has no floor, so it reads 1000.
+let q_floor_tank9 = floor_q_tank9
+if floor_stable_tank9 eq 0
+  echo "reach: q code 0 oscillates with the tank at Q 9"
+  let q_floor_tank9 = 1000
+end
+echo "q_floor_tank9 = $&q_floor_tank9"
 .endc
 
 .end

@@ -32,6 +32,8 @@ let reach_code = 0
 let reach_sign0 = 0
 let reach_q = vector(64)*0
 let reach_stable = vector(64)*0
+let floor_q_tank9 = 0
+let floor_stable_tank9 = 0
 
 let corner_f0 = 0
 let corner_q = 0
@@ -42,7 +44,8 @@ let trim_f_exact = 0
 let trim_q_loaded = 0
 
 * Phases: 1 f search, 2 q walk, 3 f search again, 4 Q at every code for the
-* reach bench, 5 the trimmed filter at the corner, 6 done.
+* reach bench, 5 the trimmed filter at the corner, 6 done. In phase 4 the tank
+* runs at its own Q (code_tank 0), at Q 6 (1), then at Q 9 for q code 0 alone (2).
 while trim_phase lt 6
 
   * choose the codes of this step
@@ -67,7 +70,10 @@ while trim_phase lt 6
   * set the codes, then the trim condition
   alterparam fcode = $&code_f
   alterparam qcode = $&code_q
-  alterparam ind_q6 = $&code_tank
+  let tank_q6 = code_tank eq 1
+  let tank_q9 = code_tank eq 2
+  alterparam ind_q6 = $&tank_q6
+  alterparam ind_q9 = $&tank_q9
   reset
   if trim_phase lt 5
     option temp=27
@@ -265,22 +271,26 @@ while trim_phase lt 6
 
     else
 
-      * reach: loaded Q at every code of both tanks, stable by the sign test
+      * reach: loaded Q at every code of both tanks, stable by the sign test,
+      * then q code 0 with the tank at Q 9
       if trim_phase eq 4
-        if reach_code eq 0
-          let reach_sign0 = meas_sign
-        end
-        let reach_index = 32*code_tank + reach_code
-        let reach_q[reach_index] = meas_q
-        let reach_stable[reach_index] = meas_sign eq reach_sign0
-        if meas_sign ne reach_sign0 or reach_code ge 31
-          let reach_code = 0
-          let code_tank = code_tank + 1
-          if code_tank gt 1
-            let trim_phase = 5
-          end
+        if code_tank eq 2
+          let floor_q_tank9 = meas_q
+          let floor_stable_tank9 = meas_sign eq reach_sign0
+          let trim_phase = 5
         else
-          let reach_code = reach_code + 1
+          if reach_code eq 0
+            let reach_sign0 = meas_sign
+          end
+          let reach_index = 32*code_tank + reach_code
+          let reach_q[reach_index] = meas_q
+          let reach_stable[reach_index] = meas_sign eq reach_sign0
+          if meas_sign ne reach_sign0 or reach_code ge 31
+            let reach_code = 0
+            let code_tank = code_tank + 1
+          else
+            let reach_code = reach_code + 1
+          end
         end
 
       else
