@@ -3,7 +3,7 @@
 * The including deck closes the stimulus loop with its own source from node
 * stim to ground (a 0 V source where only AC is run).
 
-.param ind_q6=0
+.param ind_q6=0 ind_q9=0
 .param tran_max_step=4p
 .csparam tran_max_step={tran_max_step}
 

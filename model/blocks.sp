@@ -3,7 +3,7 @@
 * The model bench includes this after the corner's models and cells, with the
 * trimmed codes in the vectors trim_f and trim_q.
 
-.param gate_ac=0 tank_ac=0 outer_ac=0 tank_amplitude=0 carrier=2.44e9 ind_q6=0
+.param gate_ac=0 tank_ac=0 outer_ac=0 tank_amplitude=0 carrier=2.44e9 ind_q6=0 ind_q9=0
 .include ../spice/cosqef.spice
 .include ../benches/code_bits.inc
 

@@ -124,12 +124,15 @@ def test_design_targets():
     parts = inductor.elements()
     nominal = inductor.figures(parts)
     low_q = inductor.figures(parts, q6=1)
+    high_q = inductor.figures(parts, q9=1)
     print(f"model: L {nominal['l'] * 1e9:.4f} nH, Q {nominal['q']:.3f}, Rp {nominal['rp']:.1f} Ohm,"
-          f" Q with ind_q6=1 {low_q['q']:.3f}")
+          f" Q with ind_q6=1 {low_q['q']:.3f}, Q with ind_q9=1 {high_q['q']:.3f}")
     assert relative(nominal["l"], 1.0e-9) < 0.02
     assert relative(nominal["q"], 7.8) < 0.02
     assert relative(low_q["q"], 6.0) < 0.02
     assert relative(low_q["l"], 1.0e-9) < 0.02
+    assert relative(high_q["q"], 9.0) < 0.02
+    assert relative(high_q["l"], 1.0e-9) < 0.02
     assert 110 < nominal["rp"] < 130
 
 
@@ -190,13 +193,14 @@ def test_check_rejects_garbled_and_missing(tmp_path):
 # ngspice AC run
 
 TEMPERATURES = (-20, 27, 85)
-RECORD = re.compile(r"^impedance q6=(\d) temp=(-?\d+) real=(\S+) imag=(\S+)$", re.M)
+RUNS = [(0, 0, t) for t in TEMPERATURES] + [(1, 0, 27), (0, 1, 27)]
+RECORD = re.compile(r"^impedance q6=(\d) q9=(\d) temp=(-?\d+) real=(\S+) imag=(\S+)$", re.M)
 
 
 def ac_deck():
     lines = [
         "* cosqef_inductor differential impedance",
-        ".param ind_q6=0",
+        ".param ind_q6=0 ind_q9=0",
         f".include {SUBCIRCUIT}",
         "xind p n 0 sub cosqef_inductor",
         "vsub sub 0 0",
@@ -205,16 +209,14 @@ def ac_deck():
     ]
 
     # Write each temperature out, because option temp=$var inside foreach fails to parse
-    runs = [(0, t) for t in TEMPERATURES] + [(1, 27)]
-    for q6, temperature in runs:
-        if q6:
-            lines += ["alterparam ind_q6=1", "reset"]
+    for q6, q9, temperature in RUNS:
+        lines += [f"alterparam ind_q6={q6}", f"alterparam ind_q9={q9}", "reset"]
         lines += [
             f"option temp={temperature}",
             f"ac lin 1 {inductor.FREQUENCY:g} {inductor.FREQUENCY:g}",
             "let zr = real(v(p)-v(n))",
             "let zi = imag(v(p)-v(n))",
-            f'echo "impedance q6={q6} temp={temperature} real=$&zr imag=$&zi"',
+            f'echo "impedance q6={q6} q9={q9} temp={temperature} real=$&zr imag=$&zi"',
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -222,10 +224,9 @@ def ac_deck():
 
 def parse_impedances(text):
     found = {}
-    for q6, temperature, real, imag in RECORD.findall(text):
-        found[(int(q6), int(temperature))] = complex(float(real), float(imag))
-    wanted = [(0, t) for t in TEMPERATURES] + [(1, 27)]
-    missing = [key for key in wanted if key not in found]
+    for q6, q9, temperature, real, imag in RECORD.findall(text):
+        found[(int(q6), int(q9), int(temperature))] = complex(float(real), float(imag))
+    missing = [key for key in RUNS if key not in found]
     if missing:
         raise ValueError(f"ngspice output lacks impedance records {missing}")
     if re.search(r"^\s*error", text, re.I | re.M):
@@ -234,11 +235,14 @@ def parse_impedances(text):
 
 
 def test_parser_rejects_garbled_output():
-    good = "\n".join(f"impedance q6=0 temp={t} real=2.0 imag=15.0" for t in TEMPERATURES)
-    good += "\nimpedance q6=1 temp=27 real=2.5 imag=15.0\n"
-    assert len(parse_impedances(good)) == 4
+    good = "\n".join(f"impedance q6=0 q9=0 temp={t} real=2.0 imag=15.0" for t in TEMPERATURES)
+    good += "\nimpedance q6=1 q9=0 temp=27 real=2.5 imag=15.0"
+    good += "\nimpedance q6=0 q9=1 temp=27 real=1.7 imag=15.0\n"
+    assert len(parse_impedances(good)) == 5
     with pytest.raises(ValueError):
         parse_impedances(good.replace("real=2.5", "real=nan?"))
+    with pytest.raises(ValueError):
+        parse_impedances(good.replace("q9=1", "q9=x"))
     with pytest.raises(ValueError):
         parse_impedances(good.replace("temp=85", "temp=x"))
     with pytest.raises(ValueError):
@@ -271,16 +275,18 @@ def test_ngspice_matches_model(tmp_path):
     parts = inductor.elements()
     omega = 2 * np.pi * inductor.FREQUENCY
     qualities = {}
-    for (q6, temperature), impedance in sorted(impedances.items()):
-        expected = inductor.figures(parts, temperature=temperature, q6=q6)
+    for (q6, q9, temperature), impedance in sorted(impedances.items()):
+        expected = inductor.figures(parts, temperature=temperature, q6=q6, q9=q9)
         inductance = impedance.imag / omega
         quality = impedance.imag / impedance.real
         rp = abs(impedance) ** 2 / impedance.real
-        qualities[(q6, temperature)] = quality
-        print(f"ngspice ind_q6={q6} {temperature:4d} C: L {inductance * 1e9:.4f} nH, Q {quality:.3f},"
+        qualities[(q6, q9, temperature)] = quality
+        print(f"ngspice ind_q6={q6} ind_q9={q9} {temperature:4d} C: L {inductance * 1e9:.4f} nH, Q {quality:.3f},"
               f" Rp {rp:.1f} Ohm (model L {expected['l'] * 1e9:.4f} nH, Q {expected['q']:.3f})")
         assert relative(inductance, expected["l"]) < 0.03
         assert relative(quality, expected["q"]) < 0.03
 
-    assert qualities[(0, -20)] > qualities[(0, 27)] > qualities[(0, 85)]
-    assert relative(qualities[(1, 27)], 6.0) < 0.02
+    assert qualities[(0, 0, -20)] > qualities[(0, 0, 27)] > qualities[(0, 0, 85)]
+    assert relative(qualities[(0, 0, 27)], 7.8) < 0.02
+    assert relative(qualities[(1, 0, 27)], 6.0) < 0.02
+    assert relative(qualities[(0, 1, 27)], 9.0) < 0.02
