@@ -25,11 +25,12 @@ TOOLS_layout := klayout
 TOOLS_plot := klayout $(PYTHON_EXE)
 TOOLS_plots := $(PYTHON)
 TOOLS_records := $(TOOLS_typical)
+TOOLS_tail-need := xschem klayout ngspice signoff $(PYTHON)
 TOOLS_logic := iverilog vvp verilator $(PYTHON)
 TOOLS_flow := yosys openroad $(PYTHON)
 TOOLS_unit := xschem iverilog $(PYTHON)
 TOOLS_test := $(TOOLS_typical) yosys openroad
-KIT_GOALS := all typical netlist core-netlist core-extracted layout plot records flow unit test
+KIT_GOALS := all typical netlist core-netlist core-extracted layout plot records tail-need flow unit test
 FLOW_GOALS := flow test
 
 # stop before the first step when the kit or a tool is missing
@@ -53,7 +54,7 @@ ifneq ($(MISSING_TOOLS),)
 $(error missing tool: $(MISSING_TOOLS))
 endif
 
-.PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot plots records logic flow antenna density
+.PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot plots records tail-need logic flow antenna density
 
 all: typical
 
@@ -123,6 +124,13 @@ records: netlist core-extracted
 	-signoff sim signoff/cosqef.toml model --samples 0 -j 5
 	-signoff sim signoff/cosqef.toml p1db --corner tt --samples 0
 	$(PYTHON) model/records.py build/signoff/cosqef.sim.model/spec/model build/signoff/cosqef.sim.p1db/spec/values.csv doc/records.rst
+
+# negative-gm tail for loaded Q 30 at tank Q 6, 7.8 and 9 in every case, then the table
+# It takes several minutes, so neither make nor make test runs it.
+tail-need: netlist check-generated core-extracted
+	signoff sim signoff/cosqef_need.toml tail_need --samples 0 -j $(JOBS) --out build/signoff/tail_need
+	$(PYTHON) benches/tail_need.py --table build/signoff/tail_need/spec/tail_need
+	@echo "make took $$(( $$(date +%s) - $(START) )) s of wall time"
 
 # trim register testbenches in Icarus and Verilator
 logic:

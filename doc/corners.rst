@@ -52,6 +52,40 @@ and the attempts are in the design-failure notes, and the row is listed in
 signoff/pending. Loaded Q at q = 0 now lies above the stretch row's 15 at typical, because
 the base current was raised for reach and for the Q step.
 
+Tail needed for loaded Q 30
+---------------------------
+
+The negative-gm tail that gives loaded Q 30 is found with the Q DAC taken out of the loop,
+so that the tank's need can be set against the DAC's range. ``make tail-need`` runs the
+bench tail_need of signoff/cosqef_need.toml in each case at the trim condition (1.2 V,
+27 C). The bench trims the whole filter on the extracted core
+(``build/cosqef_core_merged.spice``, the netlist that signoff simulates), then writes a
+copy of that netlist in its run folder with the DAC's six tail switches fed from vdd and
+an ideal current source on the pair's tail net. At the trimmed frequency code it bisects
+on that current with the trim's own peak and band measurement, once for each tank Q, and
+interpolates between the last two points. The first three cases pair each process with
+the passives of its corners, and the last two pair them the other way round, as the
+crossings do. The q code is the trim's, for reference.
+
+=================== ====== ====== =========== ============= ===========
+case                f code q code tank Q 6    tank Q 7.8    tank Q 9
+=================== ====== ====== =========== ============= ===========
+tt                  7      6      7.90 mA     4.80 mA       3.73 mA
+ss, wcs passives    1      9      8.21 mA     4.66 mA       3.53 mA
+ff, bcs passives    14     3      7.75 mA     4.84 mA       3.79 mA
+ss, bcs passives    14     15     8.69 mA     4.94 mA       3.75 mA
+ff, wcs passives    1      0      7.40 mA     4.60 mA       3.59 mA
+=================== ====== ====== =========== ============= ===========
+
+The largest need over the smallest is 8.69 mA over 3.53 mA, a ratio of 2.46. Almost all
+of it comes from the spiral's Q, because at one tank Q the five cases lie within 8 %
+of each other at tank Q 7.8 and 9, and within 18 % at tank Q 6. A DAC that must reach loaded Q 30 over
+the whole range therefore spans about 2.5 : 1 in current before mismatch and
+temperature are added, which is close to the 2.7 : 1 that a binary 5-bit DAC can cover
+with a 10 % Q step. The ideal source holds its current at any tail voltage, so the table
+says nothing of the DAC's headroom. These figures come from the extracted core with the schematic's
+buffer, from the run of ``make tail-need`` on 2026-12-23.
+
 Tank resistance
 ---------------
 

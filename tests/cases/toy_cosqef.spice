@@ -1,7 +1,7 @@
 * Behavioural COSQEF stand-in for bench tests
 
 * A differential 1 nH tank with 120 Ohm of parallel loss (Q 7.8, or Q 6 with
-* ind_q6=1) is tuned by a capacitor bank on f[3:0] and de-Q'd by a tanh
+* ind_q6=1, Q 9 with ind_q9=1) is tuned by a capacitor bank on f[3:0] and de-Q'd by a tanh
 * negative conductance set by q[4:0]. Tests override the toy_ parameters to
 * move the tank, so keep each one on its own line.
 .param toy_l=0.5n
@@ -29,8 +29,8 @@ Rref iref vss 10k
 * tank, centre tap at vdd
 Ltank_p vdd tankp {toy_l}
 Ltank_n vdd tankn {toy_l}
-Rtank_p vdd tankp {60*(1 - ind_q6*(1 - 6/7.8))}
-Rtank_n vdd tankn {60*(1 - ind_q6*(1 - 6/7.8))}
+Rtank_p vdd tankp {60*(1 - ind_q6*(1 - 6/7.8) + ind_q9*(9/7.8 - 1))}
+Rtank_n vdd tankn {60*(1 - ind_q6*(1 - 6/7.8) + ind_q9*(9/7.8 - 1))}
 Cfixed_p tankp vss {toy_cfix}
 Cfixed_n tankn vss {toy_cfix}
 
