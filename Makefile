@@ -128,7 +128,7 @@ records: netlist core-extracted
 # negative-gm tail for loaded Q 30 at tank Q 6, 7.8 and 9 in every case, then the table
 # It takes several minutes, so neither make nor make test runs it.
 tail-need: netlist check-generated core-extracted
-	signoff sim signoff/cosqef_need.toml tail_need --samples 0 -j $(JOBS) --out build/signoff/tail_need
+	signoff sim benches/tail_need.toml tail_need --samples 0 -j $(JOBS) --out build/signoff/tail_need
 	$(PYTHON) benches/tail_need.py --table build/signoff/tail_need/spec/tail_need
 	@echo "make took $$(( $$(date +%s) - $(START) )) s of wall time"
 

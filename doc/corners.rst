@@ -57,7 +57,7 @@ Tail needed for loaded Q 30
 
 The negative-gm tail that gives loaded Q 30 is found with the Q DAC taken out of the loop,
 so that the tank's need can be set against the DAC's range. ``make tail-need`` runs the
-bench tail_need of signoff/cosqef_need.toml in each case at the trim condition (1.2 V,
+bench tail_need of benches/tail_need.toml in each case at the trim condition (1.2 V,
 27 C). The bench trims the whole filter on the extracted core
 (``build/cosqef_core_merged.spice``, the netlist that signoff simulates), then writes a
 copy of that netlist in its run folder with the DAC's six tail switches fed from vdd and

@@ -108,7 +108,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | `signoff/cosqef_core_rc.toml` | the drawn core at tt on its resistance-and-capacitance extraction, where each tail's current must stay within 2% of the schematic's, no piece of vss may rise 5 mV above the pin, and the tank's wiring may add at most 25 mOhm a side at 2.44 GHz with every bank bit on (own rows) |
 | `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples; the model against the transistors; the control logic's testbench and flow; four planted faults |
 | `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
-| `signoff/cosqef_need.toml` | nothing: it characterises the negative-gm tail that gives loaded Q 30 in five process and passive cases at the trim condition, for `make tail-need` only |
+| `benches/tail_need.toml` | nothing: it characterises the negative-gm tail that gives loaded Q 30 in five process and passive cases at the trim condition, for `make tail-need` only |
 
 | command | what it does |
 |---|---|
@@ -120,10 +120,10 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | `make density` | the kit's density deck on the drawn core, each layer against its limits |
 | `make logic` | the control logic's testbench and reset test in Icarus and Verilator |
 | `make flow` | the control logic through the OpenROAD flow, with its slack and violations |
-| `make tail-need` | finds the negative-gm tail for loaded Q 30 at tank Q 6, 7.8 and 9 with an ideal source in place of the Q DAC, in every case of `signoff/cosqef_need.toml`, and prints the table of doc/corners.rst (about a minute on three cores) |
+| `make tail-need` | finds the negative-gm tail for loaded Q 30 at tank Q 6, 7.8 and 9 with an ideal source in place of the Q DAC, in every case of `benches/tail_need.toml`, and prints the table of doc/corners.rst (about a minute on three cores) |
 | `make records` | the model bench at every corner, then the two-tone and adjacent-channel records into doc/records.rst |
 | `make plots` | the datasheet's plots from signoff's folders (`PLOT_RUNS=build/signoff/cosqef` after `signoff run`) |
-| `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` but `cosqef_need.toml` |
+| `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the build uses, calls `make test` and then `make`, and prints its wall and CPU time |
 
 The table of `make` marks each missed row as a stretch row, as listed in `signoff/pending`
