@@ -31,9 +31,9 @@ REFERENCE_UA = 50           # iref, which M1 carries
 # MPA's drain and MPB's gate moves the tail by about 3 %. MPB and MPC have a well each.
 SLOPE_PMOS = [
     ("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
-    ("MPD", 580, 0.5, 29, "ndac", "z", "y", "y"),
+    ("MPD", 620, 0.5, 31, "ndac", "z", "y", "y"),
     ("MPA", 200, 0.5, 10, "x", "x", "y", "y"),
-    ("MPD", 580, 0.5, 29, "ndac", "z", "y", "y"),
+    ("MPD", 620, 0.5, 31, "ndac", "z", "y", "y"),
     ("MPC", 200, 0.5, 10, "z", "z", "s", "s"),
     ("MP0", 600, 0.5, 30, "y", "y", "vdd", "vdd"),
 ]

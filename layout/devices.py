@@ -25,7 +25,7 @@ POLY = (LAYERS["GatPoly"], 0)
 # build/cosqef_core.spice with both tank nodes at vdd and 50 uA into iref (mA)
 INPUT_TAIL_MA = 5.36        # xgm.xm3, the same at every Q code
 NEGATIVE_TAIL_MA = 10.04    # xneg.xm1 and xm2 together at q = 31, the largest tail
-UNIT_MA = 0.279             # one DAC unit at q = 0, where the tail node sits highest
+UNIT_MA = 0.30              # one DAC unit at q = 0, where the tail node sits highest
 BIAS_MA = 0.55              # slope stage, gate bias divider and nbias diode together
 # Straps are drawn for at most this density, against 2 mA/um for Metal2 to Metal5 and
 # 0.4 mA per Via1 to Via4 cut in the kit's technology LEF

@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {matches MCA} 690 190 0 0 0.2 0.2 {}
 T {slope loop} 0 540 0 0 0.3 0.3 {}
 T {MPA to MPD run in moderate inversion, so I(MPD) follows 8.7 I(MA) I(MC) / I(MPB) only roughly; L = 0.5 um keeps them nearer weak inversion in the area, which the slow corner's 85 C ratio needs, a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
-T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.27 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
+T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.29 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=0.5u w=600u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -90,12 +90,12 @@ C {lab_pin.sym} -20 1400 0 0 {name=l56 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1430 0 1 {name=l57 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1400 0 1 {name=l58 sig_type=std_logic lab=s}
 T {matches MPA} 90 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=0.5u w=1160u ng=58 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPD l=0.5u w=1240u ng=62 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1600 0 1 {name=l62 sig_type=std_logic lab=y}
-T {loop output into the DAC diode, 0.27 mA at 27 C; its width sets the unit current} 90 1590 0 0 0.2 0.2 {}
+T {loop output into the DAC diode, 0.29 mA at 27 C; its width sets the unit current} 90 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=1u l=18.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l73 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 200 0 0 {name=l74 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 820 230 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {base unit: 8 of them keep loaded Q under 30 at q = 0 with the tank at Q 9 at ff and worst-case passives} 890 190 0 0 0.2 0.2 {}
+T {base unit: 8 of them leave ff with worst-case passives three codes above q = 0, and the units' 0.29 mA gives the slow corners the top code for tank Q 6 with 0.3 mS to spare} 890 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MB1 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l77 sig_type=std_logic lab=base}
 C {lab_pin.sym} 780 400 0 0 {name=l78 sig_type=std_logic lab=ndac}
