@@ -561,7 +561,9 @@ Loop output steepness at a 0.27 mA unit within 2500 um of PMOS
 
 With the loop cut to 2460 um of PMOS width at L = 1 um and the output raised to 0.27 mA,
 every loop device runs in moderate inversion, and the 85 C ratio fell to 1.54 at tt and
-1.53 at ss (need 1.69 and 1.83). Lowering the MPB to MPA ratio to 1 raised the 85 C ratio
+1.53 at ss (need 1.69 and 1.83). The loop now runs at L = 0.5 um with the same widths,
+which doubles every W/L in the same area and brings the ratios back within 10 % of the
+need (temperature_slope.rst). Lowering the MPB to MPA ratio to 1 raised the 85 C ratio
 to 1.61 but took the -20 C ratio 9 % under the need, and a longer RF moved both ratios the
 other way. Narrowing MP0 from 1000 um to 600 um or widening MPD changed neither ratio by
 more than 1 %. The stage kept MPB at 1.5 times MPA with RF at 18.5 um, which holds tt and
@@ -577,3 +579,78 @@ the current lowered it to 1.57 %, and doubling M6 with a 1:2 PMOS mirror brought
 1.43 %, which is what the schematic now holds. The 1.3 % aim was not reached, because
 M5's area is M3's divided by the current ratio and M3 is held to about 700 um2 (scratch
 mismatch runs of the core at tt, not kept in the project).
+
+The local diode and its mirror then drew 0.3 mA, and the power bench read 15.96 mW at tt
+against the specification's 16 mW (schematic). M3 now mirrors nbias directly at 2 um in
+16 um fingers, as M1's single finger is, and takes 3360 um2 of gate in three rows. The
+input tail's sigma/mean fell to 0.69 % (schematic) and the power to 15.5 mW. Note that a
+2 um mirror built from 8 um and 32 um fingers read 125 times iref, not 88 times, because
+the kit's models change with the finger's width, so M1, MA, MC and M3 share one finger
+width.
+
+Negative-gm tail's mismatch in the second cut
+---------------------------------------------
+
+With MA and MC copies of M1 (16 um x 2 um, one finger each), MD one unit and the loop at
+L = 0.5 um, the negative-gm tail's sigma/mean read 1.85 % at tt over the 30 samples on the
+schematic and 2.16 % on the extracted core, where the finger merge splits some devices
+into more PCells and so draws other numbers. Holding mismatch off one group at a time on
+the schematic gave 1.48 % without the loop's PMOS, 1.14 % without M1, MA and MC and 1.56 %
+without MD. With 30 samples each figure is uncertain by about 13 %, so these shares are
+rough, but the nbias diode and its copies lead. They enter the tail as
+I(MA) I(MC) / (I(RF) - I(MC)), which counts M1's offset about 3.1 times, MC's 2.1 times
+and MA's once, and their 2 um length is set by the input tail, which mirrors M1.
+
+Loop PMOS at twice the area
+---------------------------
+
+The third attempt ran MPA, MPB, MPC and MPD at L = 1 um with twice their widths, which
+keeps each W/L and quadruples each area. The negative-gm tail read 1.85 % on the schematic
+as before, and the temperature ratios moved by under 0.3 %, so the loop was left at
+L = 0.5 um, where it takes half the area. The row tail_negative_gm_mismatch stays in
+signoff/pending. A loop whose output is not a difference of two currents, or a reference
+whose mirrors need not share the input tail's length, would be the next step
+(``signoff sim signoff/cosqef.toml tails --corner tt --samples 30 --schematic`` on
+scratch copies of the schematic, not kept in the project).
+
+Loop taps on current-carrying gate lines
+----------------------------------------
+
+On the resistance-and-capacitance extraction the negative-gm tail first read 2.6 % above
+the schematic's (row tail_negative_gm, limit 2 %). MPB's gates tapped the x line
+downstream of MPA's drain, where the 50 uA to MCA dropped 0.7 mV, and a millivolt between
+MPA's drain and MPB's gate moves the tail by about 3 %. The loop row now runs MPB, MPD,
+MPA, MPD, MPC and MP0 from left to right, with the x and z links at the right end, so that
+both gate taps sit where no drain current flows. The row now reads 1.2 %
+(``signoff run signoff/cosqef_core_rc.toml``).
+
+Tail scale freed from the resistor and MOS corners
+--------------------------------------------------
+
+The DAC's unit current at the trim condition follows Vsg(MP0)/RF, so it moves with both
+the MOS and the rppd corner, while the tank's need does not (the tail-need table in
+corners.rst). Four loops were tried on the reference and slope stage alone, with one DAC
+unit as MD and an ideal PTAT iref, from -20 C to 85 C over tt, ss and ff against typical,
+worst-case and best-case resistors (scratch ngspice decks, not kept in the project). The
+figures are the unit current's largest over smallest value over the nine corners, the
+same at ff over ss with worst-case resistors, and the tail's ratios at tt:
+
+========================================================= ========== ======== =============
+loop                                                      max/min    ff/ss    tt ratios
+========================================================= ========== ======== =============
+as drawn then (I_B = I(RF) - I(MC))                       1.85       1.45     0.613, 1.646
+I(MC) fed back into s, MA a Widlar source on rppd          1.48       1.29     0.718, 1.403
+MA a Widlar on rhigh, I_B a Widlar on rsil (no Vgs)        1.22       1.11     0.758, 1.335
+as above with I_B = I(rsil Widlar) - I(MC)                 1.20       1.15     0.744, 1.353
+MA a Widlar on rppd in the loop as drawn                   1.64       1.37     0.660, 1.540
+========================================================= ========== ======== =============
+
+Every loop that takes the MOS corner out of the scale is far too flat for the need (0.656
+and 1.690 at tt). A Widlar source in moderate inversion gives a ΔVgs that rises only as
+about T^0.85, and the kit's resistors differ in temperature coefficient by at most
+5400 ppm/K (rsil against rhigh), which cannot make up the rest. The steepness that the
+tank needs comes from a Vgs, and with it the MOS corner. The loop was therefore kept. Note
+that the binding pair of rows, the reach at the slow corners and the floor at ff with
+worst-case passives, shares the worst-case resistor corner, so the resistor's share of the
+spread cancels between them and only the MOS share (about 1.6 : 1) has to fit into the
+DAC's range.

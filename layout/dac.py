@@ -227,8 +227,7 @@ def draw():
 
     # Q DAC placement and the currents of its channel tracks
     # MD comes before bit 0, so that it takes the middle of the lower inner row, whose
-    # channel the loop's current reaches first; the upper channel's gates then carry no
-    # current and sit at MD's own gate voltage
+    # channel the loop's current reaches first and so crosses no other channel to MD
     counts = ([("base", DAC_BASE_UNITS), ("ndac", DAC_DIODE_UNITS)]
               + [(f"bit{bit}", units) for bit, units in enumerate(DAC_BITS)])
     grid = centroid_grid(counts)
