@@ -86,6 +86,41 @@ with a 10 % Q step. The ideal source holds its current at any tail voltage, so t
 says nothing of the DAC's headroom. These figures come from the extracted core with the schematic's
 buffer, from the run of ``make tail-need`` on 2026-12-23.
 
+Base and unit of the Q DAC
+--------------------------
+
+The DAC's unit current at the trim condition does not follow the tank's need. It follows
+the slope stage's Vgs(MP0)/RF, so it spans 2.2 : 1 over the process and resistor corners
+(temperature_slope.rst), while the need at one tank Q moves by under 8 %. The table sets
+the unit (schematic, 27 C and 1.2 V, scratch decks on the tails bench's fixture) beside
+the need at the spiral's own Q of 7.8:
+
+=================== ========== ========== ============ ==============
+case                unit       need       units needed trimmed q code
+=================== ========== ========== ============ ==============
+tt                  284.0 uA   4.80 mA    16.9         9
+ss, wcs passives    244.4 uA   4.66 mA    19.1         12
+ff, bcs passives    326.1 uA   4.84 mA    14.8         7
+ss, bcs passives    187.1 uA   4.94 mA    26.4         20
+ff, wcs passives    412.3 uA   4.60 mA    11.2         3
+=================== ========== ========== ============ ==============
+
+The units needed less the 8 base units give the trimmed code to within a code. Over the
+tank's Q from 6 to 9 and the five cases, the DAC must therefore span the need's 2.46 : 1
+times the unit's 1.69 : 1 between ss and ff with worst-case passives, which share the
+resistor corner, about 4.2 : 1 in units. Mismatch adds about 2.2 % sigma on the tail at
+fixed codes (temperature_slope.rst), about 1.2 codes at three sigma at tt.
+
+The base and the unit were placed in the order of priority of the own rows. The reach
+with the tank at Q 6 at the slow corners needs the top code, 39 units, to carry 0.3 mS
+to spare (q_reach_spare, loaded Q at least 34.8), which sets the unit at 0.29 mA. The
+trim at ff with worst-case passives must keep two codes in hand (q_code_range), and the
+floor with the tank at Q 9 must stay under loaded Q 30 (q_floor_tank9), which together
+cap the base at 8 units. A base of 9 units gives the array three odd nets (the base,
+bit 0 and MD), and bit 0 then lands 7.9 um off the centroid, so the base stays even. With the five cases 11.2 to
+26.4 units apart, each code is 1/11 to 1/26 of the trimmed tail, and the Q step at the
+trim lies between 10.7 % and 16.9 % (q_step, out of reach).
+
 Tank resistance
 ---------------
 

@@ -212,7 +212,8 @@ Review of the built design
 
 With every part built, the design was read again and run on a resistance-and-capacitance
 extraction of the same core, through the kit's antenna and density decks, and with its
-extraction merged finger by finger. L1 to L4 came from those runs of the landed core.
+extraction merged finger by finger. L1 to L4 came from those runs of the landed core, and
+Q1 from its corner table and reach bench.
 
 .. list-table::
    :header-rows: 1
@@ -258,14 +259,27 @@ extraction merged finger by finger. L1 to L4 came from those runs of the landed 
        pairs, in a GDS of their own for the chip to merge before fill, because Magic drops
        the wiring capacitance under them; the antenna deck run on the core
      - ``make antenna`` in CI; the fill and density rows in signoff/pending
+   * - Q1
+     - the Q DAC's range was spent before the trim: the tail spanned 13 to 44 units and ff
+       with worst-case passives trimmed at q = 0, so no code was left to lower Q where the
+       spiral is better than modelled, and loaded Q at q = 0 read 17.7 at tt against the
+       stretch row's 15
+     - leaves no code in hand; misses the stretch row
+     - the tail the tank needs measured over the corners, the passive crossings and the
+       tank's Q from 6 to 9 (``make tail-need``, 2.46 : 1); the DAC's base cut to 8 units of
+       0.29 mA and placed in the order of priority of the own rows; the unit's scale still
+       follows the MOS corner (1.69 : 1 from ss to ff, design failures)
+     - own rows q_reach_spare, q_code_range (corners, crossings and mismatch samples) and
+       q_floor_tank9; the stretch row q_range_low; q_step in signoff/pending
 
 Review of the redrawn core
 --------------------------
 
 The core drawn for its DC currents was then run at 2.44 GHz on its
-resistance-and-capacitance extraction, and CI was timed on a clean clone. R1 and C1 came
-from those runs, and P1 to P3 from a reading of the plan for the tank's plate paths
-before it was built.
+resistance-and-capacitance extraction, under 40 mismatch draws of its operating point and
+over supply and temperature at fixed trims, and CI was timed on a clean clone. R1, C1, Q2
+and Q3 came from those runs, and P1 to P5 from a reading of the plan for the tank's plate
+paths and the Q trim before they were built.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +311,24 @@ before it was built.
        prints its wall time; ``.ci/run`` prints its CPU time and installs pytest and NumPy
        from Debian's packages where pip is refused
      - ``make`` on a clean clone, with its printed wall time (a benchmark, not a timed test)
+   * - Q2
+     - the Q DAC's reference was drawn from devices too small to match: the negative-gm
+       tail's sigma/mean was 8.9 % at tt under mismatch, about 1.9 codes, and the input
+       tail's 3.2 %
+     - spends about 11 of the 32 Q codes on mismatch
+     - the nbias diode and its copies MA and MC are one 16 um by 2 um finger each at 50 uA,
+       every nbias mirror shares their length and finger width, and the DAC diode is one
+       unit at the array's centroid; the negative-gm tail reads 2.16 % at tt on the
+       extracted core, over its 2 % row, after three attempts
+     - own rows tail_negative_gm_mismatch (in signoff/pending) and tail_input_mismatch over
+       30 samples at tt, with slow_cold printed
+   * - Q3
+     - after the trim the supply moves loaded Q as much as temperature does; the
+       negative-gm tail moves -5.5 % and +5.3 % at the supply ends at tt
+     - thins Q and gain at slow_hot
+     - open: a reference that does not hang from vdd and DAC units whose output does not
+       follow the tail node, or the master-slave Q loop that tracks supply and temperature
+     - the supply ratios of the slope stage in temperature_slope.rst
    * - P1
      - a drive into one tank node with the other at AC ground puts both halves' plate paths
        in series against the capacitance of both, so the figure reads about 1.5 times the
@@ -320,3 +352,19 @@ before it was built.
      - the row is judged at f = 15, and rwindp and rwindn carry TopMetal2's temperature
        coefficient
      - the row tank_wiring; spice/cosqef.spice
+   * - P4
+     - a floor row with the tank at Q 9 only at the fast corners cannot bind where the
+       better spiral fails, at ff with worst-case passives
+     - row misses its case
+     - q_floor_tank9 is also judged at both crossings of ff with worst-case passives, with
+       the reach bench run there at the trim condition
+     - q_floor_tank9 in signoff/cosqef_crossings.toml
+   * - P5
+     - q codes up to 29 contradict a stability margin of 4, the reach's 0.3 mS of spare was
+       judged by nothing, and five binary bits cannot hold q_range_low, the floor and the
+       spare together with a 10 % step
+     - rows contradict each other
+     - q_code_range is 2 to 28, the own row q_reach_spare asks for q_max_tank6 of at least
+       34.8 at ss, and the DAC's base and unit follow a stated order of priority, with
+       q_step last
+     - q_code_range, q_reach_spare and stability_margin at every corner and crossing

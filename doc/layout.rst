@@ -10,28 +10,34 @@ which writes ``build/gds/cosqef_core.gds`` and prints the core's area and its ta
 
 .. image:: cosqef_core_layout.png
 
-The core is 194.0 um by 214.3 um (0.0416 mm^2) and is symmetric about its vertical axis
+The core is 194.0 um by 298.2 um (0.0579 mm^2) and is symmetric about its vertical axis
 at x = 0, except for the two fixed capacitors, which are point-symmetric about the bank's
-centre. From the top down it contains the capacitor bank (from y = 97 um up, mirrored so
-that its fixed capacitors meet the spiral's feeds at the top edge and its switches face the
-pairs), the negative-gm pair, the strap that carries its tail, the input pair with its tail halves and
-bias resistors, the Q DAC's unit array with its switches on the left and reference devices
-on the right, and the PMOS loop of the slope stage along the bottom edge. tankp and tankn
+centre, and the Q DAC's switch rows. From the top down it contains the capacitor bank
+(from y = 180 um up, mirrored so that its fixed capacitors meet the spiral's feeds at the
+top edge and its switches face the pairs), the negative-gm pair, the strap that carries
+its tail, the input pair with its bias resistors, the input tail in three rows, the Q
+DAC's unit array with its switches on the left, the reference row, and the PMOS loop of
+the slope stage along the bottom edge. The core grew from 214.3 um to 298.2 um when the
+reference was sized for matching, because the input tail mirrors the nbias diode at its
+2 um length and takes 3360 um^2 of gate. tankp and tankn
 run down the axis on 8 um wide TopMetal2 rails, 5 um apart, from the bank's lower edge to
 via farms over both pairs.
 
 Both pairs are common-centroid (ABBA units on one active) with a dummy finger at each
-end. The DAC's base and binary units form four rows of eleven in which every unit has a
-partner point-symmetric about the array's centre, with a ring of dummy units around them.
-The two odd units, the LSB and the base's odd unit, are each other's partners in the middle
-column of the two inner rows, and the other units spread evenly along the columns.
+end. The DAC's base and binary units and the DAC diode MD, one unit of the same size,
+form four rows of ten in which every unit has a partner point-symmetric about the array's
+centre, with a ring of dummy units around them. The two odd units, MD and the LSB, are each
+other's partners in the middle column of the two inner rows, MD in the lower one, whose
+channel the loop's current reaches first, and the other units spread evenly along the
+columns.
 ``make layout`` prints each net's centroid offset from the array's centre:
 
 =======  =====  =======  =======
 net      units  dx (um)  dy (um)
 =======  =====  =======  =======
-base     13     -0.13    -0.21
-bit0     1      -0.37    2.70
+base     8      -0.15    0.00
+MD       1      -0.43    -2.70
+bit0     1      0.13     2.70
 bit1     2      -0.15    0.00
 bit2     4      -0.15    0.00
 bit3     8      -0.15    0.00
@@ -51,18 +57,17 @@ Every DC path is drawn for its current at no more than 1.5 mA per um of metal wi
 0.3 mA per via cut, against 2 mA/um for Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut
 in the kit's technology LEF. The currents are typed into ``devices.py`` from an operating
 point of the schematic core at tt (1.2 V, 27 C) with both tank nodes at vdd and 50 uA into
-iref: the input tail carries 5.43 mA at every code, the negative-gm tail 10.77 mA at
-q = 31, the largest it can be set to, and one DAC unit 0.263 mA at q = 0, where the tail
-node sits highest. A track's current is its units' count times that unit current.
+iref: the input tail carries 5.44 mA at every code, the negative-gm tail 10.49 mA at
+q = 31, the largest it can be set to, and one DAC unit 0.29 mA at q = 0, where the tail
+node sits highest (typed in as 0.30 mA). A track's current is its units' count times that unit current.
 ``make layout`` prints every strap with its width, current and density, and every via
 array with its cuts and current per cut, and exits non-zero when any is over.
 
 * vss. A Metal5 plane covers the DAC array, the reference row and the bottom edge, cut
   into strips under 30 um wide that join along the bottom edge, where three vss pins are
-  labelled. Every DAC unit's source strips rise to it straight from the active (2628 cuts
-  on each of Via2 to Via4 for 11.6 mA). Each half of the input tail rises to a Metal5 ear
-  of the plane from its sources, below the common track, and through a via plate on its
-  vss track (57 Via3 and 57 Via4 cuts for 2.7 mA).
+  labelled. Every DAC unit's source strips rise to it straight from the active (2772 cuts
+  on each of Via2 to Via4 for 12.0 mA). The input tail's three rows rise to the plane from
+  their sources (171 Via3 and 171 Via4 cuts for 5.44 mA).
 * The negative-gm tail. Its track over the pair is doubled in Metal4 and leaves at both
   ends, beyond the rails, down to a strap of Metal3, Metal4 and Metal5 (2.6 um each) in the
   gap between the pairs. The strap runs to a Metal5 column over the DAC switches, which
@@ -72,15 +77,21 @@ array with its cuts and current per cut, and exits non-zero when any is over.
   they carry to the switches, so bit 4's link is 3.3 um and bit 0's 0.6 um.
 * The input pair's common node runs to both tail halves on a 2 um Metal3 track, and the
   pairs' tank tracks are doubled in Metal4 between the two rails' via farms.
-* The reference diodes. M1, the nbias diode, sits with MA and MC, its mirrors in the slope
-  stage, in the reference row, and the three take their ground from the right half of the
-  input tail's vss track over their own Metal4 line, so that nbias is referred to the tail's
-  sources. MD, the ndac diode, has its source on the vss plane beside the array it mirrors.
-* vdd carries only the slope stage's and the gate bias's 0.13 mA and leaves on two pins.
+* The reference diodes. M1, the nbias diode, sits between MA and MC, its single-finger
+  copies in the slope stage, in the reference row under the array, with the cascodes'
+  halves either side, and the three take their ground from the input tail's vss track over
+  their own line, so that nbias is referred to the tail's sources. MD, the ndac diode, is a
+  unit at the array's centroid with its source on the vss plane.
+* The slope loop's row runs MPB, MPD, MPA, MPD, MPC and MP0 from left to right, each in an
+  n-well tied to its sources, with the x and z links at its right end. MPB's gates then tap
+  x beyond MPA's drain, and MPD's gates tap z beyond MPC's drain, where no drain current
+  flows, because a millivolt between a loop device's drain and its partner's gate moves the
+  tail by about 3 %. MPD is split either side of MPA on a 2.4 um y track.
+* vdd carries the slope stage's and the gate bias's 0.55 mA and leaves on two pins.
 
 The finger strips inside the rows are counted too. The negative-gm pair has 16 fingers of
 2.5 um a side, so that a drain strip carries 0.67 mA (1.37 mA/um on its Metal1 and Metal2),
-and the input tail's strips carry 0.49 mA.
+and the input tail's strips carry 0.10 mA.
 
 Operating point on the resistance extraction
 --------------------------------------------
@@ -95,21 +106,21 @@ of vss inside the core.
 ================  ==============  ===========  ============  ==========
 row               limit           schematic    extraction    figure
 ================  ==============  ===========  ============  ==========
-tail_input        within 2 %      5.4255 mA    5.4071 mA     -0.34 %
-tail_negative_gm  within 2 %      4.6410 mA    4.7233 mA     +1.77 %
-vss_rise          under 5 mV                                 3.30 mV
+tail_input        within 2 %      5.4274 mA    5.4425 mA     +0.28 %
+tail_negative_gm  within 2 %      3.7352 mA    3.7803 mA     +1.21 %
+vss_rise          under 5 mV                                 2.58 mV
 ================  ==============  ===========  ============  ==========
 
-The figures are at tt from ``signoff run signoff/cosqef_core_rc.toml`` (2026-12-23,
-SIGNOFF PASS). On the core as first drawn, with 0.6 um links and one vss pin, the same rows
+The figures are at tt from ``signoff run signoff/cosqef_core_rc.toml`` in ``.ci/run`` on a
+clean clone (2026-12-23, SIGNOFF PASS). On the core as first drawn, with 0.6 um links and one vss pin, the same rows
 read -27.2 %, -28.5 % and 85.3 mV.
 
-The negative-gm tail's margin is thin. Most of its 1.77 % comes from the slope stage: M1
-carries twice what MA or MC carries through a source lead of its own, so nbias stands about
-0.4 mV above their sources, and the loop's output, which goes as I(MA) I(MC) / I(MPB),
-multiplies their share of that by about 2.7. The rest is MD's source, 0.1 to 0.4 mV above
-the units'. Both come from Magic joining each source strip to its device at one point,
-which overstates a lead's resistance about threefold.
+The negative-gm tail's share comes mostly from the slope loop, which turns a millivolt
+between its nodes into about 3 % of tail. The loop's row therefore places each gate tap
+where no drain current flows (DC paths above). Drawn first with MPB's gates on the x line
+between MPA's drain and the x link, the row read +2.6 %. On the extraction nbias stands 2
+to 5 mV above the schematic's, with the sinks' drains, and the rest of the 1.21 % was not
+traced further.
 
 Ports
 -----
@@ -120,14 +131,14 @@ Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as p
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
-tankp, tankn            TopMetal2      top edge over the fixed capacitors at (-22.50, 213.30), (22.50, 213.30)
-inp, inn                Metal2         bias resistors' pads at (-10.65, 78.90), (10.65, 78.90)
-vss                     Metal5         bottom edge at x = -41.38, 15.50, 72.38
-vdd                     Metal4         bottom edge at x = -66.28, 56.58
-nbias, iref             Metal4         bottom edge at x = 57.48, 58.38
-q0 to q4                Metal4         bottom edge at x = -90.36, -88.07, -83.48, -67.63, -80.42
-f0, f1                  Metal3         left edge at y = 96.40, 95.60
-f2, f3                  Metal3         right edge at y = 95.60, 96.40
+tankp, tankn            TopMetal2      top edge over the fixed capacitors at (-22.50, 297.20), (22.50, 297.20)
+inp, inn                Metal2         bias resistors' pads at (-10.65, 162.80), (10.65, 162.80)
+vss                     Metal5         bottom edge at x = -39.88, 6.90, 53.68
+vdd                     Metal4         bottom edge at x = -68.33, 59.08
+nbias, iref             Metal4         bottom edge at x = 59.98, 60.88
+q0 to q4                Metal4         bottom edge at x = -92.77, -90.47, -85.88, -70.03, -82.82
+f0, f1                  Metal3         left edge at y = 180.30, 179.50
+f2, f3                  Metal3         right edge at y = 179.50, 180.30
 ======================  =============  ===========================================
 
 The three vss pins are one net inside the core, joined along the plane's bottom edge, and
@@ -160,12 +171,14 @@ resistance per side, Re(Y) / (omega C)^2 / 2.
 =========  ==============  ===================  ===================
 code       limit           core drawn for DC    plate paths redrawn
 =========  ==============  ===================  ===================
-f = 15     at most 25      41.1 mOhm (431 uS)   21.7 mOhm (226 uS)
-f = 7      printed         41.7 mOhm (349 uS)   16.6 mOhm (139 uS)
+f = 15     at most 25      41.1 mOhm (431 uS)   23.5 mOhm (244 uS)
+f = 7      printed         41.7 mOhm (349 uS)   18.8 mOhm (158 uS)
 =========  ==============  ===================  ===================
 
-The figures are at tt with q = 6 (``signoff sim signoff/cosqef_core_rc.toml tank_loss
---corner tt --samples 0``, 2026-12-23). Magic's extraction is not exactly repeatable, and
+The figures are at tt with q = 6 (the tank_loss bench of ``signoff run
+signoff/cosqef_core_rc.toml`` in ``.ci/run`` on a clean clone, 2026-12-23, on the core
+with its reference sized for matching; the plate paths alone read 21.7 and 16.6 mOhm
+when they were first redrawn). Magic's extraction is not exactly repeatable, and
 four extractions of one GDS read within 0.3 mOhm of each other. At tt with f = 7 and
 q = 6 the whole filter reads loaded Q 30.7 and 14.60 dB on the resistance-and-capacitance
 extraction (fingers unmerged, spiral feeds alone outside the core), against 31.0 and
@@ -212,8 +225,8 @@ Simulated netlist
 ``make core-extracted`` has ``signoff extract`` write Magic's flat netlist of the drawn
 core (from ``layout/extract.toml``, which names the cell and nothing else) and then runs
 ``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of its own,
-1053 in all, and its netlist does not say which PCell a finger came from. ``make layout``
-therefore also writes ``build/gds/cosqef_core.devices``, one line for each of the 130 MOS
+1145 in all, and its netlist does not say which PCell a finger came from. ``make layout``
+therefore also writes ``build/gds/cosqef_core.devices``, one line for each of the 138 MOS
 PCells that ``dac.py``, ``pairs.py`` and ``bank.py`` place, with its kind, w, l, ng, drain,
 gate and source nets and its drawn source and drain areas and perimeters. A strip of diffusion
 that two PCells share is counted half to each, as Magic counts it.
@@ -222,12 +235,12 @@ The script merges the fingers of each PCell into one device with the PCell's ng 
 summed w, as, ad, ps and pd, as the kit's MOS wrapper expects of an extractor. Fingers of
 PCells with the same model, length, finger width, gate and channel nets are in parallel and
 cannot be told apart in the flat netlist, so they are pooled and shared out among those
-PCells by their ng. The 13 base units of the Q DAC, for example, become 13 devices of
+PCells by their ng. The 8 base units of the Q DAC, for example, become 8 devices of
 ng = 8, as in ``xschem/cosqef_q_dac.sch``. Net names of the layout scripts are mapped onto
 the extraction's, in which a net inside a block carries the block's instance name
 (``base`` becomes ``xdac_base``). Dummies whose four terminals are on one net are dropped,
 as LVS does. Every parasitic capacitor, MIM capacitor and resistor line is copied unchanged.
-The result, ``build/cosqef_core_merged.spice``, holds 96 MOS devices (130 PCells less 34
+The result, ``build/cosqef_core_merged.spice``, holds 98 MOS devices (138 PCells less 40
 tied dummies) and is the ``extracted`` netlist of the core in all three configurations.
 signoff's pex check matches it against the schematic and against Magic's capacitance.
 
