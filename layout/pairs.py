@@ -19,7 +19,7 @@ TAIL_FINGER = 16.0              # drawn finger height of M3
 TAIL_ROWS = 3
 GATE_BIAS = (8, 2, 1)           # M4
 # name, w, l, nets from left to right as drawn
-INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 19, "gatebias", "inp"), "R3": (0.5, 19, "inn", "gatebias")}
+INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 2.4, "gatebias", "inp"), "R3": (0.5, 2.4, "inn", "gatebias")}
 NEGATIVE_UNIT = (10, 0.13, 4)   # M1 and M2 are 4 units each
 NEGATIVE_UNITS = 4
 

@@ -47,11 +47,11 @@ C {lab_pin.sym} 580 200 0 0 {name=l30 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 230 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {half the reference diode: 25 uA} 690 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=R2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=R2 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l33 sig_type=std_logic lab=gatebias}
 C {lab_pin.sym} 600 430 0 0 {name=l34 sig_type=std_logic lab=inp}
-T {10 kOhm: 200 x the source, adds little noise} 690 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R3 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.25 kOhm: 25 x the source, so that the gates settle about 100 ns after power-up behind 20 pF of input coupling. Until then the common node rises through M3, whose 1680 um channel couples it into nbias; 10 kOhm left the tails 6 % short 200 ns after a 100 ns supply ramp.} 690 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R3 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l35 sig_type=std_logic lab=gatebias}
 C {lab_pin.sym} 600 630 0 0 {name=l36 sig_type=std_logic lab=inn}
 T {matches R2} 690 590 0 0 0.2 0.2 {}
