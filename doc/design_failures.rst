@@ -607,8 +607,9 @@ Loop PMOS at twice the area
 The third attempt ran MPA, MPB, MPC and MPD at L = 1 um with twice their widths, which
 keeps each W/L and quadruples each area. The negative-gm tail read 1.85 % on the schematic
 as before, and the temperature ratios moved by under 0.3 %, so the loop was left at
-L = 0.5 um, where it takes half the area. The row tail_negative_gm_mismatch stays in
-signoff/pending. A loop whose output is not a difference of two currents, or a reference
+L = 0.5 um, where it takes half the area. On the final extraction, with the input bias
+resistors cut to 1.25 kOhm (below), the row reads 1.92 %, inside its 2 % but with little
+margin. A loop whose output is not a difference of two currents, or a reference
 whose mirrors need not share the input tail's length, would be the next step
 (``signoff sim signoff/cosqef.toml tails --corner tt --samples 30 --schematic`` on
 scratch copies of the schematic, not kept in the project).
@@ -654,3 +655,26 @@ that the binding pair of rows, the reach at the slow corners and the floor at ff
 worst-case passives, shares the worst-case resistor corner, so the resistor's share of the
 spread cancels between them and only the MOS share (about 1.6 : 1) has to fit into the
 DAC's range.
+
+Tank rung before the bias settled
+---------------------------------
+
+The startup bench kicks the tank 200 ns after a 100 ns supply ramp and compares its ring
+with the AC f0 (own row bank_startup, 5 MHz). On the core with the matched reference it
+read 5.15 MHz at fast_hot and 4.12 MHz at fast_cold, against 0.48 and 0.12 MHz before.
+With the kick at 900 ns it read 0.96 MHz at fast_hot, so the filter had not settled. The
+input gates charge their 20 pF coupling capacitors through the 10 kOhm bias resistors
+(200 ns), and while the input pair's common node rises, the input tail M3, in triode and
+1680 um wide, couples it into nbias. nbias then stood 22 mV above its final value 200 ns
+after the ramp, and both tails with it (the bench's run at fast_hot with nbias and inp
+printed). A start-up pull-up on nbias (a copy of M1 against a 46 kOhm rhigh, driving an
+NMOS follower from vdd) was drawn first and moved the figure only to 5.08 MHz, because
+nbias itself comes up within 50 ns; it was taken out again. The bias resistors were then
+cut to 1.25 kOhm, 25 times the source, which settles the gates within about 100 ns. The
+row reads 2.3 to 4.0 MHz over the corners, and the noise figure rose by about 0.1 dB
+(``signoff sim signoff/cosqef.toml startup noise --samples 0``). With 2.5 kOhm the row
+read up to 4.8 MHz and with 5 kOhm 5.8 MHz, because the kick then falls on a different
+part of the settling. Without input coupling, in a scratch deck of the core schematic at
+tt, the negative-gm tail still takes about 0.4 us from the start of a 100 ns ramp to
+reach 99 % of its final value, mostly nbias's time constant with M3's gate on it
+(about 53 ns); a wake-up from power-down will have to shorten that.

@@ -318,9 +318,9 @@ paths and the Q trim before they were built.
      - spends about 11 of the 32 Q codes on mismatch
      - the nbias diode and its copies MA and MC are one 16 um by 2 um finger each at 50 uA,
        every nbias mirror shares their length and finger width, and the DAC diode is one
-       unit at the array's centroid; the negative-gm tail reads 2.16 % at tt on the
-       extracted core, over its 2 % row, after three attempts
-     - own rows tail_negative_gm_mismatch (in signoff/pending) and tail_input_mismatch over
+       unit at the array's centroid; the negative-gm tail reads 1.92 % at tt and the
+       input tail 0.59 % on the extracted core
+     - own rows tail_negative_gm_mismatch and tail_input_mismatch over
        30 samples at tt, with slow_cold printed
    * - Q3
      - after the trim the supply moves loaded Q as much as temperature does; the

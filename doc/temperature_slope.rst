@@ -165,18 +165,21 @@ The tails bench reads both tails on the core at f = 7 and q = 9 (the trim at tt)
 ============================= ================== ================== ==================
 row                           before, tt         extracted, tt      extracted, ss
 ============================= ================== ================== ==================
-negative-gm tail sigma/mean   9.80 %             2.16 %             2.24 %
-input tail sigma/mean         3.59 %             0.53 %             0.53 %
+negative-gm tail sigma/mean   9.80 %             1.92 %             1.99 %
+input tail sigma/mean         3.59 %             0.59 %             0.58 %
 ============================= ================== ================== ==================
 
-The first column is the reference before it was sized for matching (schematic). On the
-schematic this design reads 1.85 % and 0.69 % at tt. The input tail meets its row of
-1.5 %. The negative-gm tail misses its 2 %, and the row stands in signoff/pending with
-its three attempts (design failures). The nbias diode and its copies MA and MC lead,
-because the loop counts their offsets through I(RF) - I(MC), and MD against the units
-comes next.
+The first column is the reference before it was sized for matching (schematic); the
+others are from ``signoff run signoff/cosqef.toml`` in ``.ci/run`` on a clean clone
+(2026-12-23). Both tails meet their rows of 2 % and 1.5 %, the negative-gm tail narrowly.
+The same design read 1.85 % on the schematic and 2.16 % on an extraction with 10 kOhm
+input bias resistors, whose devices the finger merge split otherwise and so drew other
+numbers: with 30 samples each figure is uncertain by about 13 %. The nbias diode and its
+copies MA and MC lead, because the loop counts their offsets through I(RF) - I(MC), and
+MD against the units comes next.
 
 Whole filter
 ------------
 
-WHOLE_FILTER
+The trimmed codes and the filter's figures at every corner and crossing are in
+corners.rst and the datasheet.
