@@ -33,32 +33,33 @@ The figures below are from the whole filter with the extracted core (ngspice, ki
 capacitance-only extraction of build/gds/cosqef_core.gds with the fingers of each PCell
 merged, estimated loads and the tank wiring's stand-in outside it; the buffer from its
 schematic), after the trim search, at typical and at the worst of the five corners. None
-comes from the model, except the model rows. They come from `signoff run
-signoff/cosqef.toml` in `.ci/run` on a clean clone on 2026-12-23, with the ten mismatch
-samples. signoff's table says "met on the schematic" for these rows, because the buffer is
-a schematic cell.
+comes from the model. They come from `signoff sim signoff/cosqef.toml BENCH --samples 0`
+and, for the mismatch, power and start-up rows, `signoff run signoff/cosqef.toml` in
+`.ci/run` on a clean clone, on 2026-12-23, on the core with its Q DAC split and its
+reference sized for matching. The model, logic and flow rows of the earlier table were
+not re-read for this core and are left out here; doc/datasheet.rst still holds the
+figures of the core before this change. signoff's table says "met on the schematic" for
+these rows, because the buffer is a schematic cell.
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| centre frequency f0 | 2410 to 2470 MHz | 2438.3 MHz (f = 7) | 2455.7 MHz (slow_cold) |
-| loaded Q | 18 to 45 | 31.0 (q = 6) | 22.8 (slow_hot) |
-| peak gain, input gates to mixer gates | at least 10 dB | 14.8 dB | 12.2 dB (slow_hot) |
-| noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.4 dB | 7.5 dB (slow_hot) |
-| stability margin to the first growing Q code | at least 2 codes | 12 codes | 10 codes (fast_cold) |
-| stability margin under ten mismatch samples | at least 2 codes | 11 codes (least sample) | |
-| highest stable loaded Q with the tank's Q at 6 | at least 30 | 123 | 38.5 (slow) |
-| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 12.2 % | 15.1 % (fast) |
-| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 16.5 and 20.5 MHz | 21.0 MHz (slow) |
+| centre frequency f0 | 2410 to 2470 MHz | 2438.6 MHz (f = 7) | 2456.5 MHz (slow_cold) |
+| loaded Q | 18 to 45 | 30.1 (q = 9) | 21.8 (slow_hot) |
+| peak gain, input gates to mixer gates | at least 10 dB | 14.6 dB | 12.0 dB (slow_hot) |
+| noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.5 dB | 7.5 dB (slow_hot) |
+| stability margin to the first growing Q code (own row: at least 4) | at least 2 codes | 11 codes | 10 codes (fast_cold) |
+| stability margin under ten mismatch samples | at least 2 codes | 10 codes (least sample) | |
+| highest stable loaded Q with the tank's Q at 6 (own row: at least 34.8 at slow) | at least 30 | | 36.7 (slow) |
+| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 13.4 % | 16.9 % (fast) |
+| f0 step to the neighbouring f codes (own row) | at most 22 MHz | | 21.5 MHz (slow_cold) |
 | trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 1 (slow) and 14 (fast) |
-| loaded Q at q = 0 (stretch, tt only) | at most 15 | 17.7 | |
-| gain of a -50 dBm tone, transient, word loaded through cosqef_ctrl | at least 10 dB | 14.8 dB | 12.2 dB (slow_hot) |
-| input 1 dB compression, available source power | at least -34 dBm | -26.0 dBm | -27.4 dBm (fast_cold) |
-| supply power | at most 16 mW | 14.9 mW | (typical only) |
-| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 0.28 MHz | 1.09 MHz (slow_cold) |
-| model's peak gain less the transistors', Icarus and Verilator | -1 to 1 dB | 0.04 dB | 0.06 dB (slow_hot) |
-| model's f0 less the transistors' (own row) | -5 to 5 MHz | 0.06 MHz | 0.13 MHz (slow_cold) |
-| least and largest f0 step over the bank (own rows) | at least 10, at most 30 MHz | 14.3 and 22.8 MHz | 14.0 (slow_hot) and 23.6 MHz (fast_hot) |
-| least Gneg step over the Q DAC (own row) | at least 25 uS | 115 uS | 51 uS (slow_hot) |
+| loaded Q at q = 0 (stretch, tt only) | at most 15 | 12.9 | |
+| input 1 dB compression, available source power | at least -34 dBm | -25.7 dBm | -26.9 dBm (fast_cold) |
+| supply power | at most 16 mW | 15.6 mW | (typical only) |
+| trimmed Q code (own row, corners, crossings and ten mismatch samples) | 2 to 28 | 9 (9 to 10 over the samples) | 7 (fast) to 12 (slow) |
+| loaded Q at q = 0 with the tank's Q at 9 (own row, fast) | at most 30 | | 18.3 (fast) |
+| negative-gm and input tails' sigma/mean over 30 mismatch samples (own rows) | at most 2 % and 1.5 % | 1.92 % and 0.59 % | 1.99 % and 0.58 % (slow_cold, printed) |
+| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 4.02 MHz | 4.02 MHz (tt) |
 
 The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
 both ends of the bank, and show that the capacitor bank's switches conduct after
@@ -69,12 +70,12 @@ code. The control logic's testbench reported 0 failures, and its OpenROAD flow g
 5.960 ns of setup slack, 0.119 ns of hold slack and no violation in the same run.
 
 The drawn core's operating point holds on its resistance-and-capacitance extraction at
-tt: the input tail is 0.34 % under the schematic's, the negative-gm tail 1.77 % over it,
-and no piece of vss rises more than 3.3 mV above the pin (`signoff run
+tt: the input tail is 0.46 % over the schematic's, the negative-gm tail 1.23 % over it,
+and no piece of vss rises more than 2.8 mV above the pin (`signoff run
 signoff/cosqef_core_rc.toml`, 2026-12-23). Every DC path of the core is drawn for its
 current at no more than 1.5 mA/um, as `make layout` prints (doc/layout.rst). In the same
-run the tank's wiring inside the core adds 21.7 mOhm a side at 2.44 GHz with every bank
-bit on (226 uS across 4.71 pF), against the own row's 25 mOhm, and the top level's
+run the tank's wiring inside the core adds 23.5 mOhm a side at 2.44 GHz with every bank
+bit on (244 uS across 4.70 pF), against the own row's 25 mOhm, and the top level's
 stand-in for it (inside rwindp and rwindn) holds the full 25 mOhm with the metal's
 temperature coefficient. Magic's extraction differs slightly from run to run, by about
 0.3 mOhm over four extractions.
@@ -82,7 +83,8 @@ temperature coefficient. Magic's extraction differs slightly from run to run, by
 The datasheet is doc/datasheet.rst, and the model's two-tone and adjacent-channel records
 are in doc/records.rst. The crossings of the specification's ranges and the mismatch
 spread are in doc/corners.rst, and the drawn core and its simulated netlist in
-doc/layout.rst. The Q step row, out of reach, is listed in `signoff/pending`.
+doc/layout.rst. The Q step row, out of reach, is listed in `signoff/pending`. The Q DAC's
+base and unit and the tail the tank needs over the corners are in doc/corners.rst.
 
 ## Ports
 
