@@ -204,7 +204,10 @@ def run():
     tail_y = neg.track_y("tail")
     tail_half = neg.tracks["tail"][1] / 2
     pair_x0, pair_x1 = interval(neg, *neg.track_ends["tail"])
-    jog = (RAIL_GAP / 2 + RAIL_WIDTH + 0.5, RAIL_GAP / 2 + RAIL_WIDTH + 3.0)
+    # the jogs pass outside the pair's row and its tank tracks, which run past the rails
+    row_end = max(abs(neg.at(end, 0)[0]) for end in neg.span())
+    jog_start = max(RAIL_GAP / 2 + RAIL_WIDTH + 0.5, row_end + 0.5)
+    jog = (jog_start, jog_start + 2.5)
     rect("Metal3", -jog[1], tail_y - tail_half, jog[1], tail_y + tail_half)
     rect("Metal4", -jog[1], tail_y - tail_half, jog[1], tail_y + tail_half)
     along = via("Metal3", pair_x0 + 0.2, tail_y - tail_half + 0.1, pair_x1 - 0.2, tail_y + tail_half - 0.1)
@@ -233,8 +236,10 @@ def run():
     tail_y1 = strap_y1
     column_x1 = q_dac.switch_right + 0.5
     column_y0 = min(row.track_y("tail") - row.tracks["tail"][1] / 2 for row in switch_rows)
-    rect("Metal5", tail_x0, column_y0, column_x1, tail_y1)
-    strap("negative-gm tail, column over the switches (Metal5)", NEGATIVE_TAIL_MA, {"Metal5": column_x1 - tail_x0})
+    # the column covers the switch rows' tail tracks alone, so that it needs no slit
+    column_x0 = max(tail_x0, min(interval(row, *row.track_ends["tail"])[0] for row in switch_rows) - 0.5)
+    rect("Metal5", column_x0, column_y0, column_x1, tail_y1)
+    strap("negative-gm tail, column over the switches (Metal5)", NEGATIVE_TAIL_MA, {"Metal5": column_x1 - column_x0})
     for row in switch_rows:
         y = row.track_y("tail")
         half = row.tracks["tail"][1] / 2

@@ -31,11 +31,11 @@ REFERENCE_UA = 50           # iref, which M1 carries
 # MPA's drain and MPB's gate moves the tail by about 3 %. MPB and MPC have a well each.
 SLOPE_PMOS = [
     ("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
-    ("MPD", 620, 0.5, 31, "ndac", "z", "y", "y"),
+    ("MPD", 960, 0.5, 48, "ndac", "z", "y", "y"),
     ("MPA", 200, 0.5, 10, "x", "x", "y", "y"),
-    ("MPD", 620, 0.5, 31, "ndac", "z", "y", "y"),
+    ("MPD", 960, 0.5, 48, "ndac", "z", "y", "y"),
     ("MPC", 200, 0.5, 10, "z", "z", "s", "s"),
-    ("MP0", 600, 0.5, 30, "y", "y", "vdd", "vdd"),
+    ("MP0", 880, 0.5, 44, "y", "y", "vdd", "vdd"),
 ]
 WELL_NET = {}
 # The loop is folded into rows of about this length, each device split where a row ends
@@ -47,22 +47,22 @@ SLOPE_RPPD = [
     ("RF", 1, 18.5, "vdd", "s"),
 ]
 # one unit device (MB, MU and the diode MD): w, l, ng; drain to its net, gate ndac, source vss
-DAC_UNIT = (32, 0.5, 8)
-DAC_BASE_UNITS = 8
+DAC_UNIT = (48, 0.5, 8)
+DAC_BASE_UNITS = 4
 DAC_DIODE_UNITS = 1
 DAC_BITS = [1, 2, 4, 8, 16]
 # the array sits this far right of the axis, so that the switch rows stay inside the core
 ARRAY_OFFSET = 2.0
 NDAC_TRACK = 1.6
-# name, w, l, ng, drain, gate, source, switch row; an odd switch ends on its drain, so
-# MS0 is drawn reversed at the start of its row
+# name, w, l, ng, drain, gate, source, switch row; 6 um fingers keep each row's source tracks
+# under its gate line
 DAC_SWITCHES = [
-    ("MSB", 96, 0.13, 24, "base", "vdd", "tail", 0),
-    ("MS4", 192, 0.13, 48, "bit4", "q4", "tail", 1),
-    ("MS0", 12, 0.13, 3, "tail", "q0", "bit0", 2),
-    ("MS1", 24, 0.13, 6, "bit1", "q1", "tail", 2),
-    ("MS2", 48, 0.13, 12, "bit2", "q2", "tail", 2),
-    ("MS3", 96, 0.13, 24, "bit3", "q3", "tail", 2),
+    ("MSB", 48, 0.13, 8, "base", "vdd", "tail", 0),
+    ("MS4", 192, 0.13, 32, "bit4", "q4", "tail", 1),
+    ("MS0", 12, 0.13, 2, "bit0", "q0", "tail", 2),
+    ("MS1", 24, 0.13, 4, "bit1", "q1", "tail", 2),
+    ("MS2", 48, 0.13, 8, "bit2", "q2", "tail", 2),
+    ("MS3", 96, 0.13, 16, "bit3", "q3", "tail", 2),
 ]
 
 
@@ -280,7 +280,10 @@ def draw():
     # The rows of a pair sit half a strip pitch apart, so that their strips pass each other
     # in the channel; shifting each by a quarter keeps every pair point-symmetric.
     shift = unit_pitch / 4
-    bases = [array_y, array_y + pitch, array_y + pitch + 1.4, array_y + 2 * pitch + 1.4]
+    # the inner rows sit back to back about a substrate tie, which holds every unit within
+    # the latch-up distance of one
+    bases = [array_y, array_y + pitch, array_y + pitch + 3.0, array_y + 2 * pitch + 3.0]
+    rows[2].tap(-1.5)
     ring[0].draw(array_x - shift, bases[0] - unit_finger - 1.0)
     for index, row in enumerate(rows):
         lower = index % 2 == 0
