@@ -31,9 +31,9 @@ REFERENCE_UA = 50           # iref, which M1 carries
 # MPA's drain and MPB's gate moves the tail by about 3 %. MPB and MPC have a well each.
 SLOPE_PMOS = [
     ("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
-    ("MPD", 960, 0.5, 48, "ndac", "z", "y", "y"),
+    ("MPD", 1000, 0.5, 50, "ndac", "z", "y", "y"),
     ("MPA", 200, 0.5, 10, "x", "x", "y", "y"),
-    ("MPD", 960, 0.5, 48, "ndac", "z", "y", "y"),
+    ("MPD", 1000, 0.5, 50, "ndac", "z", "y", "y"),
     ("MPC", 200, 0.5, 10, "z", "z", "s", "s"),
     ("MP0", 880, 0.5, 44, "y", "y", "vdd", "vdd"),
 ]

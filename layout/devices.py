@@ -24,9 +24,9 @@ POLY = (LAYERS["GatPoly"], 0)
 # DC currents of the schematic core at tt (1.2 V, 27 C, f = 7), from an operating point of
 # build/cosqef_core.spice with both tank nodes at vdd and 50 uA into iref (mA)
 INPUT_TAIL_MA = 5.44        # xgm.xm3, the same at every Q code
-NEGATIVE_TAIL_MA = 13.96    # xneg.xm1 and xm2 together at q = 31, the largest tail
-UNIT_MA = 0.45              # one DAC unit at q = 0, where the tail node sits highest
-BIAS_MA = 0.71              # slope stage, gate bias divider and nbias diode together
+NEGATIVE_TAIL_MA = 14.29    # xneg.xm1 and xm2 together at q = 31, the largest tail
+UNIT_MA = 0.46              # one DAC unit at q = 0, where the tail node sits highest
+BIAS_MA = 0.72              # slope stage, gate bias divider and nbias diode together
 # Straps are drawn for at most this density, against 2 mA/um for Metal2 to Metal5 and
 # 0.4 mA per Via1 to Via4 cut in the kit's technology LEF
 DENSITY_MAX = 1.5           # mA/um
