@@ -9,9 +9,9 @@ Biref vdd iref i = 50u*(temper + 273.15)/300.15
 vtankp vdd tankp dc 0
 vtankn vdd tankn dc 0
 
-* drive the trimmed codes f = 7 and q = 5
+* drive the trimmed codes f = 7 and q = 7
 vq0 q0 0 dc {vdd}
-vq1 q1 0 dc 0
+vq1 q1 0 dc {vdd}
 vq2 q2 0 dc {vdd}
 vq3 q3 0 dc 0
 vq4 q4 0 dc 0

@@ -10,7 +10,7 @@ from core_bias import BiasError  # noqa: E402
 
 FIXTURE = core_bias.ROOT / "benches" / "core_tails.inc"
 F_CODE = 7
-Q_CODE = 9
+Q_CODE = 7
 TRIM = {"SIGNOFF_VDD": 1.2, "SIGNOFF_TEMP": 27.0}
 
 

@@ -11,7 +11,7 @@ from core_bias import BiasError, base  # noqa: E402
 
 FIXTURE = core_bias.ROOT / "benches" / "core_tank_loss.inc"
 FREQUENCY = 2.44e9
-Q_CODE = 6
+Q_CODE = 7
 F_CODES = (15, 7)
 TAIL_TOLERANCE_PCT = 0.1
 BANK_NETS = tuple(f"xbank_s{side}{bit}" for side in "pn" for bit in range(4))

@@ -162,9 +162,11 @@ def run():
             max(row.at(row.span()[1] + 1.0, 0)[0] for row in pmos_rows) + 1.0]
     wide = [min(wide[0], plane_left), max(wide[1], plane_right)]
     wide_top = q_dac.pmos_top + 0.6
+    # the base and bit links stop at the switch rows, so the loop's rows rise under them
+    low_keepout = merged([span for span in keepout if span not in q_dac.array_links])
     keepout = merged(keepout)
     for row in pmos_rows:
-        row.rise_all(keepout + [(-1e6, wide[0] + 0.6), (wide[1] - 0.6, 1e6)])
+        row.rise_all(low_keepout + [(-1e6, wide[0] + 0.6), (wide[1] - 0.6, 1e6)])
     for row in pair.tail_rows + [gm]:
         row.rise_all(keepout)
 
@@ -179,7 +181,9 @@ def run():
     # The strips join along the bottom edge, where the pins are; a slit closed at both ends
     # would be a hole, which the wide-metal space rule reads as a 0.22 um gap.
     bar = 2.0
-    slits = slit_places(wide[0], wide[1], plane_top + 0.1, [(ear[0] - 0.4, ear[1] + 0.4)])
+    # slits keep clear of the upper plane's edges, which would leave slivers beside them
+    edges_busy = [(edge - 1.0, edge + 1.0) for edge in (plane_left, plane_right)]
+    slits = slit_places(wide[0], wide[1], plane_top + 0.1, [(ear[0] - 0.4, ear[1] + 0.4)] + edges_busy)
     edges = [wide[0]] + [x for slit, width in slits for x in (slit - width / 2, slit + width / 2)] + [wide[1]]
     for x0, x1 in zip(edges[0::2], edges[1::2]):
         rect("Metal5", x0, 0.0, x1, wide_top)

@@ -24,22 +24,22 @@ REFERENCE = [
 ]
 REFERENCE_DUMMY = (8, 2)    # finger height and length of the dummy at each end
 REFERENCE_UA = 50           # iref, which M1 carries
-# name, w, l, ng, drain, gate, source, well, in drawing order. MPD is drawn in two parts
-# either side of MPA, so that both take their sources from the same stretch of y. The x
-# and z links leave the row at its right end, so MPB sits left of MPA and MPD left of MPC:
-# their gates then tap x and z where no drain current flows, because a millivolt between
-# MPA's drain and MPB's gate moves the tail by about 3 %. MPB and MPC have a well each.
-SLOPE_PMOS = [
-    ("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
-    ("MPD", 1000, 0.5, 50, "ndac", "z", "y", "y"),
-    ("MPA", 200, 0.5, 10, "x", "x", "y", "y"),
-    ("MPD", 1000, 0.5, 50, "ndac", "z", "y", "y"),
-    ("MPC", 200, 0.5, 10, "z", "z", "s", "s"),
-    ("MP0", 880, 0.5, 44, "y", "y", "vdd", "vdd"),
+# name, w, l, ng, drain, gate, source, well, in drawing order, one list a row from the
+# bottom edge up. MPD is drawn in two parts either side of MPA, so that both take their
+# sources from the same stretch of y, and MP0 feeds that row through the y link, whose drop
+# is then common to MPA and MPD. The x and z links leave the rows at their right ends, so
+# MPB sits left of MPA, and MPD's row hangs below MPC's: their gates then tap x and z where
+# no drain current flows, because a millivolt between MPA's drain and MPB's gate moves the
+# tail by about 3 %. MPB and MPC have a well each.
+SLOPE_ROWS = [
+    [("MPB", 300, 0.5, 15, "vss", "x", "s", "s"),
+     ("MPD", 1000, 0.5, 50, "ndac", "z", "y", "y"),
+     ("MPA", 200, 0.5, 10, "x", "x", "y", "y"),
+     ("MPD", 1000, 0.5, 50, "ndac", "z", "y", "y")],
+    [("MPC", 200, 0.5, 10, "z", "z", "s", "s"),
+     ("MP0", 880, 0.5, 44, "y", "y", "vdd", "vdd")],
 ]
 WELL_NET = {}
-# The loop is folded into rows of about this length, each device split where a row ends
-PMOS_ROW_LENGTH = 160.0
 PMOS_FINGER = 20.0
 # name, w, l, first net, second net
 SLOPE_RPPD = [
@@ -119,48 +119,6 @@ def array_row(nets, dummy=False, riser_left=False):
             row.units.append((net, x + ng * (l + 0.38) / 2))
     row.device("nmos", w, l, ng, "vss", "vss", "vss", gap=1.6)
     return row
-
-
-def fold(devices, length, finger):
-    """Pieces of the devices in rows of about length um, split where a row fills up.
-
-    Each piece keeps an even finger count where it can, so that it ends on its source and
-    the next device of its well shares that strip.
-    """
-    wells = []
-    total = 0.0
-    for name, w, l, ng, drain, gate, source, well in devices:
-        fingers = round(w / finger)
-        if abs(fingers * finger - w) > 1e-6:
-            print(f"{name}: {w} um is not a whole number of {finger} um fingers")
-            sys.exit(1)
-        if not wells or wells[-1] != well:
-            total += 6.6
-            wells.append(well)
-        total += fingers * (l + 0.38)
-    count = max(1, -(-total // length))
-    target = total / count
-    rows = [[]]
-    used = 0.0
-    previous = None
-    for name, w, l, ng, drain, gate, source, well in devices:
-        fingers = round(w / finger)
-        pitch = l + 0.38
-        while fingers:
-            if well != previous:
-                used += 6.6
-                previous = well
-            room = int((target - used) / pitch)
-            room -= room % 2
-            if room < 2 and len(rows) < count:
-                rows.append([])
-                used, previous = 6.6, well
-                continue
-            take = fingers if len(rows) == count or fingers <= room else room
-            rows[-1].append((name, take * finger, l, take, drain, gate, source, well))
-            used += take * pitch
-            fingers -= take
-    return rows
 
 
 def slope_row(pieces, resistors):
@@ -244,8 +202,8 @@ def draw():
         edge += channel_width[net] + 0.3
     pitch = edge - 0.3 + 0.55 + unit_finger
 
-    # slope stage: the PMOS loop folded into rows from the bottom edge up, RF at the end
-    pieces = fold(SLOPE_PMOS, PMOS_ROW_LENGTH, PMOS_FINGER)
+    # slope stage: the PMOS loop in rows from the bottom edge up, RF at the end
+    pieces = SLOPE_ROWS
     pmos_rows = []
     pmos_top = 1.8
     for index, row_pieces in enumerate(pieces):
@@ -374,11 +332,14 @@ def draw_links(q_dac, pair):
 
     # Metal4 lines joining the rows
     keepout = []
+    q_dac.array_links = []
     for net in q_dac.left_links:
         joined = switch_rows + rows if net.startswith("b") else pmos + switch_rows + [gm]
         x = link_x[net]
         counts_left = link(net, x, joined, bottom=0.0 if net == "vdd" else None, width=link_width[net])
         keepout.append((x - link_width[net] / 2, x + link_width[net] / 2))
+        if net != "vdd":
+            q_dac.array_links.append(keepout[-1])
         strap(f"{net} link to the switches (Metal4)", link_current[net], {"Metal4": link_width[net]})
         if net != "vdd":
             via_array(f"{net} link at each track", link_current[net] / 2, {"Via3": min(counts_left)})

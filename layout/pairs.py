@@ -20,7 +20,7 @@ TAIL_ROWS = 3
 GATE_BIAS = (8, 2, 1)           # M4
 # name, w, l, nets from left to right as drawn
 INPUT_RPPD = {"R1": (1, 15, "vdd", "gatebias"), "R2": (0.5, 2.4, "gatebias", "inp"), "R3": (0.5, 2.4, "inn", "gatebias")}
-NEGATIVE_UNIT = (10, 0.13, 8)   # M1 and M2 are 4 units each
+NEGATIVE_UNIT = (10, 0.13, 4)   # M1 and M2 are 4 units each
 NEGATIVE_UNITS = 4
 
 
@@ -110,13 +110,13 @@ def draw(tail_y):
         label("Metal2", net, *gm.at(px, py))
 
     # negative-gm pair above it, with a strap for its tail in the gap between the pairs
-    # The tail track lies from the active's lower edge up past its top, so the tankn gate
-    # line leaves past the row's end, clear of the dummies' ties below.
-    neg_tracks = {"tankp": (-1.45, 2.4), "tail": (1.2, 2.4), "tankn": (3.85, 2.4)}
+    # Strips 0.3 um wide in Metal1 and Metal2 carry two fingers' share of the top code's tail.
+    neg_tracks = {"tankp": (-1.4, 2.4), "tail": (1.25, 2.4), "tankn": (3.9, 2.4)}
     neg, centre = pair_row(NEGATIVE_UNIT, NEGATIVE_UNITS, ("tankp", "tankn", "tail"), ("tankn", "tankp", "tail"),
-                           neg_tracks, {"tankn": "top", "tankp": "bottom", "tail": "bottom"}, strip_width=0.28)
+                           neg_tracks, {"tankn": "top", "tankp": "bottom", "tail": "bottom"}, strip_width=0.3,
+                           strip_metal1=0.3)
     neg.tap(-1.8)
-    neg_low, neg_top = -2.9, 5.3
+    neg_low, neg_top = -2.85, 5.35
     strap_y0 = gm_y + gm_top + 0.5
     strap_y1 = strap_y0 + 3.2
     neg_y = strap_y1 + 0.5 - neg_low
@@ -149,4 +149,4 @@ def record_straps(pair):
     strap("input tail finger strip, two fingers (Metal1, Metal2)", 2 * INPUT_TAIL_MA / fingers, {"Metal1": 0.21, "Metal2": 0.21})
     neg_fingers = NEGATIVE_UNITS * NEGATIVE_UNIT[2]
     strap("negative-gm drain strip, two fingers (Metal1, Metal2)", NEGATIVE_TAIL_MA / neg_fingers,
-          {"Metal1": 0.21, "Metal2": pair.neg.strip_width})
+          {"Metal1": pair.neg.strip_metal1, "Metal2": pair.neg.strip_width})

@@ -16,11 +16,13 @@ class Row:
     joined by a Metal1 line doubled in Metal2.
     """
 
-    def __init__(self, sides=None, riser_left=False, riser_offset=0.55, up=(), strip_width=0.21, up_band=None):
+    def __init__(self, sides=None, riser_left=False, riser_offset=0.55, up=(), strip_width=0.21, up_band=None,
+                 strip_metal1=0.21):
         self.sides = sides or {}
         self.up = set(up)
         self.up_band = up_band
         self.strip_width = strip_width
+        self.strip_metal1 = strip_metal1
         self.rises = {}
         self.rise_points = []
         self.risen = []
@@ -117,7 +119,7 @@ class Row:
         reach = {}
         strip_spans = []
         for sx, net, finger, chain in self.strips:
-            rect("Metal1", sx - 0.105, 0, sx + 0.105, finger, t)
+            rect("Metal1", sx - self.strip_metal1 / 2, 0, sx + self.strip_metal1 / 2, finger, t)
             cuts("Via1", sx, 0.05, sx, finger - 0.05, trans=t)
             y0, y1 = 0.0, finger
             if net in self.tracks:

@@ -18,8 +18,8 @@ import core_tails  # noqa: E402
 
 # In the toy core each pair is a pair of wide followers with their gates on the tank, so
 # that each tail node sits one threshold (0.3 V to 0.5 V) under vdd. The input tail's
-# 2 kOhm then draws about 0.4 mA and the negative-gm tail's 1 kOhm, which ends on q1, about
-# 0.8 mA while q1 is low (q = 9) and nothing while q1 is high (q = 10 or 11).
+# 2 kOhm then draws about 0.4 mA and the negative-gm tail's 1 kOhm, which ends on q3, about
+# 0.8 mA while q3 is low (q = 7) and nothing while q3 is high (q = 15).
 PORTS = "vdd vss inp inn tankp tankn iref nbias q0 q1 q2 q3 q4 f0 f1 f2 f3"
 CODED = f"""* coded toy core
 .subckt cosqef_core {PORTS}
@@ -27,9 +27,9 @@ xgm tankp tankn vss toy_input
 XN1 tankp tankn tail vss sg13_lv_nmos w=1000u l=0.13u ng=100 m=1
 XN2 tankn tankp tail vss sg13_lv_nmos w=1000u l=0.13u ng=100 m=1
 Rq0 q0 vss 1meg
-Rq1 tail q1 1k
+Rq1 q1 vss 1meg
 Rq2 q2 vss 1meg
-Rq3 q3 vss 1meg
+Rq3 tail q3 1k
 Rq4 q4 vss 1meg
 Rinp vdd inp 1
 Rinn vdd inn 1
@@ -89,7 +89,7 @@ def test_bench_away_from_the_trim_condition_fails(tmp_path):
 
 
 def test_bench_with_a_garbled_netlist_fails(tmp_path):
-    run, figures = run_bench(tmp_path, CODED.replace("Rq1 tail", "Lq1 tail"))
+    run, figures = run_bench(tmp_path, CODED.replace("Rq3 tail", "Lq3 tail"))
     assert run.returncode != 0
     assert "unparsed line" in run.stdout
     assert not figures
