@@ -70,21 +70,21 @@ crossings do. The q code is the trim's, for reference.
 =================== ====== ====== =========== ============= ===========
 case                f code q code tank Q 6    tank Q 7.8    tank Q 9
 =================== ====== ====== =========== ============= ===========
-tt                  7      6      7.90 mA     4.80 mA       3.73 mA
-ss, wcs passives    1      9      8.21 mA     4.66 mA       3.53 mA
-ff, bcs passives    14     3      7.75 mA     4.84 mA       3.79 mA
-ss, bcs passives    14     15     8.69 mA     4.94 mA       3.75 mA
-ff, wcs passives    1      0      7.40 mA     4.60 mA       3.59 mA
+tt                  7      7      7.92 mA     4.82 mA       3.74 mA
+ss, wcs passives    1      9      8.23 mA     4.67 mA       3.54 mA
+ff, bcs passives    14     5      7.78 mA     4.86 mA       3.81 mA
+ss, bcs passives    14     13     8.71 mA     4.94 mA       3.75 mA
+ff, wcs passives    1      3      7.43 mA     4.62 mA       3.61 mA
 =================== ====== ====== =========== ============= ===========
 
-The largest need over the smallest is 8.69 mA over 3.53 mA, a ratio of 2.46. Almost all
+The largest need over the smallest is 8.71 mA over 3.54 mA, a ratio of 2.46. Almost all
 of it comes from the spiral's Q, because at one tank Q the five cases lie within 8 %
 of each other at tank Q 7.8 and 9, and within 18 % at tank Q 6. A DAC that must reach loaded Q 30 over
 the whole range therefore spans about 2.5 : 1 in current before mismatch and
 temperature are added, which is close to the 2.7 : 1 that a binary 5-bit DAC can cover
 with a 10 % Q step. The ideal source holds its current at any tail voltage, so the table
 says nothing of the DAC's headroom. These figures come from the extracted core with the schematic's
-buffer, from the run of ``make tail-need`` on 2026-12-23.
+buffer, from the run of ``make tail-need`` on 2026-12-24.
 
 Base and unit of the Q DAC
 --------------------------
@@ -92,17 +92,17 @@ Base and unit of the Q DAC
 The DAC's unit current at the trim condition does not follow the tank's need. It follows
 the slope stage's Vgs(MP0)/RF, so it spans 2.2 : 1 over the process and resistor corners
 (temperature_slope.rst), while the need at one tank Q moves by under 8 %. The table sets
-the unit (schematic, 27 C and 1.2 V, scratch decks on the tails bench's fixture) beside
-the need at the spiral's own Q of 7.8:
+the unit, the DAC diode's current (schematic, 27 C and 1.2 V, scratch decks on the tails
+bench's fixture), beside the need at the spiral's own Q of 7.8:
 
 =================== ========== ========== ============ ==============
 case                unit       need       units needed trimmed q code
 =================== ========== ========== ============ ==============
-tt                  284.0 uA   4.80 mA    16.9         9
-ss, wcs passives    244.4 uA   4.66 mA    19.1         12
-ff, bcs passives    326.1 uA   4.84 mA    14.8         7
-ss, bcs passives    187.1 uA   4.94 mA    26.4         20
-ff, wcs passives    412.3 uA   4.60 mA    11.2         3
+tt                  464.0 uA   4.82 mA    10.4         7
+ss, wcs passives    413.0 uA   4.67 mA    11.3         9
+ff, bcs passives    515.2 uA   4.86 mA    9.4          5
+ss, bcs passives    308.5 uA   4.94 mA    16.0         13
+ff, wcs passives    668.8 uA   4.62 mA    6.9          3
 =================== ========== ========== ============ ==============
 
 The units needed less the 8 base units give the trimmed code to within a code. Over the

@@ -650,11 +650,11 @@ Every loop that takes the MOS corner out of the scale is far too flat for the ne
 and 1.690 at tt). A Widlar source in moderate inversion gives a ΔVgs that rises only as
 about T^0.85, and the kit's resistors differ in temperature coefficient by at most
 5400 ppm/K (rsil against rhigh), which cannot make up the rest. The steepness that the
-tank needs comes from a Vgs, and with it the MOS corner. The loop was therefore kept. Note
-that the binding pair of rows, the reach at the slow corners and the floor at ff with
-worst-case passives, shares the worst-case resistor corner, so the resistor's share of the
-spread cancels between them and only the MOS share (about 1.6 : 1) has to fit into the
-DAC's range.
+tank needs comes from a Vgs, and with it the MOS corner. The loop was therefore kept. The
+sizing that followed took the reach at the slow corners and the floor at ff with
+worst-case passives as the binding pair, because the two share the worst-case resistor
+corner; the passive crossings pair ss with best-case resistors, and the next entries
+show what that missed.
 
 Tank rung before the bias settled
 ---------------------------------
@@ -678,3 +678,87 @@ part of the settling. Without input coupling, in a scratch deck of the core sche
 tt, the negative-gm tail still takes about 0.4 us from the start of a 100 ns ramp to
 reach 99 % of its final value, mostly nbias's time constant with M3's gate on it
 (about 53 ns); a wake-up from power-down will have to shorten that.
+
+Q DAC without reach at ss with best-case passives
+-------------------------------------------------
+
+With the tank's Q lowered to 6, the highest stable loaded Q at slow_cold_best_passives read
+20.2 at q = 31 against the specification's 30 (``signoff sim
+signoff/cosqef_crossings.toml reach --corner slow_cold_best_passives --samples 0``,
+extracted core, 2026-12-24). The crossings judged the reach bench only for the floor, and
+the reach row held the five corners alone, where ss meets worst-case resistors. The DAC's
+unit follows Vsg(MP0)/RF and spans 2.2 : 1 from ss with best-case passives to ff with
+worst-case passives, and the tank's need spans 2.4 : 1 from tank Q 6 in the first case
+to tank Q 9 in the second, so the DAC must cover about 5.3 : 1, against the 39 : 8 of
+8 base units and 31 more.
+
+The slope stage was tried first, in scratch operating points of the core schematic at the
+nine process and rppd corners (tail at q = 9, 27 C, and its 85 C ratio at tt and at ss
+with worst-case passives, against the need's 1.690 and 1.830):
+
+===================== ====== ========== ==============
+variant               spread 85 C at tt 85 C at ss wcs
+===================== ====== ========== ==============
+RF 12 um              2.32   1.691      1.751
+RF 15 um              2.25   1.655      1.705
+as drawn, RF 18.5 um  2.20   1.625      1.660
+RF 22 um              2.18   1.598      1.608
+RF 26 um              2.18   1.560      1.530
+MPB 200 um            2.43   1.723      1.780
+MPB 450 um            2.07   1.571      1.586
+===================== ====== ========== ==============
+
+The spread comes mostly from the MOS corner through Vsg(MP0), and every change that
+narrows it also flattens the tail at 85 C, so the stage was kept and the DAC resized.
+Copies of the merged extraction with four base units deleted and MPD and MP0 widened by
+the same factor gave, with the reach bench at the same crossing and the stability bench
+at slow_hot:
+
+========================== ============ ========================= ==================
+unit scale                 q_max_tank6  slow_hot Q and gain       Q step, ff wcs
+========================== ============ ========================= ==================
+1.48, 32 um units          30.8         20.7, 11.57 dB            39.7 %
+1.55, 32 um units          32.7         19.4, 11.01 dB            44.5 %
+1.55, 48 um units          34.7         21.6, 11.94 dB            37.9 %
+========================== ============ ========================= ==================
+
+At the larger current the 32 um units sit nearer strong inversion and flatten the tail at
+85 C, so the units grew to 48 um, which holds their current density. The DAC now has
+4 base units and 31 more of 48 um by 0.5 um, the unit is 0.46 mA at tt (MPD 2000 um, MP0
+880 um at its former current density), and the switches keep 12 um per unit. A base of 4
+keeps the floor with the tank at Q 9 at ff with worst-case passives far under loaded Q 30,
+and 35 units at the top code reach loaded Q 30 with the tank at Q 6 at ss with best-case
+passives. The Q step grows with the unit, which the row q_step lists. MPD at 1840 um read
+32.3 with q_max_tank6 but trimmed typical to loaded Q 27.9 and slow_hot to 20.8 and
+11.61 dB, so MPD stays at 2000 um (``signoff sim`` of the reach and stability benches at
+the passive crossings, tt, fast_cold and slow_hot, extracted core, 2026-12-24).
+
+Negative-gm pair in narrow fingers
+----------------------------------
+
+The top code's tail at tt rose from 10.49 mA to 14.29 mA, which put the pair's drain
+strips (two 2.5 um fingers' share each, 0.21 um of Metal1 and 0.28 um of Metal2) at
+1.78 mA/um. The pair was first redrawn in 32 fingers of 1.25 um a side. Its row doubled in
+length, so the tail's jogs had to move outside it, and its tail track then crossed the
+tankn gate line, which left in Metal1 past the row's end. That line first ran through the
+tail dummies' ties, which LVS read as tankp shorted to tail. With the tail track placed so
+that only the tankn line left that way, above the ties, the extraction read tank_wiring
+26.4 mOhm against 25 (``signoff sim signoff/cosqef_core_rc.toml tank_loss``), and the top
+code reached loaded Q 29.95 with MPD at 1920 um and 31.9 at 2000 um, because the narrower
+fingers give less gm for the current. The pair keeps its 16 fingers
+of 2.5 um a side, and the strips are 0.3 um wide in both Metal1 and Metal2, the widest that
+the 0.51 um finger pitch spaces, which carries 0.89 mA at 1.49 mA/um. The wiring then read
+23.6 mOhm at q = 6 and the top code 37.4.
+
+Slope loop split across two rows
+--------------------------------
+
+With MPD at 2000 um the loop no longer fitted one row of 160 um, and the folding split MPD
+between two rows and put MP0 in the upper one, so that the y link's drop lay between MPA's
+source and part of MPD's. On the resistance extraction the negative-gm tail read 2.57 %
+above the schematic's against the row's 2 %. The rows are now fixed by hand, MPB, MPD, MPA
+and MPD in the lower one and MPC, MP0 and RF in the upper, so that the link's drop is
+common to MPA and MPD, and the row reads 1.35 % (``signoff sim signoff/cosqef_core_rc.toml
+bias``). In the new lower row MPB first sat under the Q DAC's switch links, whose Metal4
+lines stop above it, and its vss strips were kept from rising to the plane; LVS read its
+drain as an open net. Only the lines that reach the loop's rows keep its strips down now.

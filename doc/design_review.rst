@@ -368,3 +368,9 @@ paths and the Q trim before they were built.
        34.8 at ss, and the DAC's base and unit follow a stated order of priority, with
        q_step last
      - q_code_range, q_reach_spare and stability_margin at every corner and crossing
+   * - P6
+     - the reach was judged only where ss meets worst-case resistors; at ss with best-case
+       passives the top code reached loaded Q 20.2
+     - misses the specification's reach
+     - 4 base units, 0.46 mA units
+     - q_reach at the four passive crossings

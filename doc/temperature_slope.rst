@@ -64,9 +64,9 @@ that run near weak inversion. MPA and MPB share their gate, as do MPC and MPD. M
 have their sources on node y, and MPB and MPC on node s. Each device sits in an n-well
 tied to its sources, so no loop device sees body effect, and
 
-   I(MPD) = 9.3 I(MA) I(MC) / I(MPB)
+   I(MPD) = 15 I(MA) I(MC) / I(MPB)
 
-where 9.3 is the width ratio of MPB to MPA (1.5) times that of MPD to MPC (6.2). The law
+where 15 is the width ratio of MPB to MPA (1.5) times that of MPD to MPC (10). The law
 holds only roughly, because the loop runs in moderate inversion at the DAC unit's
 0.29 mA. MA and MC sink PTAT copies of iref (50 uA at 27 C) out of the two diodes MPA and
 MPC. Node y sits one Vgs of the diode MP0 below vdd, and RF (rppd, 4.8 kOhm) feeds node s
@@ -97,13 +97,13 @@ times its diode, not 88 times. The buffer's sinks keep L = 0.3 um on a local dio
 1:1 from nbias, because at 2 um they would load outp and outn.
 
 The DAC diode MD is one whole unit in the array's centroid, and the loop output I(MPD)
-sets the unit current, so MPD's width sets the scale (1240 um for 0.29 mA). MP0 is 600 um
-wide and carries I(MPA) and I(MPD).
+sets the unit current, so MPD's width sets the scale (2000 um for 0.46 mA). MP0 is 880 um
+wide and carries I(MPA) and I(MPD) at the current density that 600 um had at 0.29 mA.
 
 ================== ================================================ ============
 group              devices                                          gate area
 ================== ================================================ ============
-PMOS loop          MP0 600, MPA 200, MPB 300, MPC 200, MPD 1240 um   1270 um2
+PMOS loop          MP0 880, MPA 200, MPB 300, MPC 200, MPD 2000 um   1790 um2
                    at L = 0.5 um
 input tail         M3, 1680 um at L = 2 um                          3360 um2
 rest of the        M1, MA, MC, MCA, MCC, M4, the buffer's local      200 um2
@@ -113,17 +113,17 @@ reference          diode and mirror
 Tail DAC
 --------
 
-The tail is 8 base units and a 5-bit binary array of the same unit (W = 32 um,
-L = 0.5 um, ng = 8), 39 units at the top code. Each unit is a separate instance, so that
+The tail is 4 base units and a 5-bit binary array of the same unit (W = 48 um,
+L = 0.5 um, ng = 8), 35 units at the top code. Each unit is a separate instance, so that
 the layout is one array. Every unit has 12 um of switch (L = 0.13 um), the base units too
 through an always-on switch, so that every unit sees the same drain voltage. MD is one
-unit, so one unit carries the loop's output, about 0.29 mA at typical and 27 C. The base
+unit, so one unit carries the loop's output, about 0.46 mA at typical and 27 C. The base
 and unit are placed from the tail the tank needs (corners.rst).
 
 Simulated tail ratios
 ---------------------
 
-The core's schematic (build/cosqef_core.spice) was run alone at f = 7 and q = 9 with the
+The core's schematic (build/cosqef_core.spice) was run alone at f = 7 and q = 7 with the
 tank at vdd, iref PTAT from an ideal source and 1.2 V, in scratch operating-point decks
 that use the fixture of the tails bench. The ratios are of the negative-gm tail to its
 value at 27 C and 1.2 V of the same corner:
@@ -131,24 +131,25 @@ value at 27 C and 1.2 V of the same corner:
 ======= ========== ============== ============== ============== ==============
 process rppd       unit, 27 C     -20 C / 27 C   85 C / 27 C    1.14 V, 1.26 V
 ======= ========== ============== ============== ============== ==============
-tt      typical    284.0 uA       0.600          1.625          0.945, 1.053
-tt      worst      319.8 uA       0.607          1.602          0.945, 1.052
-tt      best       249.2 uA       0.591          1.649          0.944, 1.054
-ss      typical    215.3 uA       0.565          1.695          0.928, 1.064
-ss      worst      244.4 uA       0.575          1.660          0.924, 1.063
-ss      best       187.1 uA       0.554          1.729          0.931, 1.064
-ff      typical    368.6 uA       0.631          1.563          0.954, 1.044
-ff      worst      412.3 uA       0.637          1.544          0.954, 1.044
-ff      best       326.1 uA       0.624          1.581          0.953, 1.045
+tt      typical    464.0 uA       0.602          1.611          0.945, 1.053
+tt      worst      528.9 uA       0.610          1.582          0.945, 1.052
+tt      best       401.5 uA       0.593          1.638          0.944, 1.053
+ss      typical    359.7 uA       0.568          1.681          0.929, 1.063
+ss      worst      413.0 uA       0.578          1.641          0.924, 1.063
+ss      best       308.5 uA       0.557          1.717          0.931, 1.064
+ff      typical    590.6 uA       0.634          1.547          0.953, 1.044
+ff      worst      668.8 uA       0.640          1.522          0.954, 1.044
+ff      best       515.2 uA       0.627          1.569          0.953, 1.045
 ======= ========== ============== ============== ============== ==============
 
 Against the need in the table above, with the passives of each process's corners, the
-ratios lie -8.5 % and -3.8 % from it at tt, -9.3 % and -9.3 % at ss with worst-case
-passives and -6.0 % and -4.2 % at ff with best-case passives, all within 10 %. The unit
-current spans 2.2 : 1 over the nine corners, from ss with best-case passives to ff with
-worst-case. The scale follows Vgs(MP0)/RF, so the rppd corner moves it about 12 % either
-way and the MOS corner by -24 % to +30 %. The loops tried in order to take the scale off
-the corners were all too flat for the need (design failures).
+ratios lie -8.2 % and -4.7 % from it at tt, -8.8 % and -10.3 % at ss with worst-case
+passives and -5.6 % and -5.0 % at ff with best-case passives. The unit current, the DAC
+diode's, spans 2.2 : 1 over the nine corners, from ss with best-case passives to ff with
+worst-case. The scale follows Vgs(MP0)/RF, so the rppd corner moves it about 14 % either
+way and the MOS corner by -22 % to +27 %. The loops tried in order to take the scale off
+the corners were all too flat for the need (design failures), so the DAC's range covers
+that spread instead (corners.rst).
 
 The tail moves -5.5 % and +5.3 % at the supply ends at tt, against the need's 0.6 %.
 About half comes from the reference, whose RF hangs from vdd, and half from the DAC

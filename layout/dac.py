@@ -361,7 +361,9 @@ def draw_links(q_dac, pair):
             link(net, x, [row], bottom=0.0, width=0.3)
             keepout.append((x - 0.15, x + 0.15))
             label("Metal4", net, x, 0.3)
-    kelvin = (array_right + 0.6 + len(right_links) * 0.9, array_right + 2.2 + len(right_links) * 0.9)
+    # the ground line rises past the input tail's rows, so it keeps clear of their common link
+    start = max(array_right + 0.6 + len(right_links) * 0.9, max(x1 for _, x1 in pair.common_x) + 0.6)
+    kelvin = (start, start + 1.6)
     keepout.append(kelvin)
 
     # The diode M1 and its mirrors MA and MC take their ground from the input tail's vss

@@ -62,7 +62,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=sinkc}
 C {lab_pin.sym} 620 200 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {matches MCA} 690 190 0 0 0.2 0.2 {}
 T {slope loop} 0 540 0 0 0.3 0.3 {}
-T {MPA to MPD run in moderate inversion, so I(MPD) follows 14.4 I(MA) I(MC) / I(MPB) only roughly; L = 0.5 um keeps them nearer weak inversion in the area, which the slow corner's 85 C ratio needs, a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
+T {MPA to MPD run in moderate inversion, so I(MPD) follows 15 I(MA) I(MC) / I(MPB) only roughly; L = 0.5 um keeps them nearer weak inversion in the area, which the slow corner's 85 C ratio needs, a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
 T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.45 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
