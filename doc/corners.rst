@@ -8,10 +8,10 @@ corners leave out, and under mismatch. Every figure here comes from the whole fi
 the extracted core (``build/gds/cosqef_core.gds``, capacitance only, the fingers of each
 PCell merged by ``make core-extracted``) and the tank resistance stand-in of 0.075 Ohm a
 side in spice/cosqef.spice (the spiral's feeds and the core's wiring, at +3800 ppm/K); the
-buffer is simulated from its schematic. The runs were made on 2026-12-23 on the core with
-its plate paths redrawn (doc/layout.rst), with the fixed capacitors at 39.0 um by 28.0 um
-and the unit at 10.2 um, and are those of ``signoff run signoff/cosqef.toml`` and
-``signoff run signoff/cosqef_crossings.toml`` in ``.ci/run`` on a clean clone.
+buffer is simulated from its schematic. The runs were made on 2026-12-24 on the core with
+its Q DAC resized for reach at ss with best-case passives (4 base units and 31 more, the
+unit 0.46 mA at tt), and are those of ``signoff run signoff/cosqef.toml`` and ``signoff
+run signoff/cosqef_crossings.toml`` in ``.ci/run`` on a clean clone.
 
 Targets
 -------
@@ -30,11 +30,11 @@ gives the trimmed code with the interpolated code (f_code_exact) in brackets.
 ============ =========== ====== ========== ======== ========= ===================
 corner       f code      q code f0 (MHz)   loaded Q gain (dB) f step down, up (MHz)
 ============ =========== ====== ========== ======== ========= ===================
-tt           7 (6.90)    6      2438.3     31.0     14.81     16.5, 20.5
-slow_cold    1 (1.41)    9      2455.7     28.9     13.97     21, 21
-slow_hot     1 (1.41)    9      2441.2     22.8     12.16     21, 21
-fast_cold    14 (13.77)  3      2442.1     32.4     15.09     16, 14.5
-fast_hot     14 (13.77)  3      2427.5     27.1     14.03     16, 14.5
+tt           7 (6.83)    7      2437.2     31.8     15.03     17, 20
+slow_cold    1 (1.34)    9      2455.1     26.7     13.06     21, 21
+slow_hot     1 (1.34)    9      2440.4     22.1     12.14     20.5, 21
+fast_cold    14 (13.73)  5      2441.7     28.7     13.90     16, 14
+fast_hot     14 (13.73)  5      2427.1     25.1     13.56     16, 14
 ============ =========== ====== ========== ======== ========= ===================
 
 The reach bench of the same run, at the trim condition (extracted core), gives:
@@ -42,15 +42,14 @@ The reach bench of the same run, at the trim condition (extracted core), gives:
 ========== ====== ============== ============= ================
 process    q code Q step         q_max_tank6   loaded Q, q = 0
 ========== ====== ============== ============= ================
-ss         9      9.5 %          38.5          16.4
-tt         6      12.2 %         123.4         17.7
-ff         3      15.1 %         551.0         21.0
+ss         9      18.9 %         178.6         11.2
+tt         7      23.9 %         441.8         11.3
+ff         5      26.5 %         423.1         11.9
 ========== ====== ============== ============= ================
 
-The Q step misses its own limit of 10 % at typical and at the fast process. The reason
-and the attempts are in the design-failure notes, and the row is listed in
-signoff/pending. Loaded Q at q = 0 now lies above the stretch row's 15 at typical, because
-the base current was raised for reach and for the Q step.
+The Q step misses its own limit of 10 % at every process. The reason and the attempts are
+in the design-failure notes, and the row is listed in signoff/pending. Loaded Q at q = 0
+lies under the stretch row's 15 at typical, because the base is 4 units.
 
 Tail needed for loaded Q 30
 ---------------------------
@@ -105,32 +104,34 @@ ss, bcs passives    308.5 uA   4.94 mA    16.0         13
 ff, wcs passives    668.8 uA   4.62 mA    6.9          3
 =================== ========== ========== ============ ==============
 
-The units needed less the 8 base units give the trimmed code to within a code. Over the
+The units needed less the 4 base units give the trimmed code to within two codes, because
+a unit in the array carries less than the DAC diode once the tail node falls. Over the
 tank's Q from 6 to 9 and the five cases, the DAC must therefore span the need's 2.46 : 1
-times the unit's 1.69 : 1 between ss and ff with worst-case passives, which share the
-resistor corner, about 4.2 : 1 in units. Mismatch adds about 2.2 % sigma on the tail at
-fixed codes (temperature_slope.rst), about 1.2 codes at three sigma at tt.
+times the unit's 2.17 : 1 between ss with best-case passives and ff with worst-case
+passives, about 5.3 : 1 in units. Mismatch adds 1.90 % sigma on the tail at fixed codes
+(tails bench), about 0.6 codes at three sigma at tt.
 
-The base and the unit were placed in the order of priority of the own rows. The reach
-with the tank at Q 6 at the slow corners needs the top code, 39 units, to carry 0.3 mS
-to spare (q_reach_spare, loaded Q at least 34.8), which sets the unit at 0.29 mA. The
-trim at ff with worst-case passives must keep two codes in hand (q_code_range), and the
-floor with the tank at Q 9 must stay under loaded Q 30 (q_floor_tank9), which together
-cap the base at 8 units. A base of 9 units gives the array three odd nets (the base,
-bit 0 and MD), and bit 0 then lands 7.9 um off the centroid, so the base stays even. With the five cases 11.2 to
-26.4 units apart, each code is 1/11 to 1/26 of the trimmed tail, and the Q step at the
-trim lies between 10.7 % and 16.9 % (q_step, out of reach).
+The base and the unit follow from the two ends of that span. At ff with worst-case
+passives the floor with the tank at Q 9 must stay under loaded Q 30 (q_floor_tank9) and
+the trim must keep two codes in hand (q_code_range). At ss with best-case passives the top
+code must reach loaded Q 30 with the tank at Q 6 (q_reach at the passive crossings). The
+35 : 4 of 4 base units and 31 more covers the span, and a unit of 0.46 mA at tt gives the
+reach there with 7 of loaded Q to spare, while the floor reads 19.5. A base of 6 units at
+the same unit would bring the floor near 30, and an odd base gives the array three odd
+nets, so the base is 4. With the five cases 7 to 16 units apart, each code is 1/7 to 1/16
+of the trimmed tail, and the Q step at the trim lies between 18.9 % and 26.5 % at the
+corners and reaches about 40 % at ff with worst-case passives (q_step, out of reach).
 
 Tank resistance
 ---------------
 
-The core's own tank wiring reads 21.7 mOhm a side at f = 15 on its
+The core's own tank wiring reads 22.9 mOhm a side at f = 15 and q = 7 on its
 resistance-and-capacitance extraction (``signoff run signoff/cosqef_core_rc.toml``, row
 tank_wiring), and rwindp and rwindn hold the row's limit of 25 mOhm a side for it beside
 the spiral's 0.05 Ohm feeds, with TopMetal2's temperature coefficient. With that stand-in
-the reach bench reads q_max_tank6 = 38.5 at the slow process (above), where the core drawn
-for its DC currents read 34.8 with a 0.03 Ohm estimate. The run with twice the core's part
-was not repeated on the redrawn core.
+the reach bench reads q_max_tank6 = 178.6 at the slow process (above) and 37.4 at ss with
+best-case passives (crossings below). The run with twice the core's part was not repeated
+on the resized DAC.
 
 Crossings
 ---------
@@ -177,13 +178,14 @@ signoff/cosqef.toml``, extracted core, samples 1 to 10 of signoff's fixed seeds)
 ============== ============== ============ =================
 figure         least          greatest     standard deviation
 ============== ============== ============ =================
-q code         3              9            1.72 codes
-f0             2438.0 MHz     2439.0 MHz   0.33 MHz
-loaded Q       29.2           31.4         0.71
-gain           14.19 dB       15.03 dB     0.29 dB
-margin         11 codes       14 codes
+q code         6              7            0.48 codes
+f0             2436.8 MHz     2438.1 MHz   0.47 MHz
+loaded Q       27.2           32.8         2.12
+gain           13.70 dB       15.34 dB     0.61 dB
+margin         6 codes        7 codes
 ============== ============== ============ =================
 
-Every sample trims at f = 7, as the nominal one does. Mismatch moves f0 by under 1 MHz,
-far less than a code's step, and the Q trim absorbs the spread of the negative-gm pair
-and its DAC, so loaded Q stays within 1.9 of the nominal 31.0.
+Every sample trims at f = 7, as the nominal one does. Mismatch moves f0 by under 1.5 MHz,
+far less than a code's step, and the Q trim absorbs the spread of the negative-gm pair and
+its DAC to within the Q step, so loaded Q stays within 4.6 of the nominal 31.8. Three
+samples trim at q = 6, where the coarse step leaves them near loaded Q 27.

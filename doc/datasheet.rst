@@ -88,8 +88,8 @@ bit   q4   q3   q2   q1   q0   f3   f2   f1   f0
 ===== ==== ==== ==== ==== ==== ==== ==== ==== ====
 
 Shift the nine bits in on sdi, then raise sle while sck is low. Both codes change
-together on that edge, so the filter never sees half a word. The typical trim (q = 6,
-f = 7) is the word 00110 0111. While rst_n is low the register holds q = 0 and f = 8,
+together on that edge, so the filter never sees half a word. The typical trim (q = 7,
+f = 7) is the word 00111 0111. While rst_n is low the register holds q = 0 and f = 8,
 the least negative conductance and the middle of the frequency range.
 
 In the tone bench the trimmed word is loaded through ``cosqef_ctrl``, running in ngspice's
@@ -121,16 +121,19 @@ The codes found at each process corner are:
 =========== ======= ======== ======= ================= ====================== ======
 corner      process supply   temp    passives          f code (interpolated)  q code
 =========== ======= ======== ======= ================= ====================== ======
-tt          tt      1.2 V    27 C    typical           7 (6.90)               6
-slow_cold   ss      1.14 V   -20 C   worst case        1 (1.41)               9
-slow_hot    ss      1.14 V   85 C    worst case        1 (1.41)               9
-fast_cold   ff      1.26 V   -20 C   best case         14 (13.77)             3
-fast_hot    ff      1.26 V   85 C    best case         14 (13.77)             3
+tt          tt      1.2 V    27 C    typical           7 (6.83)               7
+slow_cold   ss      1.14 V   -20 C   worst case        1 (1.34)               9
+slow_hot    ss      1.14 V   85 C    worst case        1 (1.34)               9
+fast_cold   ff      1.26 V   -20 C   best case         14 (13.73)             5
+fast_hot    ff      1.26 V   85 C    best case         14 (13.73)             5
 =========== ======= ======== ======= ================= ====================== ======
 
 Each corner is trimmed at 1.2 V and 27 C of its process and passives, then measured at
 its own supply and temperature, so the two corners of a process share their codes. The
-codes come from the ac bench in ``signoff run signoff/cosqef.toml`` (2026-12-23).
+codes come from the ac bench in ``signoff run signoff/cosqef.toml`` in ``.ci/run`` on a
+clean clone (2026-12-24). The crossings of the supply, temperature and passive ranges trim
+between q = 3 (ff with worst-case passives) and q = 13 (ss with best-case passives), as
+doc/corners.rst gives.
 
 Test conditions
 ---------------
@@ -143,14 +146,14 @@ ngspice with the kit's models, on the whole filter with the core from its extrac
 (capacitance only, the fingers of each PCell merged) and the buffer from its schematic. The
 spiral is its lumped differential pi-model. The tank resistance that the extraction cannot
 see stands outside the core: 0.05 Ohm a side for the spiral's feeds and 0.025 Ohm a side
-for the core's own wiring, at +3800 ppm/K. The core's wiring reads 21.7 mOhm a side with
+for the core's own wiring, at +3800 ppm/K. The core's wiring reads 22.9 mOhm a side with
 every bank bit on, on its resistance-and-capacitance extraction (doc/layout.rst).
 
 Results
 -------
 
 Unless a note names another command, every figure below comes from ``signoff run
-signoff/cosqef.toml`` in ``.ci/run`` on a clean clone on 2026-12-23. signoff's own table reads
+signoff/cosqef.toml`` in ``.ci/run`` on a clean clone on 2026-12-24. signoff's own table reads
 "met on the schematic" for these rows, because the buffer is a schematic cell.
 
 Binding rows
@@ -159,18 +162,18 @@ Binding rows
 ====================================== ============ ========== ========= ======== ========= ======== ========= ================================
 row                                    limit        tt         slow_cold slow_hot fast_cold fast_hot bench     netlist
 ====================================== ============ ========== ========= ======== ========= ======== ========= ================================
-centre frequency (MHz)                 2410 to 2470 2438.3     2455.7    2441.2   2442.1    2427.5   ac        extracted core, buffer schematic
-loaded Q                               18 to 45     31.0       28.9      22.8     32.4      27.1     ac        extracted core, buffer schematic
-peak gain (dB)                         at least 10  14.81      13.97     12.16    15.09     14.03    ac        extracted core, buffer schematic
-noise figure (dB)                      at most 11   6.43       5.63      7.53     5.57      7.29     noise     extracted core, buffer schematic
-stability margin (codes)               at least 2   12         19        23       10        11       stability extracted core, buffer schematic
-stability margin, mismatch (codes)     at least 2   11                                               stability extracted core, buffer schematic
-input 1 dB compression (dBm)           at least -34 -26.0      -25.7     -19.8    -27.4     -23.7    p1db      extracted core, buffer schematic
-supply power (mW)                      at most 16   14.9                                             power     extracted core, buffer schematic
-loaded Q reach, tank's Q at 6          at least 30  123        38.5      38.5     551       551      reach     extracted core, buffer schematic
-gain of a -50 dBm tone (dB)            at least 10  14.79      13.49     12.16    15.08     13.67    tone      extracted core, buffer schematic
-model less transistors, Icarus (dB)    -1 to 1      0.04       0.04      0.06     0.03      0.04     model     model, extracted core
-model less transistors, Verilator (dB) -1 to 1      0.04       0.04      0.06     0.03      0.04     model     model, extracted core
+centre frequency (MHz)                 2410 to 2470 2437.2     2455.1    2440.4   2441.7    2427.1   ac        extracted core, buffer schematic
+loaded Q                               18 to 45     31.8       26.7      22.1     28.7      25.1     ac        extracted core, buffer schematic
+peak gain (dB)                         at least 10  15.03      13.06     12.14    13.90     13.56    ac        extracted core, buffer schematic
+noise figure (dB)                      at most 11   6.54       5.87      7.48     5.77      7.29     noise     extracted core, buffer schematic
+stability margin (codes)               at least 2   7          13        23       7         7        stability extracted core, buffer schematic
+stability margin, mismatch (codes)     at least 2   6                                                stability extracted core, buffer schematic
+input 1 dB compression (dBm)           at least -34 -26.4      -24.6     -19.6    -25.8     -23.0    p1db      extracted core, buffer schematic
+supply power (mW)                      at most 16   15.95                                            power     extracted core, buffer schematic
+loaded Q reach, tank's Q at 6          at least 30  442        178.6     178.6    423       423      reach     extracted core, buffer schematic
+gain of a -50 dBm tone (dB)            at least 10  14.98      12.66     12.13    13.89     13.23    tone      extracted core, buffer schematic
+model less transistors, Icarus (dB)    -1 to 1      0.03       0.03      0.07     0.02      0.04     model     model, extracted core
+model less transistors, Verilator (dB) -1 to 1      0.03       0.03      0.07     0.02      0.04     model     model, extracted core
 control logic testbench failures       0            0                                                logic     RTL
 setup slack (ns)                       at least 0   5.960                                            flow      routed control logic
 hold slack (ns)                        at least 0   0.119                                            flow      routed control logic
@@ -188,7 +191,8 @@ Every row with figures is met at every corner.
 - Compression is stated in available source power.
 - Power is specified at tt only.
 - The reach row is measured at 1.2 V and 27 C, the trim condition, so both corners of a
-  process read the same.
+  process read the same. At ss with best-case passives, the crossing where the DAC's unit
+  is smallest, it reads 37.4 (doc/corners.rst).
 - The tone row loads the trimmed word through cosqef_ctrl in d_cosim during the transient.
 - The tone row is held at tt on its own as well as at every corner, and both read the
   same figure.
@@ -209,18 +213,18 @@ the buffer schematic.
 ====================================== ========== ==== ========= ======== ========= ======== =======
 row                                    limit      tt   slow_cold slow_hot fast_cold fast_hot bench
 ====================================== ========== ==== ========= ======== ========= ======== =======
-f0 step to the code below (MHz)        at most 22 16.5 21.0      21.0     16.0      16.0     ac
-f0 step to the code above (MHz)        at most 22 20.5 21.0      21.0     14.5      14.5     ac
+f0 step to the code below (MHz)        at most 22 17.0 21.0      20.5     16.0      16.0     ac
+f0 step to the code above (MHz)        at most 22 20.0 21.0      21.0     14.0      14.0     ac
 trimmed frequency code                 1 to 14    7    1         1        14        14       ac
 trimmed frequency code at tt           6 or 7     7                                          ac
-Q step at the trimmed code (%)         at most 10 12.2 9.5       9.5      15.1      15.1     reach
-f0 after a supply ramp, error (MHz)    at most 5  0.28 1.09      0.24     0.12      0.48     startup
+Q step at the trimmed code (%)         at most 10 23.9 18.9      18.9     26.5      26.5     reach
+f0 after a supply ramp, error (MHz)    at most 5  4.33 3.67      3.03     1.92      4.20     startup
 ====================================== ========== ==== ========= ======== ========= ======== =======
 
-The Q step is measured at 1.2 V and 27 C. It misses its limit at tt and at the fast
-process and stands as out of reach, because a 5-bit DAC cannot cover today's corner
-spread of the tail in steps of under 10 % of loaded Q. At tt one Q code moves the loaded
-Q by 12.2 %, so the trim lands within about 6 % of 30 there.
+The Q step is measured at 1.2 V and 27 C. It misses its limit at every process and stands
+as out of reach, because a 5-bit DAC cannot cover the corner spread of the tail in steps
+of under 10 % of loaded Q. At tt one Q code moves the loaded Q by 23.9 %, so the trim
+lands within about 12 % of 30 there.
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -231,13 +235,12 @@ buffer schematic.
 ====================================== =========== ==== ========= ======== ========= ======== =====
 row                                    limit       tt   slow_cold slow_hot fast_cold fast_hot bench
 ====================================== =========== ==== ========= ======== ========= ======== =====
-noise figure (dB)                      at most 9   6.43 5.63      7.53     5.57      7.29     noise
-loaded Q at q = 0                      at most 15  17.7                                       reach
-highest stable loaded Q                at least 60 586                                        reach
+noise figure (dB)                      at most 9   6.54 5.87      7.48     5.77      7.29     noise
+loaded Q at q = 0                      at most 15  11.3                                       reach
+highest stable loaded Q                at least 60 233                                        reach
 ====================================== =========== ==== ========= ======== ========= ======== =====
 
-The loaded Q at q = 0 misses the stretch row, because the DAC's base current was raised
-for reach and for the Q step.
+Every stretch row is met at every corner where it is judged.
 
 Plots
 -----
@@ -251,16 +254,16 @@ matplotlib.
 
 The trimmed filter's differential gain from the input gates to the mixer gates at each
 corner, at the corner's supply and temperature (extracted core, buffer schematic, ac
-bench of ``signoff run signoff/cosqef.toml``, 2026-12-23, drawn with ``make plots
+bench of ``signoff run signoff/cosqef.toml``, 2026-12-24, drawn with ``make plots
 PLOT_RUNS=build/signoff/cosqef``).
 
 .. image:: cosqef_q_codes.png
 
 Loaded Q against the Q code at tt, 1.2 V and 27 C with f = 7, for the nominal tank and
 with the tank's Q lowered to 6. A code counts as stable while the sign of the response
-at the peak matches that of q = 0. With the nominal tank the first growing code is 17,
-and with the tank's Q at 6 no code grows (extracted core, buffer schematic, reach bench
-of the same run).
+at the peak matches that of q = 0. With the nominal tank the first growing code is 13,
+and with the tank's Q at 6 it is 24 (extracted core, buffer schematic, reach bench of the
+same run).
 
 .. image:: cosqef_compression.png
 
@@ -271,15 +274,15 @@ against the available input power, at each corner. The crosses are the interpola
 Area
 ----
 
-The drawn core is 194.0 um by 214.3 um (0.0416 mm^2), as ``layout/core.py`` printed it
-on 2026-12-23 (the script that ``make layout`` runs). The spiral and the buffer lie
+The drawn core is 194.0 um by 342.1 um (0.0664 mm^2), as ``layout/core.py`` printed it
+on 2026-12-24 (the script that ``make layout`` runs). The spiral and the buffer lie
 outside it. Its DC paths are drawn for their current at no more than 1.5 mA/um, and its
-operating point holds on a resistance-and-capacitance extraction within 1.8 % of each
+operating point holds on a resistance-and-capacitance extraction within 1.4 % of each
 tail's current (doc/layout.rst).
 
 .. image:: cosqef_core_layout.png
 
-The core's layout (``make plot``, 2026-12-23). The capacitor bank is at the top next to
+The core's layout (``make plot``, 2026-12-24). The capacitor bank is at the top next to
 the spiral's feeds, then the negative-gm pair and the input pair, with the Q DAC and the
 slope stage at the bottom. The bank's fixed capacitors meet the spiral's feeds at the top
 edge, where the tank ports are. The core is symmetric about its vertical axis, except for
@@ -309,18 +312,18 @@ The model bench (``python3 model/bench.py``, run by signoff at each corner) trim
 whole filter, simulates the extracted core and the parts outside it (spiral, buffer
 schematic and wiring) as blocks at the same corner, writes the parameter file, and runs
 the model at the trimmed codes in both simulators. The table compares it with the whole
-filter's AC on the transistors (``signoff sim signoff/cosqef.toml model --samples 0
--j 5``, run by ``make records`` on 2026-12-23).
+filter's AC on the transistors (the model bench of ``signoff run signoff/cosqef.toml`` in
+``.ci/run`` on a clean clone, 2026-12-24).
 
 ================================ ============ ===== ========= ======== ========= ========
 row                              limit        tt    slow_cold slow_hot fast_cold fast_hot
 ================================ ============ ===== ========= ======== ========= ========
-gain error, Icarus (dB)          -1 to 1      0.04  0.02      0.06     0.02      0.04
-gain error, Verilator (dB)       -1 to 1      0.04  0.02      0.06     0.02      0.04
-f0 error (MHz)                   -5 to 5      0.07  0.07      -0.13    0.12      -0.03
-least f0 step (MHz)              at least 10  15.7  15.3      15.3     16.1      16.1
-largest f0 step (MHz)            at most 30   23.6  23.0      23.0     24.0      24.2
-least Gneg step (uS)             at least 25  116   97        51       135       96
+gain error, Icarus (dB)          -1 to 1      0.03  0.03      0.07     0.02      0.04
+gain error, Verilator (dB)       -1 to 1      0.03  0.03      0.07     0.02      0.04
+f0 error (MHz)                   -5 to 5      0.04  0.15      -0.04    0.14      -0.01
+least f0 step (MHz)              at least 10  14.3  14.0      14.0     14.5      14.6
+largest f0 step (MHz)            at most 30   22.8  22.1      22.2     23.4      23.6
+least Gneg step (uS)             at least 25  138   128       44       181       80
 ================================ ============ ===== ========= ======== ========= ========
 
 The errors are the model's figure less the transistors'. The f0 steps are those between
@@ -365,7 +368,8 @@ model's response moves with them, and checks that the codes change only on sle. 
 test (``tb/cosqef_ctrl_reset_tb.sv``) starts rst_n high, pulses it low, and fails on any
 unknown output; it runs in Icarus and in Verilator. The testbench drives the model from
 a hand-written parameter file (tests/cases/cosqef_params_stand_in.txt), not an
-extraction. ``signoff sim signoff/cosqef.toml logic`` (2026-12-23) reported 0 failures.
+extraction. The logic bench of ``signoff run signoff/cosqef.toml`` in ``.ci/run`` (2026-12-24)
+reported 0 failures.
 
 The function rows (tone bench) load the trimmed word through cosqef_ctrl running in
 ngspice's d_cosim during the transient. After a load the filter needs about 100 ns to
@@ -374,7 +378,8 @@ envelope.
 
 ``flow/run.py`` takes cosqef_ctrl through the kit's stock OpenROAD flow at a 50 MHz sck
 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % derate on
-cell and net delays (``signoff sim signoff/cosqef.toml flow``, 2026-12-23):
+cell and net delays (the flow bench of ``signoff run signoff/cosqef.toml`` in ``.ci/run``,
+2026-12-24):
 
 ============================ ============ ======== ======== ======
 figure                       limit        slow     fast     result

@@ -10,34 +10,36 @@ which writes ``build/gds/cosqef_core.gds`` and prints the core's area and its ta
 
 .. image:: cosqef_core_layout.png
 
-The core is 194.0 um by 298.2 um (0.0579 mm^2) and is symmetric about its vertical axis
+The core is 194.0 um by 342.1 um (0.0664 mm^2) and is symmetric about its vertical axis
 at x = 0, except for the two fixed capacitors, which are point-symmetric about the bank's
 centre, and the Q DAC's switch rows. From the top down it contains the capacitor bank
-(from y = 180 um up, mirrored so that its fixed capacitors meet the spiral's feeds at the
+(from y = 224 um up, mirrored so that its fixed capacitors meet the spiral's feeds at the
 top edge and its switches face the pairs), the negative-gm pair, the strap that carries
 its tail, the input pair with its bias resistors, the input tail in three rows, the Q
 DAC's unit array with its switches on the left, the reference row, and the PMOS loop of
 the slope stage along the bottom edge. The core grew from 214.3 um to 298.2 um when the
 reference was sized for matching, because the input tail mirrors the nbias diode at its
-2 um length and takes 3360 um^2 of gate. tankp and tankn
+2 um length and takes 3360 um^2 of gate, and to 342.1 um when the Q DAC was resized for
+reach, because its units grew to 48 um in 6 um fingers and the slope loop takes two rows.
+tankp and tankn
 run down the axis on 8 um wide TopMetal2 rails, 5 um apart, from the bank's lower edge to
 via farms over both pairs.
 
 Both pairs are common-centroid (ABBA units on one active) with a dummy finger at each
 end. The DAC's base and binary units and the DAC diode MD, one unit of the same size,
-form four rows of ten in which every unit has a partner point-symmetric about the array's
+form four rows of nine in which every unit has a partner point-symmetric about the array's
 centre, with a ring of dummy units around them. The two odd units, MD and the LSB, are each
 other's partners in the middle column of the two inner rows, MD in the lower one, whose
-channel the loop's current reaches first, and the other units spread evenly along the
-columns.
+channel the loop's current reaches first, and the other units spread evenly along the columns. The two inner rows sit back to back about a substrate
+tie, which keeps every unit within the kit's 20 um latch-up distance of one.
 ``make layout`` prints each net's centroid offset from the array's centre:
 
 =======  =====  =======  =======
 net      units  dx (um)  dy (um)
 =======  =====  =======  =======
-base     8      -0.15    0.00
-MD       1      -0.43    -2.70
-bit0     1      0.13     2.70
+base     4      -0.15    0.00
+MD       1      0.07     -4.50
+bit0     1      -0.37    4.50
 bit1     2      -0.15    0.00
 bit2     4      -0.15    0.00
 bit3     8      -0.15    0.00
@@ -57,24 +59,26 @@ Every DC path is drawn for its current at no more than 1.5 mA per um of metal wi
 0.3 mA per via cut, against 2 mA/um for Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut
 in the kit's technology LEF. The currents are typed into ``devices.py`` from an operating
 point of the schematic core at tt (1.2 V, 27 C) with both tank nodes at vdd and 50 uA into
-iref: the input tail carries 5.44 mA at every code, the negative-gm tail 10.49 mA at
-q = 31, the largest it can be set to, and one DAC unit 0.29 mA at q = 0, where the tail
-node sits highest (typed in as 0.30 mA). A track's current is its units' count times that unit current.
+iref: the input tail carries 5.44 mA at every code, the negative-gm tail 14.29 mA at
+q = 31, the largest it can be set to, and one DAC unit 0.46 mA at q = 0, where the tail
+node sits highest. A track's current is its units' count times that unit current.
 ``make layout`` prints every strap with its width, current and density, and every via
 array with its cuts and current per cut, and exits non-zero when any is over.
 
 * vss. A Metal5 plane covers the DAC array, the reference row and the bottom edge, cut
   into strips under 30 um wide that join along the bottom edge, where three vss pins are
-  labelled. Every DAC unit's source strips rise to it straight from the active (2772 cuts
-  on each of Via2 to Via4 for 12.0 mA). The input tail's three rows rise to the plane from
-  their sources (171 Via3 and 171 Via4 cuts for 5.44 mA).
+  labelled. Every DAC unit's source strips rise to it straight from the active (3528 cuts
+  on each of Via2 to Via4 for 16.6 mA). The input tail's three rows rise to the plane from
+  their sources (144 Via3 and 144 Via4 cuts for 5.44 mA).
 * The negative-gm tail. Its track over the pair is doubled in Metal4 and leaves at both
-  ends, beyond the rails, down to a strap of Metal3, Metal4 and Metal5 (2.6 um each) in the
-  gap between the pairs. The strap runs to a Metal5 column over the DAC switches, which
-  reaches each switch row's tail track through via plates between the code lines.
+  ends, beyond the rails, down to a strap of Metal3, Metal4 and Metal5 (3.2 um each) in the
+  gap between the pairs. The strap runs to a Metal5 column over the DAC switches, no wider
+  than their tail tracks, which reaches each switch row's tail track through via plates
+  between the code lines. The switches have 6 um fingers, so that each row's source tracks
+  stay under its gate line.
 * The Q DAC's tracks and links. The base and bit tracks in the array's two channels, the
   switch rows' tracks and the Metal4 links between them are each sized from the current
-  they carry to the switches, so bit 4's link is 3.3 um and bit 0's 0.6 um.
+  they carry to the switches, so bit 4's link is 6.2 um and bit 0's 0.9 um.
 * The input pair's common node runs to both tail halves on a 2 um Metal3 track, and the
   pairs' tank tracks are doubled in Metal4 between the two rails' via farms.
 * The reference diodes. M1, the nbias diode, sits between MA and MC, its single-finger
@@ -82,16 +86,20 @@ array with its cuts and current per cut, and exits non-zero when any is over.
   halves either side, and the three take their ground from the input tail's vss track over
   their own line, so that nbias is referred to the tail's sources. MD, the ndac diode, is a
   unit at the array's centroid with its source on the vss plane.
-* The slope loop's row runs MPB, MPD, MPA, MPD, MPC and MP0 from left to right, each in an
-  n-well tied to its sources, with the x and z links at its right end. MPB's gates then tap
-  x beyond MPA's drain, and MPD's gates tap z beyond MPC's drain, where no drain current
-  flows, because a millivolt between a loop device's drain and its partner's gate moves the
-  tail by about 3 %. MPD is split either side of MPA on a 2.4 um y track.
-* vdd carries the slope stage's and the gate bias's 0.55 mA and leaves on two pins.
+* The slope loop runs in two rows, each device in an n-well tied to its sources, with the
+  x and z links at their right ends. The lower row holds MPB, MPD, MPA and MPD from left to
+  right, the upper one MPC, MP0 and RF. MPB's gates then tap x beyond MPA's drain, and
+  MPD's gates tap z on the link below MPC's row, where no drain current flows, because a
+  millivolt between a loop device's drain and its partner's gate moves the tail by about
+  3 %. MPD is split either side of MPA on a 2.4 um y track, so the y link's drop from MP0
+  is common to MPA and MPD. The loop's strips rise to the vss plane everywhere except under
+  the Metal4 lines that reach its rows.
+* vdd carries the slope stage's and the gate bias's 0.72 mA and leaves on two pins.
 
 The finger strips inside the rows are counted too. The negative-gm pair has 16 fingers of
-2.5 um a side, so that a drain strip carries 0.67 mA (1.37 mA/um on its Metal1 and Metal2),
-and the input tail's strips carry 0.10 mA.
+2.5 um a side with strips 0.3 um wide in Metal1 and in Metal2, the widest that its 0.51 um
+finger pitch spaces, so that a drain strip carries 0.89 mA at 1.49 mA/um. The input tail's
+strips carry 0.10 mA.
 
 Operating point on the resistance extraction
 --------------------------------------------
@@ -99,28 +107,28 @@ Operating point on the resistance extraction
 The corners are simulated on a capacitance-only extraction, which treats every rail as
 ideal, so ``signoff/cosqef_core_rc.toml`` judges the core's operating point once on Magic's
 resistance-and-capacitance extraction of the same GDS. Its bench (``benches/core_bias.py``)
-holds both tank nodes at vdd, sinks 50 uA PTAT into iref, sets f = 7 and q = 5, and compares
+holds both tank nodes at vdd, sinks 50 uA PTAT into iref, sets f = 7 and q = 7, and compares
 each tail's current with the schematic's at the same corner. It also finds the highest piece
 of vss inside the core.
 
 ================  ==============  ===========  ============  ==========
 row               limit           schematic    extraction    figure
 ================  ==============  ===========  ============  ==========
-tail_input        within 2 %      5.4274 mA    5.4425 mA     +0.28 %
-tail_negative_gm  within 2 %      3.7352 mA    3.7803 mA     +1.21 %
-vss_rise          under 5 mV                                 2.58 mV
+tail_input        within 2 %      5.4274 mA    5.4419 mA     +0.27 %
+tail_negative_gm  within 2 %      4.9533 mA    5.0200 mA     +1.35 %
+vss_rise          under 5 mV                                 3.27 mV
 ================  ==============  ===========  ============  ==========
 
 The figures are at tt from ``signoff run signoff/cosqef_core_rc.toml`` in ``.ci/run`` on a
-clean clone (2026-12-23, SIGNOFF PASS). On the core as first drawn, with 0.6 um links and one vss pin, the same rows
-read -27.2 %, -28.5 % and 85.3 mV.
+clean clone (2026-12-24, SIGNOFF PASS). On the core as first drawn, with 0.6 um links and
+one vss pin, the same rows read -27.2 %, -28.5 % and 85.3 mV.
 
 The negative-gm tail's share comes mostly from the slope loop, which turns a millivolt
 between its nodes into about 3 % of tail. The loop's row therefore places each gate tap
 where no drain current flows (DC paths above). Drawn first with MPB's gates on the x line
-between MPA's drain and the x link, the row read +2.6 %. On the extraction nbias stands 2
-to 5 mV above the schematic's, with the sinks' drains, and the rest of the 1.21 % was not
-traced further.
+between MPA's drain and the x link, the row read +2.6 %, and with MPD split between two rows and MP0
+above them, +2.57 %. On the extraction nbias stands 2 to 5 mV above the schematic's, with
+the sinks' drains, and the rest of the 1.35 % was not traced further.
 
 Ports
 -----
@@ -131,14 +139,14 @@ Coordinates are in um, with the axis at x = 0 and the bottom edge at y = 0, as p
 ======================  =============  ===========================================
 port                    layer          place
 ======================  =============  ===========================================
-tankp, tankn            TopMetal2      top edge over the fixed capacitors at (-22.50, 297.20), (22.50, 297.20)
-inp, inn                Metal2         bias resistors' pads at (-10.65, 162.80), (10.65, 162.80)
-vss                     Metal5         bottom edge at x = -39.88, 6.90, 53.68
-vdd                     Metal4         bottom edge at x = -68.33, 59.08
-nbias, iref             Metal4         bottom edge at x = 59.98, 60.88
-q0 to q4                Metal4         bottom edge at x = -92.77, -90.47, -85.88, -70.03, -82.82
-f0, f1                  Metal3         left edge at y = 180.30, 179.50
-f2, f3                  Metal3         right edge at y = 179.50, 180.30
+tankp, tankn            TopMetal2      top edge over the fixed capacitors at (-22.50, 341.10), (22.50, 341.10)
+inp, inn                Metal2         bias resistors' pads at (-10.65, 205.20), (10.65, 205.20)
+vss                     Metal5         bottom edge at x = -31.44, 7.80, 47.04
+vdd                     Metal4         bottom edge at x = -62.79, 50.64
+nbias, iref             Metal4         bottom edge at x = 51.54, 52.44
+q0 to q4                Metal4         bottom edge at x = -79.83, -78.30, -75.24, -64.49, -73.20
+f0, f1                  Metal3         left edge at y = 224.20, 223.40
+f2, f3                  Metal3         right edge at y = 223.40, 224.20
 ======================  =============  ===========================================
 
 The three vss pins are one net inside the core, joined along the plane's bottom edge, and
@@ -169,16 +177,17 @@ bank nets have their wire resistors merged away. It prints that conductance as a
 resistance per side, Re(Y) / (omega C)^2 / 2.
 
 =========  ==============  ===================  ===================
-code       limit           core drawn for DC    plate paths redrawn
+code       limit           core drawn for DC    core as drawn now
 =========  ==============  ===================  ===================
-f = 15     at most 25      41.1 mOhm (431 uS)   23.5 mOhm (244 uS)
-f = 7      printed         41.7 mOhm (349 uS)   18.8 mOhm (158 uS)
+f = 15     at most 25      41.1 mOhm (431 uS)   22.9 mOhm (239 uS)
+f = 7      printed         41.7 mOhm (349 uS)   18.1 mOhm (152 uS)
 =========  ==============  ===================  ===================
 
-The figures are at tt with q = 6 (the tank_loss bench of ``signoff run
-signoff/cosqef_core_rc.toml`` in ``.ci/run`` on a clean clone, 2026-12-23, on the core
-with its reference sized for matching; the plate paths alone read 21.7 and 16.6 mOhm
-when they were first redrawn). Magic's extraction is not exactly repeatable, and
+The figures are at tt (the tank_loss bench of ``signoff run signoff/cosqef_core_rc.toml``
+in ``.ci/run`` on a clean clone, 2026-12-24), with q = 7, the typical trim, and with q = 6
+for the core drawn for DC. The negative-gm pair's paths count, because the pair's drain
+current is its whole negative conductance times the tank voltage: with the pair drawn in
+1.25 um fingers, twice as long a row, the figure at f = 15 rose to 26.4 mOhm. Magic's extraction is not exactly repeatable, and
 four extractions of one GDS read within 0.3 mOhm of each other. At tt with f = 7 and
 q = 6 the whole filter reads loaded Q 30.7 and 14.60 dB on the resistance-and-capacitance
 extraction (fingers unmerged, spiral feeds alone outside the core), against 31.0 and
@@ -198,8 +207,8 @@ judges the wiring.
 =======================================  =======================================  ========================================  ======
 path                                     squares                                  vias                                      mOhm
 =======================================  =======================================  ========================================  ======
-bank edge to input pair                  TopMetal2 2.29, Metal3 0.71              Via3 28, Via4 280, TopVia1 70, TopVia2 12  565
-bank edge to negative-gm pair            TopMetal2 0.79, Metal3 0.56              Via3 56, Via4 56, TopVia1 56, TopVia2 9    541
+bank edge to input pair                  TopMetal2 2.48, Metal3 0.71              Via3 28, Via4 280, TopVia1 70, TopVia2 12  567
+bank edge to negative-gm pair            TopMetal2 0.85, Metal3 0.46              Via3 70, Via4 70, TopVia1 63, TopVia2 12   434
 tankp to CL top plate                    TopMetal2 0.25                           TopVia2 183                               9
 CR bottom plate to tankp                 Metal3 to Metal5 0.52, TopMetal2 0.75    TopVia1 1496, TopVia2 185                 31
 tankp to CP0 top plates                  TopMetal2 1.22                           TopVia2 25                                57
@@ -225,9 +234,8 @@ Simulated netlist
 ``make core-extracted`` has ``signoff extract`` write Magic's flat netlist of the drawn
 core (from ``layout/extract.toml``, which names the cell and nothing else) and then runs
 ``layout/merge_fingers.py`` on it. Magic writes every drawn finger as a device of its own,
-1145 in all, and its netlist does not say which PCell a finger came from. ``make layout``
-therefore also writes ``build/gds/cosqef_core.devices``, one line for each of the 138 MOS
-PCells that ``dac.py``, ``pairs.py`` and ``bank.py`` place, with its kind, w, l, ng, drain,
+1054 in all, and its netlist does not say which PCell a finger came from. ``make layout``
+therefore also writes ``build/gds/cosqef_core.devices``, one line for each of the 126 MOS PCells that ``dac.py``, ``pairs.py`` and ``bank.py`` place, with its kind, w, l, ng, drain,
 gate and source nets and its drawn source and drain areas and perimeters. A strip of diffusion
 that two PCells share is counted half to each, as Magic counts it.
 
@@ -235,13 +243,11 @@ The script merges the fingers of each PCell into one device with the PCell's ng 
 summed w, as, ad, ps and pd, as the kit's MOS wrapper expects of an extractor. Fingers of
 PCells with the same model, length, finger width, gate and channel nets are in parallel and
 cannot be told apart in the flat netlist, so they are pooled and shared out among those
-PCells by their ng. The 8 base units of the Q DAC, for example, become 8 devices of
-ng = 8, as in ``xschem/cosqef_q_dac.sch``. Net names of the layout scripts are mapped onto
+PCells by their ng. The 4 base units of the Q DAC, for example, become 4 devices of ng = 8, as in ``xschem/cosqef_q_dac.sch``. Net names of the layout scripts are mapped onto
 the extraction's, in which a net inside a block carries the block's instance name
 (``base`` becomes ``xdac_base``). Dummies whose four terminals are on one net are dropped,
 as LVS does. Every parasitic capacitor, MIM capacitor and resistor line is copied unchanged.
-The result, ``build/cosqef_core_merged.spice``, holds 98 MOS devices (138 PCells less 40
-tied dummies) and is the ``extracted`` netlist of the core in all three configurations.
+The result, ``build/cosqef_core_merged.spice``, holds 94 MOS devices (126 PCells less 32 tied dummies) and is the ``extracted`` netlist of the core in all three configurations.
 signoff's pex check matches it against the schematic and against Magic's capacitance.
 
 The script stops with an error on a finger that fits no PCell, a PCell that gets more or
@@ -263,28 +269,21 @@ drawn PCells have.
 The pairs' end dummies are kept, because their terminals are on the pair's common net
 (``xgm_common``, ``tail``) and their bulk on vss. On such a device Magic writes the node's
 whole Metal1 area and perimeter as the junction of one terminal and 0 for the other, for
-example 52.7 um^2 and 512 um on ``xgm_common``. The script gives each of these dummies its
+example 214.0 um^2 and 2066 um on ``xgm_common`` (``make core-extracted``, 2026-12-24). The script gives each of these dummies its
 drawn diffusion from the device list instead. The metal's capacitance to the substrate is
 already among the extraction's capacitors, so it is not counted a second time as junction.
 
-==============  ======================  ======================  ====================
-node            Magic's fingers         merged netlist          drawn
-==============  ======================  ======================  ====================
-``xgm_common``  141.4 um^2, 1006 um     93.0 um^2, 519 um       93.0 um^2, 519 um
-``tail``        189.9 um^2, 1388 um     123.2 um^2, 714 um      123.2 um^2, 714 um
-==============  ======================  ======================  ====================
-
 On the 29 nodes with diffusion the merged netlist and the drawn agree within 0.01 %
-(``make core-extracted``, 2026-12-23). On the core as first drawn, typical trimmed at
+(``make core-extracted``, 2026-12-24). On the core as first drawn, typical trimmed at
 f = 7 (7.08) with f0 at 2441.6 MHz and loaded Q at 29.6 on this netlist, against 7.27,
 2445.5 MHz and 29.96 on the netlist merged across PCells (``signoff sim
 signoff/cosqef.toml ac --corner tt --samples 0``, extracted core, 2026-12-23).
 
 The bank was re-centred for the redrawn plate paths, with the fixed capacitors at 39.0 um
-by 28.0 um and the unit at 10.2 um. Typical trims at f = 7 (6.90), the slow corners at 1
-(1.41) and the fast at 14 (13.77), and no step to a neighbouring code is over 21 MHz
-(``signoff sim signoff/cosqef.toml ac --corner X --samples 0`` at the five corners,
-extracted core, 2026-12-23; the crossings are in doc/corners.rst).
+by 28.0 um and the unit at 10.2 um. With the resized Q DAC, typical trims at f = 7 (6.83),
+the slow corners at 1 (1.34) and the fast at 14 (13.73), and no step to a neighbouring code
+is over 21 MHz (the ac bench of ``signoff run signoff/cosqef.toml`` in ``.ci/run``,
+extracted core, 2026-12-24; the crossings are in doc/corners.rst).
 
 On the per-finger netlist one ac run at typical took 46 s, a stability run 10 to 12
 minutes and a p1db run over 30 minutes; on the merged netlist they take 7 s to 8 s, 45 s
@@ -297,9 +296,8 @@ Sign-off
 ``signoff run signoff/cosqef_core.toml`` runs DRC, LVS against ``build/cosqef_core.spice``
 (made by ``make core-netlist`` from ``spice/cosqef_core.spice`` and the four leaf netlists),
 capacitance extraction and the row tank_balance on the extracted core. The row compares
-the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.02 % to 0.05 % at
-the five corners (merged extraction, ``signoff run signoff/cosqef_core.toml`` on
-2026-12-23, SIGNOFF PASS). The planted fault
+the capacitance of tankp and tankn, each alone at 2.44 GHz, and reads 0.02 % to 0.05 % at the five corners (merged extraction, ``signoff run
+signoff/cosqef_core.toml`` in ``.ci/run`` on 2026-12-24, SIGNOFF PASS). The planted fault
 ``negative_gm_uncrossed`` wires the negative-gm pair's gates to its own drains and is
 caught by LVS.
 
@@ -310,7 +308,8 @@ signoff's drawn checks leave antennas out, so ``make antenna`` runs the kit's KL
 antenna deck on ``build/gds/cosqef_core.gds`` on one thread and prints the number of
 violations. It fails on any violation and on a report that is missing, names another cell
 or cannot be read, because KLayout exits 0 even when a deck stops. ``make test`` runs it.
-The core has no antenna violation over the deck's 31 rules (``make antenna``, 2026-12-23).
+The core has no antenna violation over the deck's 31 rules (``make antenna`` in
+``.ci/run``, 2026-12-24).
 A throwaway cell with a 100 um Metal1 plate on one 0.13 um gate gave 7 violations through
 the same script.
 
@@ -320,18 +319,18 @@ its limits. The core is a block that is filled at chip level, so its own figures
 ===========  ========  ============
 layer        density   limits
 ===========  ========  ============
-Activ        17.94 %   35 % to 55 %
-GatPoly      9.99 %    at least 15 %
-Metal1       7.18 %    35 % to 60 %
-Metal2       5.16 %    35 % to 60 %
-Metal3       32.44 %   35 % to 60 %
-Metal4       27.99 %   35 % to 60 %
-Metal5       54.69 %   35 % to 60 %
-TopMetal1    19.27 %   25 % to 70 %
-TopMetal2    31.19 %   25 % to 70 %
+Activ        19.16 %   35 % to 55 %
+GatPoly      11.51 %   at least 15 %
+Metal1       6.29 %    35 % to 60 %
+Metal2       4.63 %    35 % to 60 %
+Metal3       23.52 %   35 % to 60 %
+Metal4       19.58 %   35 % to 60 %
+Metal5       53.02 %   35 % to 60 %
+TopMetal1    12.09 %   25 % to 70 %
+TopMetal2    19.58 %   25 % to 70 %
 ===========  ========  ============
 
-These come from ``make density`` on 2026-12-23. The misses are listed in
+These come from ``make density`` on 2026-12-24. The misses are listed in
 ``signoff/pending``. The kit's fill scripts leave out each layer's nofill purpose (23),
 for example Metal3 on 30/23, and TRANS (26/0) on every layer, and NoMetFiller (160/0) on
 Metal1 to TopMetal2.

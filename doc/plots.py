@@ -127,6 +127,9 @@ def read_reach(path):
             trimmed = int(code)
             continue
         tank, code, sign = int(tank), int(code), int(sign)
+        if tank not in TANK_NAMES:
+            # the floor's tank at Q 9 is stepped at q = 0 alone and not drawn
+            continue
         steps = tanks.setdefault(tank, [])
         if code != len(steps):
             raise PlotError(f"{where}: q code {code} of tank {tank} out of order")

@@ -220,6 +220,18 @@ GARBLED_LOGS = {
 }
 
 
+def test_floor_tank_is_left_out(tmp_path):
+    # the reach bench also steps the tank at Q 9 once, at q code 0, for the floor row
+    lines = [STEP.format(code=0, tank=0, q=18, sign=1), STEP.format(code=1, tank=0, q=20, sign=1),
+             STEP.format(code=0, tank=1, q=16, sign=1), STEP.format(code=0, tank=2, q=21, sign=1), TRIMMED]
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    tanks, trimmed = plots.read_reach(path)
+    assert sorted(tanks) == [0, 1]
+    assert [q for _, q, _ in tanks[0]] == [18, 20]
+    assert trimmed == 1
+
+
 @pytest.mark.parametrize("name", sorted(GARBLED_LOGS))
 def test_garbled_reach_log_fails(tmp_path, name):
     text, message = GARBLED_LOGS[name]

@@ -33,33 +33,32 @@ The figures below are from the whole filter with the extracted core (ngspice, ki
 capacitance-only extraction of build/gds/cosqef_core.gds with the fingers of each PCell
 merged, estimated loads and the tank wiring's stand-in outside it; the buffer from its
 schematic), after the trim search, at typical and at the worst of the five corners. None
-comes from the model. They come from `signoff sim signoff/cosqef.toml BENCH --samples 0`
-and, for the mismatch, power and start-up rows, `signoff run signoff/cosqef.toml` in
-`.ci/run` on a clean clone, on 2026-12-23, on the core with its Q DAC split and its
-reference sized for matching. The model, logic and flow rows of the earlier table were
-not re-read for this core and are left out here; doc/datasheet.rst still holds the
-figures of the core before this change. signoff's table says "met on the schematic" for
-these rows, because the buffer is a schematic cell.
+comes from the model except the model rows. They come from `signoff run
+signoff/cosqef.toml` and `signoff run signoff/cosqef_crossings.toml` in `.ci/run` on a
+clean clone, on 2026-12-24, on the core with its Q DAC resized for reach at ss with
+best-case passives (4 base units and units of 0.46 mA). signoff's table says "met on the
+schematic" for these rows, because the buffer is a schematic cell.
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
-| centre frequency f0 | 2410 to 2470 MHz | 2438.6 MHz (f = 7) | 2456.5 MHz (slow_cold) |
-| loaded Q | 18 to 45 | 30.1 (q = 9) | 21.8 (slow_hot) |
-| peak gain, input gates to mixer gates | at least 10 dB | 14.6 dB | 12.0 dB (slow_hot) |
+| centre frequency f0 | 2410 to 2470 MHz | 2437.2 MHz (f = 7) | 2455.1 MHz (slow_cold) |
+| loaded Q | 18 to 45 | 31.8 (q = 7) | 22.1 (slow_hot) |
+| peak gain, input gates to mixer gates | at least 10 dB | 15.0 dB | 12.1 dB (slow_hot) |
 | noise figure at f0, 50 Ohm source at 290 K | at most 11 dB (stretch 9 dB) | 6.5 dB | 7.5 dB (slow_hot) |
-| stability margin to the first growing Q code (own row: at least 4) | at least 2 codes | 11 codes | 10 codes (fast_cold) |
-| stability margin under ten mismatch samples | at least 2 codes | 10 codes (least sample) | |
-| highest stable loaded Q with the tank's Q at 6 (own row: at least 34.8 at slow) | at least 30 | | 36.7 (slow) |
-| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 13.4 % | 16.9 % (fast) |
-| f0 step to the neighbouring f codes (own row) | at most 22 MHz | | 21.5 MHz (slow_cold) |
+| stability margin to the first growing Q code (own row: at least 4) | at least 2 codes | 7 codes | 7 codes (tt and fast) |
+| stability margin under ten mismatch samples | at least 2 codes | 6 codes (least sample) | |
+| highest stable loaded Q with the tank's Q at 6, at the trim condition | at least 30 | 442 | 178.6 (slow); 37.4 at ss with best-case passives (crossings) |
+| Q step at the trimmed code (own row, listed as out of reach) | at most 10 % | 23.9 % | 26.5 % (fast) |
+| f0 step to the neighbouring f codes (own row) | at most 22 MHz | 20 MHz | 21 MHz (slow) |
 | trimmed frequency code (own rows) | 1 to 14, 6 or 7 at tt | 7 | 1 (slow) and 14 (fast) |
-| loaded Q at q = 0 (stretch, tt only) | at most 15 | 12.9 | |
-| input 1 dB compression, available source power | at least -34 dBm | -25.7 dBm | -26.9 dBm (fast_cold) |
-| supply power | at most 16 mW | 15.6 mW | (typical only) |
-| trimmed Q code (own row, corners, crossings and ten mismatch samples) | 2 to 28 | 9 (9 to 10 over the samples) | 7 (fast) to 12 (slow) |
-| loaded Q at q = 0 with the tank's Q at 9 (own row, fast) | at most 30 | | 18.3 (fast) |
-| negative-gm and input tails' sigma/mean over 30 mismatch samples (own rows) | at most 2 % and 1.5 % | 1.92 % and 0.59 % | 1.99 % and 0.58 % (slow_cold, printed) |
-| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 4.02 MHz | 4.02 MHz (tt) |
+| loaded Q at q = 0 (stretch, tt only) | at most 15 | 11.3 | |
+| input 1 dB compression, available source power | at least -34 dBm | -26.4 dBm | -26.4 dBm (tt) |
+| supply power | at most 16 mW | 15.95 mW | (typical only) |
+| trimmed Q code (own row, corners, crossings and ten mismatch samples) | 2 to 28 | 7 (6 to 7 over the samples) | 3 (ff, worst-case passives) to 13 (ss, best-case passives) |
+| loaded Q at q = 0 with the tank's Q at 9 (own row, fast and ff with worst-case passives) | at most 30 | | 19.5 (ff, worst-case passives) |
+| negative-gm and input tails' sigma/mean over 30 mismatch samples (own rows) | at most 2 % and 1.5 % | 1.90 % and 0.58 % | 1.95 % and 0.57 % (slow_cold, printed) |
+| f0 after a supply ramp at f = 8, against AC (own row) | at most 5 MHz | 4.33 MHz | 4.33 MHz (tt) |
+| model's peak gain less the transistors', Icarus and Verilator | -1 to 1 dB | 0.03 dB | 0.07 dB (slow_hot) |
 
 The own rows hold the trim's rounding to half a step, keep a frequency code in hand at
 both ends of the bank, and show that the capacitor bank's switches conduct after
@@ -67,15 +66,17 @@ power-up (bank_startup). The model rows come from the real-number model with its
 parameters from block simulations of the extracted core and the buffer schematic at the
 same corner; the step rows read the bank's and the DAC's extracted admittance at every
 code. The control logic's testbench reported 0 failures, and its OpenROAD flow gave
-5.960 ns of setup slack, 0.119 ns of hold slack and no violation in the same run.
+5.960 ns of setup slack, 0.119 ns of hold slack and no violation in the same run. Power
+meets its limit with 55 uW to spare, because the larger DAC unit raised the slope loop's
+current and the trimmed tail.
 
 The drawn core's operating point holds on its resistance-and-capacitance extraction at
-tt: the input tail is 0.46 % over the schematic's, the negative-gm tail 1.23 % over it,
-and no piece of vss rises more than 2.8 mV above the pin (`signoff run
-signoff/cosqef_core_rc.toml`, 2026-12-23). Every DC path of the core is drawn for its
+tt: the input tail is 0.27 % over the schematic's, the negative-gm tail 1.35 % over it,
+and no piece of vss rises more than 3.3 mV above the pin (`signoff run
+signoff/cosqef_core_rc.toml`, 2026-12-24). Every DC path of the core is drawn for its
 current at no more than 1.5 mA/um, as `make layout` prints (doc/layout.rst). In the same
-run the tank's wiring inside the core adds 23.5 mOhm a side at 2.44 GHz with every bank
-bit on (244 uS across 4.70 pF), against the own row's 25 mOhm, and the top level's
+run the tank's wiring inside the core adds 22.9 mOhm a side at 2.44 GHz with every bank
+bit on (239 uS across 4.71 pF, q = 7), against the own row's 25 mOhm, and the top level's
 stand-in for it (inside rwindp and rwindn) holds the full 25 mOhm with the metal's
 temperature coefficient. Magic's extraction differs slightly from run to run, by about
 0.3 mOhm over four extractions.
@@ -109,7 +110,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | `signoff/cosqef_core.toml` | the drawn core alone: DRC, LVS, extraction, the own row tank_balance and the planted layout fault |
 | `signoff/cosqef_core_rc.toml` | the drawn core at tt on its resistance-and-capacitance extraction, where each tail's current must stay within 2% of the schematic's, no piece of vss may rise 5 mV above the pin, and the tank's wiring may add at most 25 mOhm a side at 2.44 GHz with every bank bit on (own rows) |
 | `signoff/cosqef.toml` | every row of the specification on the whole filter, with the extracted core, at the five corners and under ten mismatch samples; the model against the transistors; the control logic's testbench and flow; four planted faults |
-| `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency code and the stability margin at ten crossings of the specification's ranges, with the extracted core |
+| `signoff/cosqef_crossings.toml` | f0, loaded Q, gain, the frequency and Q codes and the stability margin at ten crossings of the specification's ranges, and the reach with the tank's Q at 6 and the floor with it at 9 at the four passive crossings, with the extracted core |
 | `benches/tail_need.toml` | nothing: it characterises the negative-gm tail that gives loaded Q 30 in five process and passive cases at the trim condition, for `make tail-need` only |
 
 | command | what it does |
