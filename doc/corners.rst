@@ -137,35 +137,41 @@ Crossings
 ---------
 
 ``signoff run signoff/cosqef_crossings.toml`` (extracted core, SIGNOFF PASS), which CI
-makes. The margin is the number of Q codes from the
-trimmed code to the first code whose kicked transient grows; where no code up to 31 grows,
-the bench counts to 32.
+makes. The margin is the number of Q codes from the trimmed code to the first code whose
+kicked transient grows; where no code up to 31 grows, the bench counts to 32.
 
 ========================== =========== ====== ========== ======== ========= ======
 crossing                   f code      q code f0 (MHz)   loaded Q gain (dB) margin
 ========================== =========== ====== ========== ======== ========= ======
-slow_high_hot              1 (1.41)    9      2440.1     26.1     13.61     23
-fast_low_cold              14 (13.77)  3      2442.8     27.7     13.50     12
-fast_low_hot               14 (13.77)  3      2428.4     23.9     12.71     13
-typical_high               7 (6.90)    6      2437.9     33.8     15.68     10
-slow_high                  1 (1.41)    9      2448.3     35.1     16.16     13
-fast_high                  14 (13.77)  3      2435.9     32.4     15.45     9
-slow_cold_best_passives    14 (13.81)  15     2443.7     26.2     13.13     17
-slow_hot_best_passives     14 (13.81)  15     2429.9     21.3     11.60     17
-fast_cold_worst_passives   1 (1.41)    0      2455.0     36.7     16.17     7
-fast_hot_worst_passives    1 (1.41)    0      2439.6     31.1     15.22     7
+slow_high_hot              1 (1.34)    9      2438.4     28.5     14.52     17
+fast_low_cold              14 (13.73)  5      2442.5     24.4     12.31     9
+fast_low_hot               14 (13.73)  5      2428.2     21.8     12.21     9
+typical_high               7 (6.83)    7      2436.6     35.6     16.09     6
+slow_high                  1 (1.34)    9      2446.7     39.4     17.09     7
+fast_high                  14 (13.73)  5      2435.3     30.0     14.83     6
+slow_cold_best_passives    14 (13.74)  13     2443.5     23.1     11.77     19
+slow_hot_best_passives     14 (13.74)  13     2428.7     21.7     11.99     19
+fast_cold_worst_passives   1 (1.40)    3      2454.5     31.9     14.85     5
+fast_hot_worst_passives    1 (1.40)    3      2439.7     26.3     14.00     5
 ========================== =========== ====== ========== ======== ========= ======
 
+At the four passive crossings the reach bench also runs at the trim condition. With the
+tank's Q at 6 the highest stable loaded Q is 37.4 at ss with best-case passives, where the
+DAC's unit is smallest, and 221 at ff with worst-case passives (row q_reach). With the
+tank's Q at 9, q = 0 gives loaded Q 19.5 at ff with worst-case passives (row
+q_floor_tank9).
+
 Every crossing meets the specification's rows. Against the design targets above,
-slow_hot_best_passives reads loaded Q 21.3 and 11.60 dB, under the target's 22 and 12 dB,
-and the two crossings with ff and worst-case passives hold 7 codes of margin; the
-farthest f0 is fast_cold_worst_passives, 15.0 MHz above 2.44 GHz. Before the
-slope stage was reworked, ss with best-case passives at 1.14 V and -20 C trimmed at q = 21
-and read loaded Q 15.5 and 8.6 dB on the schematic. The crossings with ff and worst-case
-passives trim at q = 0, the lowest code, and read the highest loaded Q (36.7). The
-frequency code follows the MIM corner more than the MOS corner: ss with best-case passives
-trims at f = 14 and ff with worst-case passives at f = 1. Every corner and crossing trims
-between the interpolated codes 1.41 and 13.81.
+slow_hot_best_passives reads loaded Q 21.7 and 11.99 dB and fast_low_hot loaded Q 21.8,
+under the targets of 22 and 12 dB, slow_cold_best_passives reads 11.77 dB, and the two
+crossings with ff and worst-case passives hold 5 codes of margin; the farthest f0 is
+fast_cold_worst_passives, 14.5 MHz above 2.44 GHz. Before the slope stage was reworked, ss
+with best-case passives at 1.14 V and -20 C trimmed at q = 21 and read loaded Q 15.5 and
+8.6 dB on the schematic. The crossings with ff and worst-case passives trim at q = 3, the
+lowest code of any corner or crossing, and slow_high reads the highest loaded Q (39.4).
+The frequency code follows the MIM corner more than the MOS corner: ss with best-case
+passives trims at f = 14 and ff with worst-case passives at f = 1. Every corner and
+crossing trims between the interpolated codes 1.34 and 13.74.
 
 Mismatch
 --------

@@ -331,8 +331,8 @@ neighbouring f codes over the whole bank, and the Gneg step that from one q code
 next over the whole DAC, both at the trimmed codes of the other word. The gain rows are
 the specification's, the others the project's own. The f0 and step rows read the bank's
 and the DAC's extracted admittance per code, so they see an error in a bit's weight that
-peak gain alone would not. The model's input P1dB at typical is -26.2 dBm against
--25.8 dBm from the p1db bench (``make records``, 2026-12-23).
+peak gain alone would not. The model's input P1dB at typical is -26.8 dBm against
+-26.4 dBm from the p1db bench (``make records``, 2026-12-24).
 
 Two-tone and adjacent-channel records
 -------------------------------------
@@ -340,23 +340,23 @@ Two-tone and adjacent-channel records
 ``make records`` runs the model bench at every corner and the p1db bench at typical, and
 then the model's two-tone and blocker testbenches (``model/cosqef_two_tone.sv``,
 ``model/cosqef_blocker.sv``) in Verilator. It writes doc/records.rst with the command,
-the date and any failure. The run of 2026-12-23 gave, at typical:
+the date and any failure. The run of 2026-12-24 gave, at typical:
 
 ============================================================ ==========
 record (model, tt)                                           value
 ============================================================ ==========
-IIP3, tones 5 and 10 MHz above f0, -45 dBm each              -17.6 dBm
-IIP3, tones 5 and 10 MHz below f0, -45 dBm each              -17.6 dBm
-rejection 20 MHz from f0                                     1.0 dB
-rejection 50 MHz from f0                                     4.1 dB
-rejection 100 MHz from f0                                    8.6 dB
-rejection 200 MHz from f0                                    14.2 dB
-wanted-signal loss beside a -30 dBm blocker 100 MHz away     0.15 dB
+IIP3, tones 5 and 10 MHz above f0, -45 dBm each              -18.2 dBm
+IIP3, tones 5 and 10 MHz below f0, -45 dBm each              -18.2 dBm
+rejection 20 MHz from f0                                     1.05 dB
+rejection 50 MHz from f0                                     4.3 dB
+rejection 100 MHz from f0                                    9.0 dB
+rejection 200 MHz from f0                                    14.5 dB
+wanted-signal loss beside a -30 dBm blocker 100 MHz away     0.16 dB
 ============================================================ ==========
 
-The least IIP3 over the corners is -18.2 dBm, at fast_cold. The transistors' AC gives a
-rejection within 0.35 dB of the model's at every offset and corner, reading 14.5 dB below
-and 13.9 dB above f0 at 200 MHz at typical. doc/records.rst holds every corner.
+The least IIP3 over the corners is -18.2 dBm, at tt. The transistors' AC gives a rejection
+within 0.35 dB of the model's at every offset and corner, reading 14.8 dB below and
+14.2 dB above f0 at 200 MHz at typical. doc/records.rst holds every corner.
 
 Control logic
 -------------

@@ -266,9 +266,9 @@ Q1 from its corner table and reach bench.
        stretch row's 15
      - leaves no code in hand; misses the stretch row
      - the tail the tank needs measured over the corners, the passive crossings and the
-       tank's Q from 6 to 9 (``make tail-need``, 2.46 : 1); the DAC's base cut to 8 units of
-       0.29 mA and placed in the order of priority of the own rows; the unit's scale still
-       follows the MOS corner (1.69 : 1 from ss to ff, design failures)
+       tank's Q from 6 to 9 (``make tail-need``, 2.46 : 1); the DAC's base and unit placed
+       in the order of priority of the own rows, now 4 units of 0.46 mA (P6); the unit's
+       scale still follows the MOS and rppd corners (2.2 : 1, design failures)
      - own rows q_reach_spare, q_code_range (corners, crossings and mismatch samples) and
        q_floor_tank9; the stretch row q_range_low; q_step in signoff/pending
 

@@ -68,7 +68,7 @@ tied to its sources, so no loop device sees body effect, and
 
 where 15 is the width ratio of MPB to MPA (1.5) times that of MPD to MPC (10). The law
 holds only roughly, because the loop runs in moderate inversion at the DAC unit's
-0.29 mA. MA and MC sink PTAT copies of iref (50 uA at 27 C) out of the two diodes MPA and
+0.46 mA. MA and MC sink PTAT copies of iref (50 uA at 27 C) out of the two diodes MPA and
 MPC. Node y sits one Vgs of the diode MP0 below vdd, and RF (rppd, 4.8 kOhm) feeds node s
 from vdd. The current of RF is therefore about Vgs(MP0)/RF, plus a PTAT part from the
 width ratio of MPB to MPA, and it falls with temperature. MPB takes that current less
@@ -159,23 +159,24 @@ loaded Q as much as temperature does (review finding Q3, open).
 Mismatch
 --------
 
-The tails bench reads both tails on the core at f = 7 and q = 9 (the trim at tt), 1.2 V and
+The tails bench reads both tails on the core at f = 7 and q = 7 (the trim at tt), 1.2 V and
 27 C, over 30 mismatch samples (``signoff sim signoff/cosqef.toml tails --corner CORNER
 --samples 30``). The ss column comes from the slow_cold corner at the trim condition:
 
 ============================= ================== ================== ==================
 row                           before, tt         extracted, tt      extracted, ss
 ============================= ================== ================== ==================
-negative-gm tail sigma/mean   9.80 %             1.92 %             1.99 %
-input tail sigma/mean         3.59 %             0.59 %             0.58 %
+negative-gm tail sigma/mean   9.80 %             1.90 %             1.95 %
+input tail sigma/mean         3.59 %             0.58 %             0.57 %
 ============================= ================== ================== ==================
 
 The first column is the reference before it was sized for matching (schematic); the
 others are from ``signoff run signoff/cosqef.toml`` in ``.ci/run`` on a clean clone
-(2026-12-23). Both tails meet their rows of 2 % and 1.5 %, the negative-gm tail narrowly.
-The same design read 1.85 % on the schematic and 2.16 % on an extraction with 10 kOhm
-input bias resistors, whose devices the finger merge split otherwise and so drew other
-numbers: with 30 samples each figure is uncertain by about 13 %. The nbias diode and its
+(2026-12-24). Both tails meet their rows of 2 % and 1.5 %, the negative-gm tail narrowly.
+With 30 samples each figure is uncertain by about 13 %, and an extraction whose devices
+the finger merge splits otherwise draws other numbers: the reference before the Q DAC was
+resized read 1.92 % at q = 9, and the resized DAC read 1.56 % at q = 9 in a ``signoff
+sim`` run of the tails bench on the work tree. The nbias diode and its
 copies MA and MC lead, because the loop counts their offsets through I(RF) - I(MC), and
 MD against the units comes next.
 
