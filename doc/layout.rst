@@ -185,9 +185,8 @@ f = 7      printed         41.7 mOhm (349 uS)   18.1 mOhm (152 uS)
 
 The figures are at tt (the tank_loss bench of ``signoff run signoff/cosqef_core_rc.toml``
 in ``.ci/run`` on a clean clone, 2026-12-24), with q = 7, the typical trim, and with q = 6
-for the core drawn for DC. The negative-gm pair's paths count, because the pair's drain
-current is its whole negative conductance times the tank voltage: with the pair drawn in
-1.25 um fingers, twice as long a row, the figure at f = 15 rose to 26.4 mOhm. Magic's extraction is not exactly repeatable, and
+for the core drawn for DC. With the negative-gm pair drawn in 1.25 um fingers, in a row
+twice as long, the figure at f = 15 read 26.4 mOhm (design failures). Magic's extraction is not exactly repeatable, and
 four extractions of one GDS read within 0.3 mOhm of each other. At tt with f = 7 and
 q = 6 the whole filter reads loaded Q 30.7 and 14.60 dB on the resistance-and-capacitance
 extraction (fingers unmerged, spiral feeds alone outside the core), against 31.0 and
