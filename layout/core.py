@@ -208,7 +208,7 @@ def run():
     tail_y = neg.track_y("tail")
     tail_half = neg.tracks["tail"][1] / 2
     pair_x0, pair_x1 = interval(neg, *neg.track_ends["tail"])
-    # the jogs pass outside the pair's row and its tank tracks, which run past the rails
+    # the jogs keep outside the pair's row and its tank tracks, however long the row is drawn
     row_end = max(abs(neg.at(end, 0)[0]) for end in neg.span())
     jog_start = max(RAIL_GAP / 2 + RAIL_WIDTH + 0.5, row_end + 0.5)
     jog = (jog_start, jog_start + 2.5)

@@ -40,7 +40,6 @@ SLOPE_ROWS = [
      ("MP0", 880, 0.5, 44, "y", "y", "vdd", "vdd")],
 ]
 WELL_NET = {}
-PMOS_FINGER = 20.0
 # name, w, l, first net, second net
 SLOPE_RPPD = [
     ("RS", 0.5, 2, "iref", "nbias"),
