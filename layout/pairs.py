@@ -116,7 +116,9 @@ def draw(tail_y):
                            neg_tracks, {"tankn": "top", "tankp": "bottom", "tail": "bottom"}, strip_width=0.3,
                            strip_metal1=0.3)
     neg.tap(-1.8)
-    neg_low, neg_top = -2.85, 5.35
+    # the row's extent, 0.25 um past its outer tracks
+    neg_low = min(y - width / 2 for y, width in neg_tracks.values()) - 0.25
+    neg_top = max(y + width / 2 for y, width in neg_tracks.values()) + 0.25
     strap_y0 = gm_y + gm_top + 0.5
     strap_y1 = strap_y0 + 3.2
     neg_y = strap_y1 + 0.5 - neg_low
