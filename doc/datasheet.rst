@@ -20,9 +20,11 @@ gate capacitance.
 
 The codes are found once at 1.2 V and 27 C and then held. The spiral's loss rises with
 temperature while a pair's gm at fixed current falls, so a slope stage in the DAC makes
-the negative-gm tail rise with temperature much faster than the PTAT reference does. The
-loaded Q then stays within the specification's range over temperature without a new
-trim. The input pair and the buffer run from the PTAT reference current.
+the negative-gm tail rise with temperature much faster than the PTAT reference does.
+With the spiral's Q at 7.8, the loaded Q then stays within the specification's range
+over temperature without a new trim. With the spiral's Q at 6 it does not: at the slow
+corner it falls out of that range at 85 C. The input pair and the buffer run from the
+PTAT reference current.
 
 ======================== ==========================================================
 block                    function
