@@ -202,11 +202,10 @@ def draw():
     pitch = edge - 0.3 + 0.55 + unit_finger
 
     # slope stage: the PMOS loop in rows from the bottom edge up, RF at the end
-    pieces = SLOPE_ROWS
     pmos_rows = []
     pmos_top = 1.8
-    for index, row_pieces in enumerate(pieces):
-        last = index == len(pieces) - 1
+    for index, row_pieces in enumerate(SLOPE_ROWS):
+        last = index == len(SLOPE_ROWS) - 1
         row = slope_row(row_pieces, [entry for entry in SLOPE_RPPD if last and "s" in entry[3:]])
         low, high = row.span()
         if pmos_rows:
