@@ -27,7 +27,8 @@ that now covers it. No limit of the specification was eased.
      - blocks q_reach
      - 9 base units and 31 binary units of 4 times the DAC diode; simulated gm follows the
        current to the power 0.5 to 0.6, so the top code carries about 2.3 times the trimmed
-       tail at typical and 2 times at the slow process
+       tail at typical and 2 times at the slow process; the DAC is now 4 base units and 31
+       binary units of one unit (Q1, P6)
      - the reach bench (q_max_tank6) at every corner
    * - R3
      - one iref slope for every tail cannot hold gain and Q together, and gm's own fall with
@@ -148,9 +149,10 @@ netlists and from small test cells.
      - the Q DAC's step near the trim is 11 to 14 % of loaded Q, so a re-trim can land
        anywhere in that spread
      - risks gain at slow_cold and Q at slow_hot
-     - 13 base units and 31 binary units of one unit; the step meets 10 % at the slow
+     - 13 base units and 31 binary units of one unit; the step met 10 % at the slow
        process only, because the trimmed tail still spreads over the MOS and resistor
-       corners, and the row stays listed as out of reach
+       corners, and the row stays listed as out of reach; the DAC is now 4 base units of
+       0.46 mA (P6), and the step misses at every process
      - own row q_step (at most 10 % at the trim condition, every corner); f0, Q and gain
        under the ten mismatch samples, recorded in corners.rst
    * - T4
@@ -166,8 +168,8 @@ netlists and from small test cells.
        its capacitance at every q code, and the slope of the spiral's conductance with
        frequency
      - the model bench at every corner, with the rows model_icarus, model_verilator and
-       model_f0 (gain within 0.06 dB, f0 within 0.14 MHz); P1dB against the p1db bench at
-       typical in records.rst
+       model_f0 (gain error at most 0.071 dB, f0 error at most 0.145 MHz in the
+       clean-clone CI run of 2026-12-24); P1dB against the p1db bench at typical in records.rst
    * - M1
      - the slope stage's remainder was a small difference of two currents, so the rppd
        corner moved the tail's temperature ratio; ss with best-case passives at 1.14 V
@@ -300,8 +302,9 @@ paths and the Q trim before they were built.
        takes TopVia2 from its own rail over its whole area and each bottom plate crosses
        the axis on Metal3 to Metal5; the bank's bottom plates are doubled in Metal3 and
        Metal4; rwindp and rwindn hold 25 mOhm a side for the core's wiring at +3800 ppm/K
-     - the own row tank_wiring of signoff/cosqef_core_rc.toml at tt, f = 15 (21.7 mOhm a
-       side); the known answers in tests/test_core_tank_loss.py
+     - the own row tank_wiring of signoff/cosqef_core_rc.toml at tt, f = 15 (22.9 mOhm a
+       side in the clean-clone CI run of 2026-12-24); the known answers in
+       tests/test_core_tank_loss.py
    * - C1
      - ``make`` ran its nine typical benches one after another at two cores each, about
        10 minutes on 8 cores, and ``.ci/run``'s pip install fails where the system's
@@ -318,8 +321,8 @@ paths and the Q trim before they were built.
      - spends about 11 of the 32 Q codes on mismatch
      - the nbias diode and its copies MA and MC are one 16 um by 2 um finger each at 50 uA,
        every nbias mirror shares their length and finger width, and the DAC diode is one
-       unit at the array's centroid; the negative-gm tail reads 1.92 % at tt and the
-       input tail 0.59 % on the extracted core
+       unit at the array's centroid; the negative-gm tail reads 1.90 % at tt and the
+       input tail 0.58 % on the extracted core (clean-clone CI run of 2026-12-24)
      - own rows tail_negative_gm_mismatch and tail_input_mismatch over
        30 samples at tt, with slow_cold printed
    * - Q3

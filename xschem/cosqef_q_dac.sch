@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {matches MCA} 690 190 0 0 0.2 0.2 {}
 T {slope loop} 0 540 0 0 0.3 0.3 {}
 T {MPA to MPD run in moderate inversion, so I(MPD) follows 15 I(MA) I(MC) / I(MPB) only roughly; L = 0.5 um keeps them nearer weak inversion in the area, which the slow corner's 85 C ratio needs, a product of two PTAT currents over one that falls with temperature.} 0 570 0 0 0.2 0.2 {}
-T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.45 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
+T {I(MPB) is the current of RF, about Vgs(MP0)/RF, less I(MC). MPD feeds one DAC unit, 0.46 mA at typical and 27 C.} 0 590 0 0 0.2 0.2 {}
 T {An rppd corner scales the tail, which the trim absorbs, and leaves its temperature ratio.} 0 610 0 0 0.2 0.2 {}
 T {MPA and MPD share a well at y, MPB and MPC a well at s, so no loop device sees body effect.} 0 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP0 l=0.5u w=880u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 20 1570 0 1 {name=l59 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=z}
 C {lab_pin.sym} 20 1630 0 1 {name=l61 sig_type=std_logic lab=ndac}
 C {lab_pin.sym} 20 1600 0 1 {name=l62 sig_type=std_logic lab=y}
-T {loop output into the DAC diode, 0.45 mA at 27 C; its width sets the unit current} 90 1590 0 0 0.2 0.2 {}
+T {loop output into the DAC diode, 0.46 mA at 27 C; its width sets the unit current} 90 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RF w=1u l=18.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l64 sig_type=std_logic lab=s}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 20 1830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {DAC diode: exactly one unit, so that its offset against the units spreads the tail little; belongs in the array's centroid} 90 1790 0 0 0.2 0.2 {}
 T {DAC: 4 base units and q[4:0] over 31 more, every unit W = 48 um, L = 0.5 um, ng = 8} 800 -300 0 0 0.3 0.3 {}
-T {A unit draws about 0.4 mA at typical and 27 C, so one code is 6 to 12% of the trimmed tail.} 800 -260 0 0 0.2 0.2 {}
+T {A unit draws about 0.46 mA at typical and 27 C, so one code is 6 to 14% of the trimmed tail over the trimmed codes 3 to 13.} 800 -260 0 0 0.2 0.2 {}
 T {Units 48 um wide hold the 32 um units' current density, and with it the tail's 85 C ratio. Near 0.35 V a unit still moves about 5% per 0.1 V of drain, and the tail node follows vdd.} 800 -240 0 0 0.2 0.2 {}
 T {Every switch, the base's too, is 12 um per unit, so that every unit sees the same drain.} 800 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSB l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
