@@ -23,6 +23,7 @@ TOOLS_core-netlist := xschem
 TOOLS_core-extracted := xschem klayout signoff $(PYTHON)
 TOOLS_layout := klayout
 TOOLS_plot := klayout $(PYTHON_EXE)
+TOOLS_wide-space := klayout $(PYTHON_EXE)
 TOOLS_plots := $(PYTHON)
 TOOLS_records := $(TOOLS_typical)
 TOOLS_tail-need := xschem klayout ngspice signoff $(PYTHON)
@@ -30,7 +31,7 @@ TOOLS_logic := iverilog vvp verilator $(PYTHON)
 TOOLS_flow := yosys openroad $(PYTHON)
 TOOLS_unit := xschem iverilog $(PYTHON)
 TOOLS_test := $(TOOLS_typical) yosys openroad
-KIT_GOALS := all typical netlist core-netlist core-extracted layout plot records tail-need flow unit test
+KIT_GOALS := all typical netlist core-netlist core-extracted layout plot wide-space records tail-need flow unit test
 FLOW_GOALS := flow test
 
 # stop before the first step when the kit or a tool is missing
@@ -54,7 +55,7 @@ ifneq ($(MISSING_TOOLS),)
 $(error missing tool: $(MISSING_TOOLS))
 endif
 
-.PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot plots records tail-need logic flow antenna density
+.PHONY: all netlist cosim check-generated typical unit test clean layout core-netlist core-extracted plot plots records tail-need logic flow antenna density wide-space
 
 all: typical
 
@@ -95,6 +96,10 @@ antenna: layout
 # the kit's density deck on the drawn core, once; chip-level fill closes its misses
 density: layout
 	$(PYTHON) layout/kit_deck.py density build/gds/cosqef_core.gds build/density
+
+# the kit's space beside wide metal, which the kit's deck reads only beside a narrow line
+wide-space: layout
+	$(PYTHON_EXE) layout/wide_space.py build/gds/cosqef_core.gds
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/cosqef_core.gds doc/cosqef_core_layout.png
@@ -145,6 +150,7 @@ unit: netlist cosim check-generated
 
 test: unit core-extracted
 	$(PYTHON) layout/kit_deck.py antenna build/gds/cosqef_core.gds build/antenna
+	$(PYTHON_EXE) layout/wide_space.py build/gds/cosqef_core.gds
 	signoff run signoff/cosqef_core.toml
 	signoff run signoff/cosqef_core_rc.toml
 	signoff run signoff/cosqef.toml

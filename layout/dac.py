@@ -166,12 +166,13 @@ def reference_row():
     for name, w, l, first_net, second_net in SLOPE_RPPD:
         if "s" not in (first_net, second_net):
             row.resistor(w, l, first_net, second_net, 0.6)
-    # vss_bias carries the reference's whole current to its ground line, so it is wider
+    # vss_bias carries the reference's whole current to its ground line, so it is wider;
+    # every track is wider than 0.39 um, so each space is the kit's 0.24 um beside such a line
     y = 0.2
     for net in ["sinka", "sinkc", "x", "z", "iref", "nbias", "vss_bias", "vss"]:
         width = 1.2 if net == "vss_bias" else 0.4
         row.track(net, y + width / 2, width)
-        y += width + 0.22
+        y += width + 0.24
     row.tap(-1.4)
     row.height = max([w / ng for _, w, _, ng, *_ in REFERENCE] + [dummy_finger]) + 0.6
     return row

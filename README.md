@@ -121,12 +121,13 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), the IHP SG13G2
 | `make core-extracted` | extracts the drawn core with `signoff extract` and merges the fingers of each PCell into build/cosqef_core_merged.spice |
 | `make antenna` | the kit's antenna deck on the drawn core; fails on any violation |
 | `make density` | the kit's density deck on the drawn core, each layer against its limits |
+| `make wide-space` | the kit's rules for the space beside wide metal (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) on the drawn core, with the values of the kit's rule table; fails on any space too narrow |
 | `make logic` | the control logic's testbench and reset test in Icarus and Verilator |
 | `make flow` | the control logic through the OpenROAD flow, with its slack and violations |
 | `make tail-need` | finds the negative-gm tail for loaded Q 30 at tank Q 6, 7.8 and 9 with an ideal source in place of the Q DAC, in every case of `benches/tail_need.toml`, and prints the table of doc/corners.rst (about a minute on three cores) |
 | `make records` | the model bench at every corner, then the two-tone and adjacent-channel records into doc/records.rst |
 | `make plots` | the datasheet's plots from signoff's folders (`PLOT_RUNS=build/signoff/cosqef` after `signoff run`) |
-| `make test` | everything from source, the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make test` | everything from source, the unit tests, the antenna and wide-metal space checks and `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the build uses, calls `make test` and then `make`, and prints its wall and CPU time |
 
 The table of `make` marks each missed row as a stretch row, as listed in `signoff/pending`
@@ -151,7 +152,7 @@ means that everything that failed stands in `signoff/pending`, which CI prints.
 | model/ | inductor equations, the real-number model with its testbenches, its parameter extraction and its bench, and the records |
 | rtl/, tb/ | the serial trim register, its d_cosim wrapper, and its testbench and reset test |
 | flow/ | the trim register's OpenROAD flow configuration and script |
-| layout/ | the core's layout script (`core.py`, which places the Q DAC and slope stage drawn in `dac.py`, the transconductor and negative-gm pair drawn in `pairs.py` and the capacitor bank drawn in `bank.py`, with the transistor rows in `rows.py` and the drawing calls, DC currents and list of placed PCells in `devices.py`), its plot script, the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`), and the runner of the kit's antenna and density decks (`kit_deck.py`) |
+| layout/ | the core's layout script (`core.py`, which places the Q DAC and slope stage drawn in `dac.py`, the transconductor and negative-gm pair drawn in `pairs.py` and the capacitor bank drawn in `bank.py`, with the transistor rows in `rows.py` and the drawing calls, DC currents and list of placed PCells in `devices.py`), its plot script, the extraction's finger merge (`merge_fingers.py`) with the file that names the core for `signoff extract` (`extract.toml`), the runner of the kit's antenna and density decks (`kit_deck.py`) and the check of the space beside wide metal (`wide_space.py`) |
 | signoff/ | sign-off configurations, copies of the limits, pending list |
 | tests/ | unit tests and their inputs |
 | doc/ | datasheet, records, design review, design notes and failures, plots and their script |
