@@ -316,11 +316,14 @@ The kit's rules for the space beside wide metal (M1.e, M1.f, Mn.e, Mn.f on Metal
 and TM2.bR) ask for more space beside a line wider than a given width over a parallel run
 longer than a given length, for example 0.24 um beside a Metal3 line wider than 0.39 um over
 more than 1.0 um. The kit's KLayout deck, which signoff's drc runs, reports such a space
-where the other line is narrower, but not between two wide lines: two 0.40 um Metal3 lines
-0.22 um apart over 5 um gave no M3.e. ``make wide-space`` (``layout/wide_space.py``) reads
-the rules' values from the kit's rule table and finds both cases on the drawn core, on one
-thread; ``make test`` runs it, and the gap stands in ``signoff/pending`` as a tool row.
-The reference row's tracks are all wider than 0.39 um, so they lie 0.24 um apart.
+where the other line is narrower, but not between two wide lines: in a throwaway cell run
+through the kit's full deck, two 0.40 um Metal3 lines 0.22 um apart over 5 um gave no M3.e,
+while a 0.40 um line beside a 0.30 um line did. ``make wide-space`` (``layout/wide_space.py``)
+reads the rules' values from the kit's rule table and finds both cases on the drawn core, on
+one thread; ``make test`` runs it, and the gap stands in ``signoff/pending`` as a tool row.
+The core has no space too narrow over the 11 rules (``make test`` in ``.ci/run``,
+2026-12-24). The reference row's tracks are all wider than 0.39 um, so they lie 0.24 um
+apart.
 
 ``make density`` runs the kit's density deck once and prints each layer's density against
 its limits. The core is a block that is filled at chip level, so its own figures miss:
