@@ -11,8 +11,10 @@ import sys
 
 import klayout.db as db
 
+from kit_deck import DECKS
+
 USAGE = "usage: python3 layout/wide_space.py GDS [CELL]"
-RULES_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+RULES_JSON = os.path.join(DECKS, "sg13g2_tech_default.json")
 # rule, its key in the kit's table, GDS layer and datatype
 RULES = [
     ("M1.e", "M1_e", (8, 0)), ("M1.f", "M1_f", (8, 0)),

@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
 SPEC = importlib.util.spec_from_file_location("wide_space", ROOT / "layout" / "wide_space.py")
 wide_space = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(wide_space)
